@@ -1,0 +1,41 @@
+# housnap build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/housnap.toml
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: all build logic test unit signoff capture clean
+
+all: build
+
+build: logic
+
+logic: build/logic/housnap_cosim.vvp build/logic/housnap_control.spice
+
+build/logic/housnap_cosim.vvp: logic/housnap_control.sv benches/housnap_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/logic/housnap_control.v: logic/housnap_control.sv scripts/synth.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -c scripts/synth.tcl
+
+build/logic/housnap_control.spice: build/logic/housnap_control.v
+	TMPDIR=/tmp yosys -q -p "read_verilog $<; read_liberty -lib $(LIBERTY); hierarchy -top housnap_control; write_spice -big_endian -pos VDD -neg VSS $@"
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+test: build unit signoff
+
+capture: build
+	$(SIGNOFF) sim $(CONFIG) capture --corner tt --samples 0
+	$(PYTHON) -m scripts.show_capture build/signoff/housnap.sim.capture/spec/capture/tt
+
+clean:
+	rm -rf build

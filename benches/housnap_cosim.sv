@@ -1,0 +1,38 @@
+// housnap control inside ngspice
+`timescale 1ns/1ps
+
+module housnap_cosim (
+  input  wire clk,
+  input  wire rst_n,
+  input  wire start,
+  input  wire comp,
+  input  wire mask0, mask1, mask2, mask3, mask4, mask5, mask6, mask7,
+  output wire sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7,
+  output wire bus_rst,
+  output wire ramp_rst,
+  output wire busy,
+  output wire code_valid
+);
+
+  wire [7:0] sel;
+  wire [7:0] code;
+  wire [2:0] code_cell;
+  wire over;
+  wire under;
+
+  housnap_control control (
+    .clk(clk), .rst_n(rst_n), .start(start),
+    .cell_mask({mask7, mask6, mask5, mask4, mask3, mask2, mask1, mask0}),
+    .comp(comp), .sel(sel), .bus_rst(bus_rst), .ramp_rst(ramp_rst),
+    .code(code), .code_cell(code_cell), .code_valid(code_valid),
+    .busy(busy), .over(over), .under(under)
+  );
+
+  assign {sel7, sel6, sel5, sel4, sel3, sel2, sel1, sel0} = sel;
+
+  // report each code
+  always @(posedge clk)
+    if (code_valid)
+      $display("HOUSNAP_CODE cell=%0d code=%0d over=%0d under=%0d time_ns=%0.3f", code_cell, code, over, under, $realtime);
+
+endmodule

@@ -1,0 +1,125 @@
+// housnap conversion control
+
+module housnap_control #(
+  parameter int LEAD = 10
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic [7:0] cell_mask,
+  input  logic       comp,
+  output logic [7:0] sel,
+  output logic       bus_rst,
+  output logic       ramp_rst,
+  output logic [7:0] code,
+  output logic [2:0] code_cell,
+  output logic       code_valid,
+  output logic       busy,
+  output logic       over,
+  output logic       under
+);
+
+  localparam int SELECT_TICK = 3;
+  localparam int RAMP_TICK = 12;
+  localparam int LAST_TICK = RAMP_TICK + 256 + LEAD;
+
+  logic [1:0] comp_sync;
+  logic [7:0] pending;
+  logic [2:0] active;
+  logic [8:0] tick;
+  logic [8:0] latched;
+  logic       seen;
+  logic [8:0] count;
+  logic       busy_next;
+  logic [7:0] pending_next;
+  logic [8:0] tick_next;
+  logic [2:0] active_next;
+
+  // synchronise the comparator
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) comp_sync <= 2'b00;
+    else comp_sync <= {comp_sync[0], comp};
+  end
+
+  assign count = tick - 9'(RAMP_TICK);
+
+  // pick the lowest cell still to convert
+  function automatic logic [2:0] next_cell_of(input logic [7:0] cells);
+    next_cell_of = 3'd0;
+    for (int index = 7; index >= 0; index--)
+      if (cells[index]) next_cell_of = 3'(index);
+  endfunction
+
+  // sequence the conversions
+  always_comb begin
+    busy_next = busy;
+    pending_next = pending;
+    tick_next = tick;
+    active_next = active;
+    if (!busy) begin
+      if (start && cell_mask != 8'd0) begin
+        busy_next = 1'b1;
+        pending_next = cell_mask;
+        tick_next = 9'd0;
+        active_next = next_cell_of(cell_mask);
+      end
+    end else if (tick == 9'(LAST_TICK)) begin
+      pending_next[active] = 1'b0;
+      tick_next = 9'd0;
+      busy_next = pending_next != 8'd0;
+      active_next = next_cell_of(pending_next);
+    end else begin
+      tick_next = tick + 9'd1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy <= 1'b0;
+      pending <= 8'd0;
+      active <= 3'd0;
+      tick <= 9'd0;
+      seen <= 1'b0;
+      latched <= 9'd0;
+      code <= 8'd0;
+      code_cell <= 3'd0;
+      code_valid <= 1'b0;
+      over <= 1'b0;
+      under <= 1'b0;
+      sel <= 8'd0;
+      bus_rst <= 1'b1;
+      ramp_rst <= 1'b1;
+    end else begin
+      busy <= busy_next;
+      pending <= pending_next;
+      active <= active_next;
+      tick <= tick_next;
+      code_valid <= 1'b0;
+
+      // latch the first crossing after release
+      if (busy && tick >= 9'(RAMP_TICK) && !seen && comp_sync[1]) begin
+        seen <= 1'b1;
+        latched <= count;
+      end
+
+      // report the code
+      if (busy && tick == 9'(LAST_TICK)) begin
+        seen <= 1'b0;
+        code_valid <= 1'b1;
+        code_cell <= active;
+        under <= !seen;
+        over <= seen && latched < 9'(LEAD);
+        if (!seen) code <= 8'd0;
+        else if (latched < 9'(LEAD)) code <= 8'd255;
+        else code <= 8'd255 - 8'(latched - 9'(LEAD));
+      end
+
+      // drive the analog switches from registers, so that they never glitch
+      sel <= 8'd0;
+      if (busy_next && tick_next >= 9'(SELECT_TICK)) sel[active_next] <= 1'b1;
+      bus_rst <= !(busy_next && tick_next >= 9'd2);
+      ramp_rst <= !(busy_next && tick_next >= 9'(RAMP_TICK));
+    end
+  end
+
+endmodule

@@ -1,0 +1,111 @@
+"""Whole-circuit capture and readout"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import decks, measure, spice
+
+IREF = 5e-6
+CHECKED, LOW, HIGH = 3, 7, 0
+CELL_TIME = 2.79e-6
+
+
+def trim(conditions, vdd=None):
+    """Find the IREF that makes one count 3.125 mV at the rail, at 27 C as production test would."""
+    vdd = conditions.vdd if vdd is None else vdd
+    top, levels = decks.trim_top(vdd, conditions.vddl, IREF)
+    text = f"* housnap trim at {conditions.corner}\n" + conditions.header_at(temp=27, vdd=vdd)
+    text += f'.include "{conditions.netlist}"\n' + spice.hierarchy() + top
+    log = spice.run(conditions.folder, "trim", text)
+    iref, gain, slope = decks.trim_result(log, IREF, levels)
+    print(f"trim: bus gain {gain:.4f}, ramp {slope * 1e-6:.4f} V/us at {IREF * 1e6:.2f} uA, trimmed IREF {iref * 1e6:.3f} uA", flush=True)
+    return iref, gain
+
+
+def capture(conditions, iref, cells, name="capture", vdd=None):
+    """One power-up, burst and readout; returns the codes by cell and the held volts."""
+    vdd = conditions.vdd if vdd is None else vdd
+    mask = sum(1 << cell for cell in cells)
+    levels = measure.staircase()
+    start = 700e-9
+    cosim = spice.link_cosim(conditions.folder, name)
+    top, _ = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, start, start + 100e-9 + CELL_TIME * len(cells))
+    text = f"* housnap {name} at {conditions.corner}\n" + conditions.header_at(vdd=vdd)
+    text += f'.include "{conditions.netlist}"\n' + spice.hierarchy() + top
+    log = spice.run(conditions.folder, name, text, minutes=60)
+    codes = measure.read_codes(log)
+    if missing := [cell for cell in cells if cell not in codes]:
+        raise measure.MeasureError(f"no code for cells {missing}")
+    held = measure.read_figures(log, [f"held{k}" for k in range(8)])
+    return codes, [held[f"held{k}"] for k in range(8)], levels
+
+
+def table(codes, held, levels, line):
+    rows = ["cell  input_v  held_v   code  flags  corrected_v  error_lsb"]
+    for cell in sorted(codes):
+        entry = codes[cell]
+        flags = "over" if entry["over"] else "under" if entry["under"] else "-"
+        volts = measure.corrected(entry["code"], line)
+        rows.append(f"{cell:4d}  {levels[cell]:7.4f}  {held[cell]:7.4f}  {entry['code']:5d}  {flags:5s}  {volts:11.4f}  "
+                    f"{(volts - levels[cell]) / measure.LSB:9.2f}")
+    return "\n".join(rows)
+
+
+def plot(codes, levels, line, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    cells = sorted(codes)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.step(range(8), levels, where="mid", color="0.6", label="rail staircase")
+    axes.plot(cells, [measure.corrected(codes[cell]["code"], line) for cell in cells], "o", label="corrected code")
+    axes.set_xlabel("cell")
+    axes.set_ylabel("volts")
+    axes.legend()
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cells", default="0,3,7")
+    parser.add_argument("--bench", default="capture")
+    args = parser.parse_args()
+    cells = sorted({int(cell) for cell in args.cells.split(",")})
+    conditions = spice.Conditions()
+
+    iref, gain = trim(conditions)
+    codes, held, levels = capture(conditions, iref, cells, args.bench)
+    error, volts_per_code = measure.capture_error(codes, levels, CHECKED, LOW, HIGH)
+    line = measure.two_point(codes[LOW]["code"], levels[LOW], codes[HIGH]["code"], levels[HIGH])
+    report = table(codes, held, levels, line)
+    print(report)
+    (conditions.folder / "codes.txt").write_text(report + "\n")
+    plot(codes, levels, line, conditions.folder / "capture.png")
+
+    # figures
+    print(f"iref_trim_ua = {iref * 1e6:.4f}")
+    print(f"bus_gain = {gain:.5f}")
+    print(f"lsb_at_rail_mv = {volts_per_code * 1e3:.5f}")
+    for cell in cells:
+        print(f"code_cell{cell} = {codes[cell]['code']}")
+    if args.bench == "readout":
+        errors = [measure.capture_error(codes, levels, cell, LOW, HIGH)[0] for cell in range(1, 7)]
+        print(f"error_lsb = {abs(measure.worst(errors)):.4f}")
+        print(f"error_signed_lsb = {measure.worst(errors):.4f}")
+    else:
+        print(f"error_lsb = {abs(error):.4f}")
+        print(f"error_signed_lsb = {error:.4f}")
+        print(f"held_error_cell3_mv = {(held[CHECKED] - levels[CHECKED]) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"capture failed: {error}", file=sys.stderr)
+        sys.exit(1)

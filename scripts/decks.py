@@ -1,0 +1,137 @@
+"""Bench tops for the whole circuit"""
+
+from . import measure
+
+EDGE = 100e-12
+SUPPLY_RAMP = (20e-9, 120e-9)
+VRST = 1.32
+RAIL_IMPEDANCE = 20
+PHASE_WIDTH = 5.5e-9
+SPACING = 2e-9
+STEP_LEAD = 1.5e-9
+CONTROLS = [f"sel{k}" for k in range(8)] + ["bus_rst", "ramp_rst"]
+
+
+def pwl(points):
+    """A PWL source text from (time, value) pairs with real edges between levels."""
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def pulse_points(level, edges, start=0.0):
+    """Points of a logic waveform that toggles at each given time, starting at `start`."""
+    points, value = [(0.0, start)], start
+    for time in edges:
+        points += [(time, value), (time + EDGE, level - value)]
+        value = level - value
+    return points
+
+
+def supplies(vdd, vddl, iref):
+    on, full = SUPPLY_RAMP
+    return "\n".join([
+        "* supplies and bias pins",
+        f"vvddh vddh_source 0 {pwl([(0, 0), (on, 0), (full, vdd)])}",
+        "rvddh vddh_source vddh 0.5",
+        f"vvddl vddl_source 0 {pwl([(0, 0), (on, 0), (full, vddl)])}",
+        "rvddl vddl_source vddl 0.5",
+        f"iiref vddh iref {pwl([(0, 0), (on, 0), (full, iref)])}",
+        f"vvrst vrst_source 0 {pwl([(0, 0), (on, 0), (full, VRST)])}",
+        "rvrst vrst_source vrst 100",
+        "",
+    ])
+
+
+def drivers(name, source_text, vddl):
+    """A 1.2 V signal from the bench through its impedance into a kit buffer and inverter."""
+    return "\n".join([
+        f"v{name} {name}_source 0 {source_text}",
+        f"r{name} {name}_source {name}_pin 50",
+        f"xbuf_{name} {name} {name}_pin vddl 0 sg13g2_buf_1",
+        f"xinv_{name} {name}_b {name}_pin vddl 0 sg13g2_inv_1",
+    ])
+
+
+def burst(first_sample, levels):
+    """Rail staircase and track phases: cell k holds at first_sample + 2k ns, each level set 1.5 ns before."""
+    samples = [first_sample + SPACING * k for k in range(8)]
+    on, full = SUPPLY_RAMP
+    rail = [(0, 0), (on, 0), (full, levels[0])]
+    for k in range(1, 8):
+        rail += [(samples[k] - STEP_LEAD, levels[k - 1]), (samples[k] - STEP_LEAD + EDGE, levels[k])]
+    phases = [[sample - PHASE_WIDTH, sample] for sample in samples]
+    return samples, rail, phases
+
+
+def dut():
+    phases = " ".join(f"phase{k}" for k in range(8)) + " " + " ".join(f"phase{k}_b" for k in range(8))
+    selects = " ".join(f"sel{k}" for k in range(8)) + " " + " ".join(f"sel{k}_b" for k in range(8))
+    return (f"xdut rail iref vrst comp_out {phases}\n+ {selects} bus_rst bus_rst_b ramp_rst ramp_rst_b vddh vddl 0 housnap_analog\n"
+            "xload_comp comp_out 0 cparasitic c=5f\n")
+
+
+def capture_top(vdd, vddl, iref, mask, cosim, levels, start_time, end_time, first_sample=500e-9):
+    """The capture bench: power-up, one burst, a readout of the masked cells with the logic in the loop."""
+    samples, rail, phases = burst(first_sample, levels)
+    lines = [supplies(vdd, vddl, iref), "* rail through its source impedance",
+             f"vrail rail_source 0 {pwl(rail)}", f"rrail rail_source rail {RAIL_IMPEDANCE}", "", "* track phases"]
+    lines += [drivers(f"phase{k}", pwl(pulse_points(vddl, phases[k])), vddl) for k in range(8)]
+
+    # clock, reset and start
+    lines += ["", "* logic inputs",
+              f"vclk clk_source 0 pulse(0 {vddl} 200n {EDGE} {EDGE} {5e-9 - EDGE} 10n)", "rclk clk_source clk 50",
+              f"vrst_n rst_n_source 0 {pwl(pulse_points(vddl, [300e-9]))}", "rrst_n rst_n_source rst_n 50",
+              f"vstart start_source 0 {pwl(pulse_points(vddl, [start_time, start_time + 20e-9]))}", "rstart start_source start 50"]
+    lines += [f"vmask{k} mask{k} 0 {vddl if mask >> k & 1 else 0}" for k in range(8)]
+    masks = " ".join(f"mask{k}" for k in range(8))
+    digital_masks = " ".join(f"d_mask{k}" for k in range(8))
+    controls = " ".join(f"d_{name}" for name in CONTROLS)
+    lines += [
+        f"abridge [clk rst_n start comp_out {masks}] [d_clk d_rst_n d_start d_comp {digital_masks}] to_digital",
+        f".model to_digital adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay=10p fall_delay=10p",
+        f"acontrol [d_clk d_rst_n d_start d_comp {digital_masks}] [{controls} d_busy d_valid] control",
+        f'.model control d_cosim simulation="ivlng" sim_args=["{cosim}"]',
+        f"aout [{controls}] [{' '.join(name + '_pin' for name in CONTROLS)}] to_analog",
+        f".model to_analog dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise={EDGE} t_fall={EDGE}",
+    ]
+    lines += [f"xbuf_{name} {name} {name}_pin vddl 0 sg13g2_buf_1\nxinv_{name} {name}_b {name}_pin vddl 0 sg13g2_inv_1" for name in CONTROLS]
+    lines += ["", "* circuit", dut()]
+
+    # held values before the readout
+    lines += [f".meas tran held{k} find v(xdut.xarray.hold{k}) at={start_time - 10e-9:.6g}" for k in range(8)]
+    lines += [f".tran 50p {end_time:.6g} 0 2n", ".end", ""]
+    return "\n".join(lines), samples
+
+
+def trim_top(vdd, vddl, iref, levels=(1.28, 0.52)):
+    """A short run with the bench in place of the logic: the bus gain from two sampled cells and the ramp slope."""
+    samples, rail, _ = burst(400e-9, list(levels) + [levels[-1]] * 6)
+    phases = [[sample - PHASE_WIDTH, sample] for sample in samples[:2]]
+    cell = 700e-9
+    events = {
+        "bus_rst": [cell, cell + 180e-9, cell + 200e-9],
+        "sel0": [cell + 30e-9, cell + 160e-9],
+        "sel1": [cell + 230e-9, cell + 360e-9],
+        "ramp_rst": [cell + 500e-9],
+    }
+    lines = [supplies(vdd, vddl, iref), f"vrail rail_source 0 {pwl(rail)}", f"rrail rail_source rail {RAIL_IMPEDANCE}", ""]
+    for k in range(8):
+        lines.append(drivers(f"phase{k}", pwl(pulse_points(vddl, phases[k])) if k < 2 else "dc 0", vddl))
+    for name in CONTROLS:
+        starts_high = name in ("bus_rst", "ramp_rst")
+        lines.append(drivers(name, pwl(pulse_points(vddl, events.get(name, []), vddl if starts_high else 0.0)), vddl))
+    release = cell + 500e-9
+    lines += ["", dut(),
+              f".meas tran bus_high find v(xdut.bus) at={cell + 150e-9:.6g}",
+              f".meas tran bus_low find v(xdut.bus) at={cell + 350e-9:.6g}",
+              f".meas tran ramp_top when v(xdut.ramp)=1.2 fall=1 td={release:.6g}",
+              f".meas tran ramp_bottom when v(xdut.ramp)=0.6 fall=1 td={release:.6g}",
+              f".tran 50p {release + 3.2e-6:.6g} 0 2n", ".end", ""]
+    return "\n".join(lines), levels
+
+
+def trim_result(log, iref, levels):
+    """The trimmed IREF, the bus gain and the untrimmed ramp slope from the trim log."""
+    figures = measure.read_figures(log, ["bus_high", "bus_low", "ramp_top", "ramp_bottom"])
+    gain = (figures["bus_high"] - figures["bus_low"]) / (levels[0] - levels[1])
+    slope = 0.6 / (figures["ramp_bottom"] - figures["ramp_top"])
+    return measure.trimmed_iref(iref, slope, gain), gain, slope

@@ -1,0 +1,93 @@
+"""Conversion figures from ngspice logs"""
+
+import math
+import re
+
+LSB = 3.125e-3
+CLOCK_PERIOD = 10e-9
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+CODE_LINE = re.compile(r"HOUSNAP_CODE cell=(\d+) code=(\d+) over=([01]) under=([01]) time_ns=(" + NUMBER + r")\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_figures(text, names):
+    """Values of `name = number` lines, for each name asked; a failed or missing one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match[1].lower() in names:
+            if not re.fullmatch(NUMBER, match[2]):
+                raise MeasureError(f"{match[1]} is not a number: {line.strip()}")
+            found[match[1].lower()] = float(match[2])
+        failed = re.match(r"\s*\.?meas\w*\s+\w+\s+(\w+).*failed!", line, re.I)
+        if failed and failed[1].lower() in names:
+            raise MeasureError(f"measure {failed[1]} failed")
+    if missing := [name for name in names if name not in found]:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    return found
+
+
+def read_codes(text):
+    """Codes that the control logic reported, by cell."""
+    codes = {}
+    for line in text.splitlines():
+        if "HOUSNAP_CODE" not in line:
+            continue
+        match = CODE_LINE.search(line)
+        if not match:
+            raise MeasureError(f"unreadable code line: {line.strip()}")
+        cell = int(match[1])
+        if cell in codes:
+            raise MeasureError(f"cell {cell} reported twice")
+        code = int(match[2])
+        if not 0 <= cell <= 7 or not 0 <= code <= 255:
+            raise MeasureError(f"code line out of range: {line.strip()}")
+        codes[cell] = {"code": code, "over": match[3] == "1", "under": match[4] == "1", "time_ns": float(match[5])}
+    return codes
+
+
+def staircase(top=1.28, bottom=0.52, steps=8):
+    """Rail levels of the capture, cell 0 first."""
+    return [top + (bottom - top) * index / (steps - 1) for index in range(steps)]
+
+
+def two_point(code_a, volts_a, code_b, volts_b):
+    """Volts per code and offset of the line through two correction points."""
+    if code_a == code_b:
+        raise MeasureError(f"both correction cells read code {code_a}")
+    slope = (volts_b - volts_a) / (code_b - code_a)
+    return slope, volts_a - slope * code_a
+
+
+def corrected(code, line):
+    slope, offset = line
+    return offset + slope * code
+
+
+def capture_error(codes, levels, checked, low, high):
+    """Corrected error of the checked cell in nominal LSB, signed, and the volts per code."""
+    for cell in (checked, low, high):
+        if cell not in codes:
+            raise MeasureError(f"cell {cell} was not converted")
+        if codes[cell]["over"] or codes[cell]["under"]:
+            raise MeasureError(f"cell {cell} is outside the code window")
+    line = two_point(codes[low]["code"], levels[low], codes[high]["code"], levels[high])
+    return (corrected(codes[checked]["code"], line) - levels[checked]) / LSB, line[0]
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    values = list(values)
+    if not values or any(math.isnan(value) for value in values):
+        raise MeasureError("no value to pick from")
+    return max(values, key=abs)
+
+
+def trimmed_iref(iref, slope, gain):
+    """The IREF that makes one clock period of ramp one LSB at the rail, for a ramp slope in V/s and a bus gain."""
+    if slope <= 0 or not 0 < gain <= 1:
+        raise MeasureError(f"ramp slope {slope} or bus gain {gain} is not physical")
+    return iref * LSB * gain / CLOCK_PERIOD / slope

@@ -1,0 +1,79 @@
+"""ngspice runs for the command benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+HIERARCHY = ["analog/hold_cell.spice", "analog/hold_bank.spice", "analog/sample_array.spice", "analog/housnap_analog.spice"]
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|Unable to open|"
+                   r"could not find a valid modelname|^\s*Undefined parameter|Too (few|many) parameters", re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Conditions:
+    """The corner that signoff gives a command bench through its environment."""
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddl = float(os.environ["SIGNOFF_VDDL"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"run this through signoff: {missing} is not set") from None
+
+    def header_at(self, temp=None, vdd=None):
+        """The header with its temperature and supply replaced where asked."""
+        text = self.header
+        if temp is not None:
+            text, count = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", text)
+            if count != 1:
+                raise SimulationError("the header has no single .temp line")
+        if vdd is not None:
+            text += f".param vdd={vdd}\n"
+        return text
+
+
+def hierarchy():
+    return "".join(f'.include "{ROOT / name}"\n' for name in HIERARCHY)
+
+
+def run(folder, name, text, minutes=40):
+    """Run one deck in its own folder and return the log; any error in it fails the bench."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    print(f"running {name} in {folder}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name} took more than {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode}; see {folder / (name + '.log')}")
+    if bad := FATAL.search(log):
+        raise SimulationError(f"{name}: {bad[0].strip()}; see {folder / (name + '.log')}")
+    return log
+
+
+def link_cosim(folder, name):
+    """Link the compiled logic beside the deck, since ngspice lowers the case of a sim_args path."""
+    built = ROOT / "build" / "logic" / "housnap_cosim.vvp"
+    if not built.exists():
+        raise SimulationError(f"{built} is missing: run make build")
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    link = place / "cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(built)
+    return "./cosim.vvp"

@@ -1,0 +1,110 @@
+"""Conversion figures"""
+
+import pytest
+
+from scripts import measure
+from scripts.measure import MeasureError
+
+LOG = """
+Doing analysis at TEMP = 27.000000
+HOUSNAP_CODE cell=0 code=250 over=0 under=0 time_ns=3490.000
+HOUSNAP_CODE cell=3 code=140 over=0 under=0 time_ns=6270.000
+HOUSNAP_CODE cell=7 code=8 over=0 under=0 time_ns=9050.000
+slope               =  2.950000e+05 from=  1.0e-06
+gain                =  9.430000e-01
+"""
+
+
+def test_codes_are_read_by_cell():
+    codes = measure.read_codes(LOG)
+    assert sorted(codes) == [0, 3, 7]
+    assert codes[3]["code"] == 140
+    assert not codes[7]["under"]
+
+
+def test_garbled_code_line_fails():
+    with pytest.raises(MeasureError):
+        measure.read_codes(LOG.replace("code=140", "code=1x0"))
+
+
+def test_repeated_cell_fails():
+    with pytest.raises(MeasureError):
+        measure.read_codes(LOG + "HOUSNAP_CODE cell=3 code=141 over=0 under=0 time_ns=9999.0\n")
+
+
+def test_figures_are_read():
+    figures = measure.read_figures(LOG, ["slope", "gain"])
+    assert figures["slope"] == pytest.approx(2.95e5)
+    assert figures["gain"] == pytest.approx(0.943)
+
+
+def test_missing_or_failed_figure_fails():
+    with pytest.raises(MeasureError):
+        measure.read_figures(LOG, ["slope", "delay"])
+    with pytest.raises(MeasureError):
+        measure.read_figures(LOG + ".meas tran delay when v(a)=1 failed!\n", ["delay"])
+
+
+def test_staircase_ends_and_step():
+    levels = measure.staircase()
+    assert levels[0] == pytest.approx(1.28)
+    assert levels[7] == pytest.approx(0.52)
+    assert levels[1] - levels[0] == pytest.approx(-0.76 / 7)
+
+
+def test_exact_codes_give_zero_error():
+    levels = measure.staircase()
+    codes = {cell: {"code": round((level - 0.5) / measure.LSB), "over": False, "under": False} for cell, level in enumerate(levels)}
+    error, volts_per_code = measure.capture_error(codes, levels, 3, 7, 0)
+    assert abs(error) < 0.5
+    assert volts_per_code == pytest.approx(measure.LSB, rel=0.01)
+
+
+def test_error_sign_and_size():
+    levels = [1.28, 0, 0, 0.9, 0, 0, 0, 0.52]
+    codes = {0: {"code": 200}, 3: {"code": 110}, 7: {"code": 10}}
+    for entry in codes.values():
+        entry.update(over=False, under=False)
+
+    # Codes 0 and 7 span 0.76 V in 190 codes, so code 110 reads 0.52 + 100 * 0.004 = 0.92 V
+    error, volts_per_code = measure.capture_error(codes, levels, 3, 7, 0)
+    assert volts_per_code == pytest.approx(0.004)
+    assert error == pytest.approx(0.02 / measure.LSB)
+    codes[3]["code"] = 100
+    error, _ = measure.capture_error(codes, levels, 3, 7, 0)
+    assert error == pytest.approx(-0.02 / measure.LSB)
+
+
+def test_flagged_or_absent_cell_fails():
+    levels = measure.staircase()
+    codes = {0: {"code": 255, "over": True, "under": False}, 3: {"code": 120, "over": False, "under": False},
+             7: {"code": 8, "over": False, "under": False}}
+    with pytest.raises(MeasureError):
+        measure.capture_error(codes, levels, 3, 7, 0)
+    del codes[0]
+    with pytest.raises(MeasureError):
+        measure.capture_error(codes, levels, 3, 7, 0)
+
+
+def test_equal_correction_codes_fail():
+    with pytest.raises(MeasureError):
+        measure.two_point(100, 0.5, 100, 1.2)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([0.5, -1.5, 1.0]) == -1.5
+    assert measure.worst([1.0, -1.5, 0.5]) == -1.5
+    assert measure.worst([-0.2, 0.7]) == 0.7
+    assert measure.worst([0.7, -0.2]) == 0.7
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+def test_trim_scales_with_slope_and_gain():
+    # A ramp twice too steep needs half the current
+    target = measure.LSB * 0.943 / measure.CLOCK_PERIOD
+    assert measure.trimmed_iref(5e-6, target, 0.943) == pytest.approx(5e-6)
+    assert measure.trimmed_iref(5e-6, 2 * target, 0.943) == pytest.approx(2.5e-6)
+    assert measure.trimmed_iref(5e-6, target, 0.943 / 2) == pytest.approx(2.5e-6)
+    with pytest.raises(MeasureError):
+        measure.trimmed_iref(5e-6, -target, 0.943)
