@@ -18,12 +18,12 @@ build/logic/housnap_cosim.vvp: logic/housnap_control.sv benches/housnap_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-build/logic/housnap_control.v: logic/housnap_control.sv scripts/synth.tcl
+build/logic/housnap_control.json: logic/housnap_control.sv scripts/synth.tcl
 	mkdir -p $(@D)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -c scripts/synth.tcl
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c scripts/synth.tcl
 
-build/logic/housnap_control.spice: build/logic/housnap_control.v
-	TMPDIR=/tmp yosys -q -p "read_verilog $<; read_liberty -lib $(LIBERTY); hierarchy -top housnap_control; write_spice -big_endian -pos VDD -neg VSS $@"
+build/logic/housnap_control.spice: build/logic/housnap_control.json scripts/netlist_spice.py
+	$(PYTHON) -m scripts.netlist_spice $< $(STDCELL_SPICE) housnap_control $@
 
 unit:
 	$(PYTHON) -m pytest -q tests

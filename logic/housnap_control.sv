@@ -1,7 +1,7 @@
 // housnap conversion control
 
 module housnap_control #(
-  parameter int LEAD = 10
+  parameter int LEAD = 18
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -8,7 +8,7 @@ from . import decks, measure, spice
 
 IREF = 5e-6
 CHECKED, LOW, HIGH = 3, 7, 0
-CELL_TIME = 2.79e-6
+CELL_TIME = (12 + 256 + 18 + 1) * 10e-9
 
 
 def trim(conditions, vdd=None):

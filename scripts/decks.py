@@ -34,7 +34,8 @@ def supplies(vdd, vddl, iref):
         "rvddh vddh_source vddh 0.5",
         f"vvddl vddl_source 0 {pwl([(0, 0), (on, 0), (full, vddl)])}",
         "rvddl vddl_source vddl 0.5",
-        f"iiref vddh iref {pwl([(0, 0), (on, 0), (full, iref)])}",
+        f"viref_supply iref_supply 0 {pwl([(0, 0), (on, 0), (full, vdd)])}",
+        f"iiref iref_supply iref {pwl([(0, 0), (on, 0), (full, iref)])}",
         f"vvrst vrst_source 0 {pwl([(0, 0), (on, 0), (full, VRST)])}",
         "rvrst vrst_source vrst 100",
         "",
@@ -69,7 +70,7 @@ def dut():
             "xload_comp comp_out 0 cparasitic c=5f\n")
 
 
-def capture_top(vdd, vddl, iref, mask, cosim, levels, start_time, end_time, first_sample=500e-9):
+def capture_top(vdd, vddl, iref, mask, cosim, levels, start_time, end_time, extra=(), first_sample=500e-9):
     """The capture bench: power-up, one burst, a readout of the masked cells with the logic in the loop."""
     samples, rail, phases = burst(first_sample, levels)
     lines = [supplies(vdd, vddl, iref), "* rail through its source impedance",
@@ -98,7 +99,7 @@ def capture_top(vdd, vddl, iref, mask, cosim, levels, start_time, end_time, firs
 
     # held values before the readout
     lines += [f".meas tran held{k} find v(xdut.xarray.hold{k}) at={start_time - 10e-9:.6g}" for k in range(8)]
-    lines += [f".tran 50p {end_time:.6g} 0 2n", ".end", ""]
+    lines += [*extra, f".tran 50p {end_time:.6g} 0 2n", ".end", ""]
     return "\n".join(lines), samples
 
 

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 HIERARCHY = ["analog/hold_cell.spice", "analog/hold_bank.spice", "analog/sample_array.spice", "analog/housnap_analog.spice"]
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|Unable to open|"
                    r"could not find a valid modelname|^\s*Undefined parameter|Too (few|many) parameters", re.M)

@@ -8,3 +8,4 @@ yosys hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys splitnets -ports
 yosys stat -liberty $::env(LIBERTY)
 yosys write_verilog -noattr -noexpr build/logic/housnap_control.v
+yosys write_json build/logic/housnap_control.json

@@ -17,12 +17,13 @@ module control_tb;
   int expected [8];
   logic [1:0] flags [8];
   realtime released_at;
+  localparam int LEAD = 18;
 
   housnap_control dut (.*);
 
   always #5 clk = ~clk;
 
-  // comparator model: rises a set number of cycles after the ramp is released
+  // model the comparator rising a set number of cycles after release
   always @(negedge ramp_rst) released_at = $realtime;
   always @(posedge clk) begin
     if (ramp_rst || sel == 0) comp <= 0;
@@ -49,10 +50,10 @@ module control_tb;
     end
 
   initial begin
-    // crossing in cycles after released_at; the latched count is two synchroniser cycles later
-    crossing = '{5, 8, 263, 150, 0, 0, 0, 275};
+    // set crossings in cycles after release; the latched count is two synchroniser cycles later
+    crossing = '{LEAD - 5, LEAD - 2, 255 + LEAD - 2, 150, 0, 0, 0, 0};
     for (int k = 0; k < 8; k++) begin
-      expected[k] = 255 - (crossing[k] + 2 - 10);
+      expected[k] = 255 - (crossing[k] + 2 - LEAD);
       flags[k] = 2'b00;
     end
     expected[0] = 255; flags[0] = 2'b10;

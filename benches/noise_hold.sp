@@ -1,0 +1,56 @@
+Hold cell kT/C noise
+.include ../analog/bootstrap_switch.spice
+.include ../analog/hold_cell.spice
+
+* Supplies and a tracking phase held at DC
+Vvddh vddh 0 {vdd}
+Vvss vss 0 0
+Vtrack track_drive 0 {vdd}
+Vtrack_b track_b_drive 0 0
+Rtrack track_drive track 300
+Rtrack_b track_b_drive track_b 300
+
+* Rail through the source resistance
+Vrail rail_drive 0 0.9 ac 1
+Rrail rail_drive rail 20
+Xrail_wire rail vss cparasitic c=100f
+
+* Cell with its readout load
+Xcell rail hold track track_b vddh vss hold_cell
+Xmux_load hold vss cparasitic c=5f
+
+* Reference network with a known kT/C
+Vref ref_drive 0 0 ac 1
+Rref ref_drive ref 1k
+Cref ref 0 1p
+
+.control
+* Keep the sparse solver because KLU breaks noise analysis
+option sparse
+set boltzmann = 1.380649e-23
+set kelvin = "$temp + 273.15"
+
+* Integrate the held node's noise
+* Stop at 100 GHz because the MIM model's 55 mOhm series resistor leaves a flat floor above the pole.
+noise v(hold) Vrail dec 20 1k 100G
+let ktc_uv = 1e6 * noise2.onoise_total
+let ktc_expected_uv = 1e6 * sqrt($boltzmann * ($kelvin) / 1.005e-12)
+let ktc_ratio = ktc_uv / ktc_expected_uv
+
+* Compare the switch's flat noise with its resistance from the pole
+let gain = noise1.onoise_spectrum / noise1.inoise_spectrum
+let noise_ohm = noise1.onoise_spectrum[40]^2 / (4 * $boltzmann * ($kelvin))
+let pole_ohm = sqrt(1 / gain[120]^2 - 1) / (2 * pi * noise1.frequency[120] * 1.005e-12)
+let thermal_ratio = noise_ohm / pole_ohm
+echo "switch noise $&noise_ohm ohm against $&pole_ohm ohm from the pole"
+echo "thermal_noise_ratio = $&thermal_ratio"
+echo "ktc_uv = $&ktc_uv"
+echo "ktc_expected_uv = $&ktc_expected_uv"
+echo "ktc_ratio = $&ktc_ratio"
+
+* Check that a plain resistor makes its kT/C
+noise v(ref) Vref dec 20 1k 100G
+let reference_ratio = 1e6 * noise4.onoise_total / (1e6 * sqrt($boltzmann * ($kelvin) / 1e-12))
+echo "reference_ratio = $&reference_ratio"
+.endc
+.end

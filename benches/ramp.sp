@@ -1,0 +1,64 @@
+Ramp slope and linearity
+.include ../analog/ramp_generator.spice
+.include ../analog/comparator.spice
+
+.param vrst_level=1.32 edge=150p t_up=200n t_release=1000n
+
+* Supplies from a ramp
+vsupply vddh 0 pwl(0 0 {t_up} {vdd})
+vlogic vddl 0 pwl(0 0 {t_up} {vddl})
+iref vddh iref pwl(0 0 {t_up} 5u)
+
+* Reset level
+vvrst vrst_source 0 pwl(0 0 {t_up} {vrst_level})
+rvrst vrst_source vrst 50
+cvrst vrst 0 2p
+
+* Ramp reset from a level shifter
+vrst_hi rst_source 0 pwl(0 0 {t_up} {vdd} {t_release} {vdd} {t_release+edge} 0)
+vrst_lo rstb_source 0 pwl(0 0 {t_release} 0 {t_release+edge} {vdd})
+rrst rst_source ramp_rst 200
+rrstb rstb_source ramp_rst_b 200
+
+* Comparator as the ramp load
+vbus bus_source 0 dc 0.9
+rbus bus_source bus 2k
+cbus bus 0 50f
+
+* Blocks
+xramp iref nbias ramp vrst ramp_rst ramp_rst_b vddh 0 ramp_generator
+xcomp bus ramp nbias out vddh vddl 0 comparator
+cadc out 0 5f
+
+.control
+* Keep the release time below equal to t_release.
+tran 1n 6000n 0 2n
+
+* Fit the line through the ramp at 1.30 V and 0.50 V
+meas tran t_top when v(ramp)=1.30 fall=1 from=1000n
+meas tran t_bottom when v(ramp)=0.50 fall=1 from=1000n
+let span = t_bottom - t_top
+let slope_v_per_us = 0.8/span*1e-6
+let mv_per_count = 0.8/span*10e-9*1e3
+
+* Measure the largest departure from the line
+let line = 1.30 - 0.8*(time - t_top)/span
+let departure = v(ramp) - line
+meas tran departure_high max departure from=$&t_top to=$&t_bottom
+meas tran departure_low min departure from=$&t_top to=$&t_bottom
+let inl_mv = abs(departure_high)*1e3
+if abs(departure_low) > abs(departure_high)
+  let inl_mv = abs(departure_low)*1e3
+end
+
+* Find where the slope has fallen by 1 %
+let relative_slope = -deriv(v(ramp))/(slope_v_per_us*1e6)
+meas tran t_floor when relative_slope=0.99 fall=last from=$&t_bottom
+meas tran linear_floor_v find v(ramp) at=$&t_floor
+
+echo "slope_v_per_us = $&slope_v_per_us"
+echo "mv_per_count = $&mv_per_count"
+echo "inl_mv = $&inl_mv"
+echo "lowest_linear_v = $&linear_floor_v"
+.endc
+.end

@@ -1,0 +1,102 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work by engineers who had no part in it and had only the requirements and
+the plan. They worked concrete cases by reading the kit's model files and by arithmetic, without simulation, so every
+number in the failing cases is an estimate until a bench confirms it. A second reading of the plan added case 14.
+Severity is what the case threatens if left as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - The count latched at the first synchronised edge carries about 3.5 counts of latency, so with 256 counts
+       after release codes 253 and 254 never occur and the window shrinks to about 792 mV.
+     - fails linearity, narrows range
+     - The ramp runs 256 + K counts (K = 10) and the code is 255 − (count − K), so every code is reachable.
+     - Icarus control bench (codes 255, 0 and both flags at the window edges); capture at 1.28 V and 0.52 V; the
+       model's missing-code check comes with the model.
+   * - 2
+     - At reset the bus and ramp both sit at VRST and the comparator rests crossed. With the cell on the bus only
+       3 cycles before release, a 1.30 V input can read as over.
+     - risks whole circuit
+     - Select from cycle 3, release at cycle 12, so the comparator has nine cycles. VRST is 20 mV or more above the
+       highest input.
+     - comparator bench recovery_ns from the crossed state; capture bench cell 0 at 1.28 V not flagged.
+   * - 3
+     - Charge sharing with the bus gives a gain of about 0.94, so one code is 3.3 to 3.7 mV of rail, and the
+       quantization line alone breaks the budget at fast_hot.
+     - risks whole circuit at fast_hot
+     - IREF is trimmed at each corner inside the bench from a short run at 27 C (bus gain and ramp slope), as
+       production test would. error_lsb is stated in the nominal 3.125 mV LSB.
+     - capture bench prints iref_trim_ua, bus_gain and lsb_at_rail_mv.
+   * - 4
+     - With a fixed IREF the 256 codes span only about 767 mV of rail at cap wcs, so the ends of 0.5 to 1.3 V read
+       as under or over.
+     - range not met at corners
+     - IREF trim at each corner. The staircase runs from 1.28 V down to 0.52 V.
+     - capture, readout and supply benches with the full staircase.
+   * - 5
+     - kT/C enters through all three conversions, and ramp sink thermal and flicker noise integrated over the ramp
+       window add more, so 3 sigma is 0.5 to 0.65 mV, not 0.4 mV.
+     - budget did not add up
+     - Noise line 0.6 mV. Ramp capacitor 8 pF with doubled current, sink and mirror gates of 20 um² or more.
+     - noise_hold (kT/C against .noise) and noise_ramp benches.
+   * - 6
+     - A half-width dummy does not cancel the VDDH term of the bootstrapped switch's charge, which moves the held
+       value 1.6 to 4 mV from 3.0 to 3.6 V.
+     - risks supply row
+     - The dummy is sized from a VDDH sweep of the held value at the slowest edge and coldest temperature.
+     - track bench pedestal_slope_mv_per_v; supply bench held_shift figures.
+   * - 7
+     - Select, bus-reset and ramp-reset gates swing to VDDH and carry VDDH-dependent charge, 2.3 to 3.6 mV in all
+       with 1 to 2 um gates.
+     - risks supply row
+     - Select NMOS at most 1 um with a PMOS sized to cancel its charge. Each term is a budget line.
+     - mux bench vddh_shift_mv; supply bench conversion_shift figures.
+   * - 8
+     - The kit's series resistance of the hv NMOS makes the track time constant 0.26 to 0.31 ns at slow_cold.
+     - risks settling row
+     - Switch W 15 to 20 um, 0.4 pF boost capacitor, time constant at most 200 ps at slow_cold.
+     - settle bench at every corner.
+   * - 9
+     - After power-up a joining cell sits at 0 V and its kick reaches the rail about 1.3 ns before a neighbour
+       samples.
+     - risks whole circuit at slow_cold
+     - Phases wider than 4 ns, and the kick is a budget line. Case 14 sets the final width.
+     - settle bench kick_mv; capture bench judges the first burst after power-up.
+   * - 10
+     - No locked corner pairs ss and -40 C with VDDH 3.6 V and VDDL 1.08 V, where the level shifters are weakest.
+     - risks every row
+     - Level shifters sized at that crossing.
+     - shifter bench at slow_cold with vdd 3.6 and vddl 1.08; the other crossings run with the corner step.
+   * - 11
+     - The logic in transistors over a whole conversion takes 30 to 45 CPU minutes.
+     - cost
+     - Analog supplies from the d_cosim conversion, the logic's VDDL from its synthesised netlist in transistors over
+       40 cycles, scaled and labelled an estimate.
+     - power bench.
+   * - 12
+     - Readout shares the cell with the bus, so a second read of a cell is 12 codes off.
+     - wrong codes for the user
+     - A capture is read once, and the logic ignores start while busy.
+     - Icarus control bench (start while busy); the reset in mid-readout case comes with the logic bench.
+   * - 13
+     - An hv PMOS on VDDL with its n-well on VDDH has its threshold raised above VDDL, so every conversion reads
+       under.
+     - fails every row
+     - The last comparator inverter has its PMOS well on VDDL.
+     - capture bench.
+   * - 14
+     - With 6 ns phases cell k + 3 turns on at the instant cell k samples, so a few tens of picoseconds of shifter
+       skew let an empty cell pull the rail about 100 mV down as cell k opens.
+     - risks whole circuit
+     - Phases 5.5 ns wide, so a cell joins 0.5 ns after the previous one has opened and 1.5 ns before the next one
+       opens.
+     - settle bench kick case with 5.5 ns phases; capture bench uses the same timing.
