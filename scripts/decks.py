@@ -8,7 +8,9 @@ VRST = 1.32
 RAIL_IMPEDANCE = 20
 PHASE_WIDTH = 5.5e-9
 SPACING = 2e-9
-STEP_LEAD = 1.5e-9
+# Step the rail 1.1 ns after a nominal phase edge: the real sampling instant lags the phase pin by the
+# buffer, level shifter and gate fall (0.4 to 0.7 ns), so an earlier step corrupts the cell still opening.
+STEP_LEAD = 0.9e-9
 CONTROLS = [f"sel{k}" for k in range(8)] + ["bus_rst", "ramp_rst"]
 
 
@@ -53,7 +55,7 @@ def drivers(name, source_text, vddl):
 
 
 def burst(first_sample, levels):
-    """Rail staircase and track phases: cell k holds at first_sample + 2k ns, each level set 1.5 ns before."""
+    """Rail staircase and track phases: cell k holds at first_sample + 2k ns, each level set 0.9 ns before."""
     samples = [first_sample + SPACING * k for k in range(8)]
     on, full = SUPPLY_RAMP
     rail = [(0, 0), (on, 0), (full, levels[0])]

@@ -32,7 +32,6 @@ def main():
         label = f"{vdd:.1f}".replace(".", "v")
         print(f"shift_{label}_lsb = {shift:.4f}")
         print(f"held_shift_{label}_mv = {held_shift:.4f}")
-        print(f"conversion_shift_{label}_mv = {shift * measure.LSB * 1e3 - held_shift:.4f}")
         shifts.append(shift)
     print(f"shift_lsb = {abs(measure.worst(shifts)):.4f}")
 

@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each failure met while designing housnap is listed with its cause and its fix. Figures are from schematic runs of
+the named bench at tt unless another corner is given.
+
+Sampler
+-------
+
+Bottom plate pulled below VSS at turn-on
+   The boost capacitor's lower plate was released by track_b before the gate rose, and sharing charge with the gate
+   pulled it to -0.67 V. The recharge PMOS then added a charge that depended on the previous sample. A small NMOS
+   switched by track now lifts the lower plate to the rail first, and pgate_low is wider so that the top switch
+   conducts before the top plate rises.
+
+Dummy driven by track_b did little
+   The dummy turned on before the boosted gate had released the hold node, so it took most of its charge from the
+   rail and moved the VDDH slope by only 0.56 mV/V per um of width. The dummy is now driven from pgate, which rises only
+   after the gate has fallen, and is 7 um wide from the 3.0 V and 3.6 V sweep.
+
+Track bench phase width
+   An edit of the track bench widened the phase from 5.5 ns to 20.5 ns, so the samples were judged at the wrong time.
+   The phases are back to 5.5 ns and every figure quoted was made after the fix.
+
+Pedestal slope against VDDH (open)
+   With the dummy the held value still moves from +2.06 mV/V at 0.5 V to -2.23 mV/V at 1.3 V (track bench), against
+   the budget's 1.7 mV/V. The dummy can centre the slope over the range but not flatten it, because the main switch's
+   share of channel charge changes with the rail level. The supply bench shows what reaches the code.
+
+Gate oxide at switching edges (open)
+   On an earlier sizing the recharge PMOS, pgate_high, pgate_low and bottom_early saw up to 3.67 V for about 100 ps at
+   the edges with VDDH 3.3 V, and about 0.3 V more is expected at 3.6 V. The steady state stays at or below VDDH.
+   The final sizing was not rechecked.
+
+Converter
+---------
+
+Comparator delay of 50 ns
+   The first-stage output slewed 0.7 V from its low rail, and the uncascoded tail's current moved with the input
+   level, so the delay changed by 2.2 ns over the range. The tail is cascoded, the first stage node is lighter and
+   the second stage is clamped: delay change 0.16 ns (comparator bench).
+
+Bias current moved with VDDH
+   The NMOS feeding the PMOS bias mirror had VDDH across it. A two-diode reference stack now cascodes that branch,
+   which avoids a self-biased cascode loop with its zero-current state.
+
+Delay moved with the input level
+   The input pair's output conductance changes with the common-mode level. An eight-unit NMOS load with one unit as a
+   diode on the output swamps it.
+
+Offset moved with the input level at fast_hot
+   A one-diode clamp on the second stage conducted at the trip point at 125 C. A two-diode clamp fixes it.
+
+Tail cascode in triode at slow_cold
+   With a 1.30 V bus at VDDH 3.0 V the pair's source-gate voltage of 1.35 V left the tail cascode no headroom. A
+   wider pair (W/L 12) and a stronger cascode bias diode leave 0.05 V of margin.
+
+Comparator noise above its share (open)
+   The first loads of 0.5 um² gave 410 uV of input noise. Loads of 16 um² bring it to 125 uV (noise_ramp bench), still
+   above what the 0.6 mV noise line allows with the ramp's 127 uV and kT/C. A 96 fF capacitor on the first stage cut
+   it to 95 uV but made the delay change 5 to 45 ns, and was taken out. The next step is a pole that does not move
+   with the input level, or more pair current.
+
+Interface
+---------
+
+Level shifter output through two inverters
+   The slow latch edge was in series with both inverters, which gave 0.6 to 0.9 ns. Each output is now one inverter
+   driven from the opposite latch node: 0.35 ns rise and 0.51 ns fall (shifter bench).
+
+Level shifter stall at the weak crossing
+   At ss, -40 C, VDDH 3.6 V and VDDL 1.08 V a pull-down to load ratio of 4 lost to the PMOS. The ratio is 13, about
+   three times the stall point.
+
+Mux VDDH shift of 1.0 mV
+   With 1 um gates the PMOS is mostly off between 0.5 and 1.3 V, so only its overlap cancelled the NMOS channel
+   charge. A 0.5 um NMOS nulled by a 1.5 um PMOS gives 0.235 mV at tt and 0.444 mV at fast_hot (mux bench).
+
+Control logic
+-------------
+
+Glitching switch controls
+   The select and reset outputs were decoded combinationally from the cycle counter, and the Icarus control bench saw
+   a zero-width pulse on the ramp reset at every clock. Through d_cosim such a pulse reaches the analog switches. The
+   outputs are now registered.
+
+Crossing at the last count read as under
+   With the conversion ending at count 255 + K - 1, a crossing latched on the last count was reported in the same
+   cycle as the code, before the latch had taken it. The conversion now runs one cycle longer.
+
+Code window 25 mV high
+   The first capture read cell 0 (1.28 V) as code 241 and cell 7 (0.52 V) as under. The sampler's pedestal lowers
+   every held value by 10 to 25 mV against VRST, which sets the ramp start, so the window sat at 0.525 to 1.324 V. The
+   lead K is 18 counts in place of the planned 10, which centres the window on 0.90 V (cell 0 code 249, cell 7
+   code 6 in the capture bench).
+
+Bench and tool faults
+---------------------
+
+Double clock edges through the bridge
+   An adc_bridge with in_low below in_high gives an unknown state between them, and Icarus saw two rising edges per
+   clock (0 to x and x to 1). Every adc_bridge now has in_low equal to in_high.
+
+Print step capped the time step
+   A transistor run of the synthesised logic took 5 minutes for 100 ns, because a 20 ps print step also became the
+   largest time step. With a 1 ns print and maximum step the same run takes under 2 minutes.

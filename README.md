@@ -1,0 +1,108 @@
+# housnap
+
+housnap is a supply-droop capture macro for a power-management chip on IHP SG13G2. During a load transient it
+takes eight samples of a 0.5 to 1.3 V core rail, 2 ns apart, into bootstrapped hold cells. It then converts them one
+at a time with a single-slope converter: each held voltage is compared with a falling ramp while a counter runs at
+100 MHz, which gives an 8-bit code with an LSB of 3.125 mV. Two-point correction from the lowest and highest cells of
+the same capture maps codes to volts. You use it to tune buck compensation and to chase droop-induced timing
+failures, with one macro beside each output rail.
+
+The analog core runs from 3.0 to 3.6 V on sg13_hv devices from -40 to 125 C. The control logic is SystemVerilog on
+sg13g2_stdcell at 1.2 V.
+
+```
+            phase[7:0]        sel[7:0], bus_rst               ramp_rst
+                |                    |                           |
+         [level shifters]     [level shifters]            [level shifter]
+                |                    |                           |
+ rail --20R--> [8 bootstrapped switches + 1 pF cells] --> [readout mux] --> bus --+
+                                                             vrst --+            |
+                                                                                 v
+ iref --> [ramp generator: cascoded sink, 8 pF, reset to vrst] --> ramp --> [comparator] --> comp
+                                                                                 |
+ clk, rst_n, start, cell_mask --> [control: synchroniser, sequencer, counter] <--+
+                                        |
+                                        +--> code[7:0], code_cell, code_valid, busy, over, under
+```
+
+## Results
+
+Figures from the schematic in transistors (no layout is drawn yet), with kit devices, estimated wire loads and
+the logic in the loop through d_cosim. Each was printed by `signoff sim signoff/housnap.toml BENCH --corner C`,
+run on the committed design. The power row counts the synthesised logic in transistors over 40 cycles, scaled to a
+conversion, which is an estimate.
+
+| row | limit | figure | corner | source | run |
+| --- | --- | --- | --- | --- | --- |
+RESULTS
+
+Rows not listed here are not built yet and stand in `signoff/pending` (the real-number model, its linearity and
+agreement, the logic bench and flow, and the layout).
+
+## Use
+
+```
+make capture     # capture and convert cells 0, 3 and 7 at typical; prints a table and writes doc/capture_tt.png
+make test        # build, unit tests, then signoff run signoff/housnap.toml
+```
+
+`make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. A capture can
+be read once: reading a cell shares its charge with the bus.
+
+The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, Yosys with
+read_slang, and `signoff`, the sign-off command that judges the benches against the locked limits. The PDK is found
+under `$PDK_ROOT` (ihp-sg13g2). `.ci/run` installs the Python and system packages that it uses and checks that the
+others are present. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list.
+
+## Ports
+
+| port | direction | domain | function |
+| --- | --- | --- | --- |
+| rail | input | analog | monitored rail, 0.5 to 1.3 V |
+| vddh, vss | supply | 3.3 V | analog supply and ground |
+| vddl | supply | 1.2 V | logic and level-shifter inputs |
+| iref | input | analog | about 5 uA sunk by the macro; sets the LSB and the comparator bias, trimmed in production |
+| vrst | input | analog | ramp and bus reset level, 1.32 V |
+| phase[7:0] | input | 1.2 V | track phases, high to track; each cell holds from its falling edge |
+| clk, rst_n | input | 1.2 V | 100 MHz conversion clock, active-low reset |
+| start, cell_mask[7:0] | input | 1.2 V | start a readout of the masked cells |
+| code[7:0], code_cell[2:0], code_valid | output | 1.2 V | each code with its cell, valid for one clock |
+| busy, over, under | output | 1.2 V | readout under way; input above (code 255) or below (code 0) the window |
+
+## Timing
+
+Phase k is high for 5.5 ns and falls 2 ns after phase k - 1, so a joining cell turns on 0.5 ns after the previous
+cell has opened. The real sampling instant lags each phase pin by the buffer, level shifter and gate fall, 0.4 to
+0.7 ns. After the burst, `start` begins a readout of the masked cells in cell order. `start` is ignored while `busy`.
+
+| clock cycles of one cell | ramp reset | bus reset | select | counter |
+| --- | --- | --- | --- | --- |
+| 0 to 1 | on | on | off | held |
+| 2 | on | off | off | held |
+| 3 to 11 | on | off | on | held |
+| 12 to 286 | off | off | on | counts 0 to 274 |
+
+The count latched at the first synchronised comparator edge carries a lead K of 18 counts (the sampler's pedestal
+below VRST, the synchroniser and the comparator delay). The code is 255 - (count - K), so every code is reachable.
+One cell takes 2.87 us and a full readout of eight cells 23 us.
+
+## How the sign-off is checked here
+
+The configuration signoff/housnap.toml is of kind "models", as the locked limits set. That kind does not check by
+itself that the corners are there, that the blocks are transistors, or that a script's figure comes from a
+simulation, so the project checks these:
+
+- The corners are the locked ones, and every row without its own corners runs at tt, slow_cold and fast_hot.
+- `tests/test_netlists.py` reads every file under analog/ and fails on any element that is not an hv MOS, cap_cmim
+  or cparasitic of the kit or one of the project's own subcircuits, on m= on an own subcircuit, and on junction areas
+  set by hand.
+- The command benches (capture, readout, supply, power) build their decks from `$SIGNOFF_HEADER` and
+  `$SIGNOFF_NETLIST`, run ngspice, and exit non-zero on any ngspice error, on a failed measure and on a missing or
+  unreadable code. Their figures are parsed from the simulation logs by `scripts/measure.py`, which has its own tests.
+
+## Documents
+
+- doc/error_budget.rst: the error budget with the figures measured at typical.
+- doc/design_review.rst: the review of the plan and the runs that cover each case.
+- doc/failures.rst: design failures met, with their causes and fixes.
