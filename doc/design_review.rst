@@ -19,7 +19,7 @@ Severity is what the case threatens if left as it was.
      - The count latched at the first synchronised edge carries about 3.5 counts of latency, so with 256 counts
        after release codes 253 and 254 never occur and the window shrinks to about 792 mV.
      - fails linearity, narrows range
-     - The ramp runs 256 + K counts (K = 10) and the code is 255 − (count − K), so every code is reachable.
+     - The ramp runs 256 + K counts and the code is 255 − (count − K), so every code is reachable. K is 18 counts, set from the first capture (see doc/failures.rst).
      - Icarus control bench (codes 255, 0 and both flags at the window edges); capture at 1.28 V and 0.52 V; the
        model's missing-code check comes with the model.
    * - 2

@@ -1,7 +1,6 @@
 """Whole-circuit capture and readout"""
 
 import argparse
-import sys
 from pathlib import Path
 
 from . import decks, measure, spice
@@ -104,8 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"capture failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.guarded(main, "capture")

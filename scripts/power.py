@@ -1,7 +1,5 @@
 """Power while converting"""
 
-import sys
-
 from . import capture, decks, measure, spice
 
 LOGIC_CYCLES = 40
@@ -65,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"power failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.guarded(main, "power")

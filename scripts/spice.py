@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,3 +79,13 @@ def link_cosim(folder, name):
     link.unlink(missing_ok=True)
     link.symlink_to(built)
     return "./cosim.vvp"
+
+
+def guarded(main, name):
+    """Run a bench's main and exit non-zero on any failed simulation or measure."""
+    from .measure import MeasureError
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,6 +1,6 @@
 """Code shift over the analog supply"""
 
-import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from . import capture, measure, spice
 
@@ -12,18 +12,25 @@ def main():
     conditions = spice.Conditions()
     cells = [capture.HIGH, capture.CHECKED, capture.LOW]
 
-    # correct at the nominal supply
+    # capture at each supply in its own folder, in parallel
     iref, _ = capture.trim(conditions, vdd=NOMINAL)
-    codes, held, levels = capture.capture(conditions, iref, cells, "supply_3v3", vdd=NOMINAL)
+    supplies = (NOMINAL, *EDGES)
+
+    def run_at(vdd):
+        return capture.capture(conditions, iref, cells, "supply_" + f"{vdd:.1f}".replace(".", "v"), vdd=vdd)
+
+    with ThreadPoolExecutor(len(supplies)) as pool:
+        runs = list(pool.map(run_at, supplies))
+
+    # correct at the nominal supply
+    codes, held, levels = runs[0]
     line = measure.two_point(codes[capture.LOW]["code"], levels[capture.LOW], codes[capture.HIGH]["code"], levels[capture.HIGH])
     reference = measure.corrected(codes[capture.CHECKED]["code"], line)
     print(f"at {NOMINAL} V: cell {capture.CHECKED} code {codes[capture.CHECKED]['code']}, held {held[capture.CHECKED]:.5f} V")
 
     # convert the same input at each supply edge
     shifts = []
-    for vdd in EDGES:
-        name = f"supply_{vdd:.1f}".replace(".", "v")
-        other, other_held, _ = capture.capture(conditions, iref, cells, name, vdd=vdd)
+    for vdd, (other, other_held, _) in zip(EDGES, runs[1:]):
         entry = other[capture.CHECKED]
         if entry["over"] or entry["under"]:
             raise measure.MeasureError(f"cell {capture.CHECKED} is outside the code window at {vdd} V")
@@ -37,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"supply failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.guarded(main, "supply")
