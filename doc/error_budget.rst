@@ -4,8 +4,8 @@ Error budget
 The whole-circuit row allows 2 LSB (6.25 mV) between the corrected code of the checked cell and its input, after
 two-point correction from the lowest and highest cells of the same capture. Each term below is in millivolts referred
 to the rail after that correction. Measured figures come from schematic runs at tt (27 C, VDDH 3.3 V) with
-``signoff sim signoff/housnap.toml BENCH --corner tt``, transistors throughout and no layout. Mismatch has not been
-simulated yet.
+``signoff sim signoff/housnap.toml BENCH --corner tt``, transistors throughout and no layout. Mismatch has been
+simulated only in the whole capture, not term by term.
 
 Whole circuit
 -------------
@@ -69,7 +69,8 @@ Whole circuit
      - Against 6.25 mV. The kick and the noise are over their lines.
 
 The capture bench itself, with all of these at once, reads the checked cell within 0.14 LSB at tt, 0 LSB at
-slow_cold and 0.29 LSB at fast_hot (capture, error_lsb).
+slow_cold and 0.29 LSB at fast_hot (capture, error_lsb), and within 0.57 LSB over five fixed-seed mismatch samples
+at tt. The readout bench converts all eight cells at tt, and the worst of the six middle cells is 0.71 LSB.
 
 Supply
 ------
@@ -87,8 +88,9 @@ fixed input can use 1 LSB, so the analog shift must stay under 3 mV.
      - Bench and how the figure is read
    * - Pedestal with the dummy
      - 1.0
-     - 0.76
-     - supply, held_shift_3v0_mv and held_shift_3v6_mv of cell 3 at -40, 27 and 125 C, the largest. The track bench's
+     - 1.05
+     - supply, held_shift_3v0_mv and held_shift_3v6_mv of cell 3 at -40, 27 and 125 C, the largest (3.0 V at
+       125 C; 0.37 mV at 27 C). The track bench's
        pedestal_slope_mv_per_v is -2.23 mV/V at 1.3 V and +2.06 mV/V at 0.5 V, over the 1.7 mV/V planned, but the
        checked cell sits near the middle where the slope is small.
    * - Select, bus-reset and ramp-reset gate charge
@@ -104,4 +106,5 @@ fixed input can use 1 LSB, so the analog shift must stay under 3 mV.
      - not split
      - What the supply bench's code shift holds beyond the terms above.
 
-The supply bench reads the same code for cell 3 at 3.0, 3.3 and 3.6 V at each of -40, 27 and 125 C (shift_lsb = 0).
+The supply bench reads the same code for cell 3 at 3.0, 3.3 and 3.6 V at -40 and 27 C, and one code more at 3.6 V
+and 125 C (shift_lsb = 1.01).

@@ -28,15 +28,26 @@ sg13g2_stdcell at 1.2 V.
 ## Results
 
 Figures from the schematic in transistors (no layout is drawn yet), with kit devices, estimated wire loads and
-the logic in the loop through d_cosim. Each was printed by `signoff sim signoff/housnap.toml BENCH --corner C`,
-run on the committed design. The power row counts the synthesised logic in transistors over 40 cycles, scaled to a
+the logic in the loop through d_cosim. Each was printed by `signoff sim signoff/housnap.toml BENCH --corner C`
+while the design was closed, and `signoff run` in CI repeats every one of them. The power row counts the synthesised logic in transistors over 40 cycles, scaled to a
 conversion, which is an estimate.
 
 | row | limit | figure | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
-RESULTS
+| whole circuit | at most 2 LSB | 0.143, 0, 0.288 LSB | tt, slow_cold, fast_hot | schematic | capture bench, cells 0, 3, 7 |
+| whole circuit, mismatch | at most 2 LSB | 0.570 LSB worst of 5 samples | tt | schematic | capture bench, fixed seeds |
+| full readout | at most 2 LSB | 0.715 LSB worst of cells 1 to 6 | tt | schematic | readout bench |
+| supply | at most 2 LSB | 0, 0, 1.01 LSB | tt at -40, 27, 125 C | schematic | supply bench, 3.0 to 3.6 V |
+| power | at most 700 uW | 249 uW (125 VDDH, 124 logic estimate) | tt | schematic | power bench |
+| settling | at most 1 mV | 0.173 mV | tt | schematic | settle bench |
+| settling in 1 ns (stretch) | at most 0.5 mV | 0.276 mV | tt | schematic | settle bench |
+| tracking | at most 1.5 mV | 0.603 mV | tt | schematic | track bench |
+| droop | at most 3 mV | 0.018 mV | fast_hot | schematic | droop bench |
+| droop (stretch) | at most 1 mV | 0.018 mV | fast_hot | schematic | droop bench |
 
-Rows not listed here are not built yet and stand in `signoff/pending` (the real-number model, its linearity and
+The corners of the sampler rows other than tt, and every row of the project's own (joining kick, comparator
+recovery, kT/C noise, level shifter at its weakest crossing), are printed by the CI run of `signoff run`. The
+joining kick is 0.80 mV at tt against its 0.7 mV and stands on the pending list. Rows not listed here are not built yet and stand in `signoff/pending` (the real-number model, its linearity and
 agreement, the logic bench and flow, and the layout).
 
 ## Use
@@ -46,7 +57,8 @@ make capture     # capture and convert cells 0, 3 and 7 at typical; prints a tab
 make test        # build, unit tests, then signoff run signoff/housnap.toml
 ```
 
-`make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. A capture can
+`make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. The plots
+doc/capture_tt.png and doc/readout_tt.png were written by scripts/capture.py in the capture and readout benches at tt. A capture can
 be read once: reading a cell shares its charge with the bus.
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, Yosys with
