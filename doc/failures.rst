@@ -97,6 +97,11 @@ Code window 25 mV high
 Bench and tool faults
 ---------------------
 
+Operating point by transient fallback (open)
+   The CI run of signoff notes that the settle, track and noise_hold decks reached their operating point only by
+   ngspice's transient fallback. settle and track start from a supply ramp, so their transients do not rest on it.
+   noise_hold's .noise does, and its kT/C agrees within 5 % at every corner, but the cause has not been found.
+
 Double clock edges through the bridge
    An adc_bridge with in_low below in_high gives an unknown state between them, and Icarus saw two rising edges per
    clock (0 to x and x to 1). Every adc_bridge now has in_low equal to in_high.

@@ -29,8 +29,8 @@ sg13g2_stdcell at 1.2 V.
 
 Figures from the schematic in transistors (no layout is drawn yet), with kit devices, estimated wire loads and
 the logic in the loop through d_cosim. Each was printed by `signoff sim signoff/housnap.toml BENCH --corner C`
-while the design was closed, and `signoff run` in CI repeats every one of them. The power row counts the synthesised logic in transistors over 40 cycles, scaled to a
-conversion, which is an estimate.
+while the design was closed, and `signoff run` in CI repeats every one of them. The power row counts the
+synthesised logic in transistors over 40 cycles, scaled to a conversion, which is an estimate.
 
 | row | limit | figure | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
@@ -39,15 +39,16 @@ conversion, which is an estimate.
 | full readout | at most 2 LSB | 0.715 LSB worst of cells 1 to 6 | tt | schematic | readout bench |
 | supply | at most 2 LSB | 0, 0, 1.01 LSB | tt at -40, 27, 125 C | schematic | supply bench, 3.0 to 3.6 V |
 | power | at most 700 uW | 249 uW (125 VDDH, 124 logic estimate) | tt | schematic | power bench |
-| settling | at most 1 mV | 0.173 mV | tt | schematic | settle bench |
-| settling in 1 ns (stretch) | at most 0.5 mV | 0.276 mV | tt | schematic | settle bench |
-| tracking | at most 1.5 mV | 0.603 mV | tt | schematic | track bench |
+| settling | at most 1 mV | 0.173, 0.122, 0.223 mV | tt, slow_cold, fast_hot | schematic | settle bench |
+| settling in 1 ns (stretch) | at most 0.5 mV | 0.276, 0.225, 0.352 mV | tt, slow_cold, fast_hot | schematic | settle bench |
+| tracking | at most 1.5 mV | 0.603, 0.436, 1.19 mV | tt, slow_cold, fast_hot | schematic | track bench |
 | droop | at most 3 mV | 0.018 mV | fast_hot | schematic | droop bench |
 | droop (stretch) | at most 1 mV | 0.018 mV | fast_hot | schematic | droop bench |
 
-The corners of the sampler rows other than tt, and every row of the project's own (joining kick, comparator
-recovery, kT/C noise, level shifter at its weakest crossing), are printed by the CI run of `signoff run`. The
-joining kick is 0.80 mV at tt against its 0.7 mV and stands on the pending list. Rows not listed here are not built yet and stand in `signoff/pending` (the real-number model, its linearity and
+The project adds rows of its own from the design review and the error budget: the joining kick, comparator
+recovery (5.0 to 5.1 ns), kT/C noise from .noise (0.96 to 1.05 of kT/C), the level shifter at its weakest crossing
+(0.65 ns), ramp linearity and the mux's supply shift. The joining kick is 0.80 mV at tt (0.66 and 0.71 mV at
+slow_cold and fast_hot) against its 0.7 mV and stands on the pending list. Rows not listed here are not built yet and stand in `signoff/pending` (the real-number model, its linearity and
 agreement, the logic bench and flow, and the layout).
 
 ## Use
