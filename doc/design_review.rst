@@ -28,7 +28,8 @@ Severity is what the case threatens if left as it was.
      - risks whole circuit
      - Select from cycle 3, release at cycle 12, so the comparator has nine cycles. VRST is 20 mV or more above the
        highest input.
-     - comparator bench recovery_ns from the crossed state; capture bench cell 0 at 1.28 V not flagged.
+     - the project's row comparator_recovery (comparator bench, from the crossed state); capture bench cell 0
+       at 1.28 V not flagged.
    * - 3
      - Charge sharing with the bus gives a gain of about 0.94, so one code is 3.3 to 3.7 mV of rail, and the
        quantization line alone breaks the budget at fast_hot.
@@ -47,7 +48,8 @@ Severity is what the case threatens if left as it was.
        window add more, so 3 sigma is 0.5 to 0.65 mV, not 0.4 mV.
      - budget did not add up
      - Noise line 0.6 mV. Ramp capacitor 8 pF with doubled current, sink and mirror gates of 20 um² or more.
-     - noise_hold (kT/C against .noise) and noise_ramp benches.
+     - the project's row ktc_noise (noise_hold bench) and the noise_ramp bench, whose figures fill the error
+       budget.
    * - 6
      - A half-width dummy does not cancel the VDDH term of the bootstrapped switch's charge, which moves the held
        value 1.6 to 4 mV from 3.0 to 3.6 V.
@@ -59,7 +61,7 @@ Severity is what the case threatens if left as it was.
        with 1 to 2 um gates.
      - risks supply row
      - Select NMOS at most 1 um with a PMOS sized to cancel its charge. Each term is a budget line.
-     - mux bench vddh_shift_mv; supply bench conversion_shift figures.
+     - the project's row mux_supply_shift (mux bench); supply bench.
    * - 8
      - The kit's series resistance of the hv NMOS makes the track time constant 0.26 to 0.31 ns at slow_cold.
      - risks settling row
@@ -75,7 +77,8 @@ Severity is what the case threatens if left as it was.
      - No locked corner pairs ss and -40 C with VDDH 3.6 V and VDDL 1.08 V, where the level shifters are weakest.
      - risks every row
      - Level shifters sized at that crossing.
-     - shifter bench at slow_cold with vdd 3.6 and vddl 1.08; the other crossings run with the corner step.
+     - the project's row shifter_crossing (slow_cold with VDDH 3.6 V and VDDL 1.08 V); the other crossings are
+       listed as not run yet.
    * - 11
      - The logic in transistors over a whole conversion takes 30 to 45 CPU minutes.
      - cost
@@ -99,4 +102,5 @@ Severity is what the case threatens if left as it was.
      - risks whole circuit
      - Phases 5.5 ns wide, so a cell joins 0.5 ns after the previous one has opened and 1.5 ns before the next one
        opens.
-     - settle bench kick case with 5.5 ns phases; capture bench uses the same timing.
+     - the project's row joining_kick (settle bench with 5.5 ns phases), still open at 0.80 mV; the capture bench
+       uses the same timing.
