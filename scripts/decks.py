@@ -44,7 +44,7 @@ def supplies(vdd, vddl, iref):
     ])
 
 
-def drivers(name, source_text, vddl):
+def drivers(name, source_text):
     """A 1.2 V signal from the bench through its impedance into a kit buffer and inverter."""
     return "\n".join([
         f"v{name} {name}_source 0 {source_text}",
@@ -77,7 +77,7 @@ def capture_top(vdd, vddl, iref, mask, cosim, levels, start_time, end_time, extr
     samples, rail, phases = burst(first_sample, levels)
     lines = [supplies(vdd, vddl, iref), "* rail through its source impedance",
              f"vrail rail_source 0 {pwl(rail)}", f"rrail rail_source rail {RAIL_IMPEDANCE}", "", "* track phases"]
-    lines += [drivers(f"phase{k}", pwl(pulse_points(vddl, phases[k])), vddl) for k in range(8)]
+    lines += [drivers(f"phase{k}", pwl(pulse_points(vddl, phases[k]))) for k in range(8)]
 
     # clock, reset and start
     lines += ["", "* logic inputs",
@@ -118,10 +118,10 @@ def trim_top(vdd, vddl, iref, levels=(1.28, 0.52)):
     }
     lines = [supplies(vdd, vddl, iref), f"vrail rail_source 0 {pwl(rail)}", f"rrail rail_source rail {RAIL_IMPEDANCE}", ""]
     for k in range(8):
-        lines.append(drivers(f"phase{k}", pwl(pulse_points(vddl, phases[k])) if k < 2 else "dc 0", vddl))
+        lines.append(drivers(f"phase{k}", pwl(pulse_points(vddl, phases[k])) if k < 2 else "dc 0"))
     for name in CONTROLS:
         starts_high = name in ("bus_rst", "ramp_rst")
-        lines.append(drivers(name, pwl(pulse_points(vddl, events.get(name, []), vddl if starts_high else 0.0)), vddl))
+        lines.append(drivers(name, pwl(pulse_points(vddl, events.get(name, []), vddl if starts_high else 0.0))))
     release = cell + 500e-9
     lines += ["", dut(),
               f".meas tran bus_high find v(xdut.bus) at={cell + 150e-9:.6g}",
