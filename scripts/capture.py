@@ -7,16 +7,14 @@ from . import decks, measure, spice
 
 IREF = 5e-6
 CHECKED, LOW, HIGH = 3, 7, 0
-CELL_TIME = (12 + 256 + 18 + 1) * 10e-9
+CELL_TIME = decks.cell_time(decks.CONTROL.read_text())
 
 
 def trim(conditions, vdd=None):
     """Find the IREF that makes one count 3.125 mV at the rail, at 27 C as production test would."""
     vdd = conditions.vdd if vdd is None else vdd
     top, levels = decks.trim_top(vdd, conditions.vddl, IREF)
-    text = f"* housnap trim at {conditions.corner}\n" + conditions.header_at(temp=27, vdd=vdd)
-    text += f'.include "{conditions.netlist}"\n' + spice.hierarchy() + top
-    log = spice.run(conditions.folder, "trim", text)
+    log = spice.run(conditions.folder, "trim", conditions.deck("trim", top, temp=27, vdd=vdd))
     iref, gain, slope = decks.trim_result(log, IREF, levels)
     print(f"trim: bus gain {gain:.4f}, ramp {slope * 1e-6:.4f} V/us at {IREF * 1e6:.2f} uA, trimmed IREF {iref * 1e6:.3f} uA", flush=True)
     return iref, gain
@@ -27,12 +25,9 @@ def capture(conditions, iref, cells, name="capture", vdd=None):
     vdd = conditions.vdd if vdd is None else vdd
     mask = sum(1 << cell for cell in cells)
     levels = measure.staircase()
-    start = 700e-9
     cosim = spice.link_cosim(conditions.folder, name)
-    top, _ = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, start, start + 100e-9 + CELL_TIME * len(cells))
-    text = f"* housnap {name} at {conditions.corner}\n" + conditions.header_at(vdd=vdd)
-    text += f'.include "{conditions.netlist}"\n' + spice.hierarchy() + top
-    log = spice.run(conditions.folder, name, text, minutes=60)
+    top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, decks.READOUT_START + 100e-9 + CELL_TIME * len(cells))
+    log = spice.run(conditions.folder, name, conditions.deck(name, top, vdd=vdd), minutes=60)
     codes = measure.read_codes(log)
     if missing := [cell for cell in cells if cell not in codes]:
         raise measure.MeasureError(f"no code for cells {missing}")

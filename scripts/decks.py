@@ -1,5 +1,8 @@
 """Bench tops for the whole circuit"""
 
+import re
+from pathlib import Path
+
 from . import measure
 
 EDGE = 100e-12
@@ -12,6 +15,17 @@ SPACING = 2e-9
 # buffer, level shifter and gate fall (0.4 to 0.7 ns), so an earlier step corrupts the cell still opening.
 STEP_LEAD = 0.9e-9
 CONTROLS = [f"sel{k}" for k in range(8)] + ["bus_rst", "ramp_rst"]
+READOUT_START = 700e-9
+RAMP_HIGH, RAMP_LOW = 1.2, 0.6
+CONTROL = Path(__file__).resolve().parent.parent / "logic" / "housnap_control.sv"
+
+
+def cell_time(source):
+    """One cell's conversion time, from the sequencer's release tick and lead in the logic source."""
+    found = {name: re.search(rf"\b{name}\s*=\s*(\d+)\s*[;)]?", source) for name in ("RAMP_TICK", "LEAD")}
+    if missing := [name for name, match in found.items() if not match]:
+        raise measure.MeasureError(f"the control logic sets no {', '.join(missing)}")
+    return (int(found["RAMP_TICK"][1]) + 256 + int(found["LEAD"][1]) + 1) * measure.CLOCK_PERIOD
 
 
 def pwl(points):
@@ -44,14 +58,14 @@ def supplies(vdd, vddl, iref):
     ])
 
 
+def stdcells(name):
+    """A kit buffer and inverter that give a 1.2 V signal and its complement to a level shifter."""
+    return f"xbuf_{name} {name} {name}_pin vddl 0 sg13g2_buf_1\nxinv_{name} {name}_b {name}_pin vddl 0 sg13g2_inv_1"
+
+
 def drivers(name, source_text):
-    """A 1.2 V signal from the bench through its impedance into a kit buffer and inverter."""
-    return "\n".join([
-        f"v{name} {name}_source 0 {source_text}",
-        f"r{name} {name}_source {name}_pin 50",
-        f"xbuf_{name} {name} {name}_pin vddl 0 sg13g2_buf_1",
-        f"xinv_{name} {name}_b {name}_pin vddl 0 sg13g2_inv_1",
-    ])
+    """A 1.2 V signal from the bench through its impedance into the kit cells."""
+    return "\n".join([f"v{name} {name}_source 0 {source_text}", f"r{name} {name}_source {name}_pin 50", stdcells(name)])
 
 
 def burst(first_sample, levels):
@@ -72,9 +86,9 @@ def dut():
             "xload_comp comp_out 0 cparasitic c=5f\n")
 
 
-def capture_top(vdd, vddl, iref, mask, cosim, levels, start_time, end_time, extra=(), first_sample=500e-9):
+def capture_top(vdd, vddl, iref, mask, cosim, levels, end_time, extra=(), start_time=READOUT_START, first_sample=500e-9):
     """The capture bench: power-up, one burst, a readout of the masked cells with the logic in the loop."""
-    samples, rail, phases = burst(first_sample, levels)
+    _, rail, phases = burst(first_sample, levels)
     lines = [supplies(vdd, vddl, iref), "* rail through its source impedance",
              f"vrail rail_source 0 {pwl(rail)}", f"rrail rail_source rail {RAIL_IMPEDANCE}", "", "* track phases"]
     lines += [drivers(f"phase{k}", pwl(pulse_points(vddl, phases[k]))) for k in range(8)]
@@ -96,13 +110,13 @@ def capture_top(vdd, vddl, iref, mask, cosim, levels, start_time, end_time, extr
         f"aout [{controls}] [{' '.join(name + '_pin' for name in CONTROLS)}] to_analog",
         f".model to_analog dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise={EDGE} t_fall={EDGE}",
     ]
-    lines += [f"xbuf_{name} {name} {name}_pin vddl 0 sg13g2_buf_1\nxinv_{name} {name}_b {name}_pin vddl 0 sg13g2_inv_1" for name in CONTROLS]
+    lines += [stdcells(name) for name in CONTROLS]
     lines += ["", "* circuit", dut()]
 
     # held values before the readout
     lines += [f".meas tran held{k} find v(xdut.xarray.hold{k}) at={start_time - 10e-9:.6g}" for k in range(8)]
     lines += [*extra, f".tran 50p {end_time:.6g} 0 2n", ".end", ""]
-    return "\n".join(lines), samples
+    return "\n".join(lines)
 
 
 def trim_top(vdd, vddl, iref, levels=(1.28, 0.52)):
@@ -126,8 +140,8 @@ def trim_top(vdd, vddl, iref, levels=(1.28, 0.52)):
     lines += ["", dut(),
               f".meas tran bus_high find v(xdut.bus) at={cell + 150e-9:.6g}",
               f".meas tran bus_low find v(xdut.bus) at={cell + 350e-9:.6g}",
-              f".meas tran ramp_top when v(xdut.ramp)=1.2 fall=1 td={release:.6g}",
-              f".meas tran ramp_bottom when v(xdut.ramp)=0.6 fall=1 td={release:.6g}",
+              f".meas tran ramp_top when v(xdut.ramp)={RAMP_HIGH} fall=1 td={release:.6g}",
+              f".meas tran ramp_bottom when v(xdut.ramp)={RAMP_LOW} fall=1 td={release:.6g}",
               f".tran 50p {release + 3.2e-6:.6g} 0 2n", ".end", ""]
     return "\n".join(lines), levels
 
@@ -136,5 +150,5 @@ def trim_result(log, iref, levels):
     """The trimmed IREF, the bus gain and the untrimmed ramp slope from the trim log."""
     figures = measure.read_figures(log, ["bus_high", "bus_low", "ramp_top", "ramp_bottom"])
     gain = (figures["bus_high"] - figures["bus_low"]) / (levels[0] - levels[1])
-    slope = 0.6 / (figures["ramp_bottom"] - figures["ramp_top"])
+    slope = (RAMP_HIGH - RAMP_LOW) / (figures["ramp_bottom"] - figures["ramp_top"])
     return measure.trimmed_iref(iref, slope, gain), gain, slope

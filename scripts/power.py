@@ -7,19 +7,16 @@ LOGIC_CYCLES = 40
 
 def analog_power(conditions, iref):
     """Average power of each supply and bench pin over one conversion, logic in d_cosim."""
-    start = 700e-9
-    window = (start + 20e-9, start + 20e-9 + capture.CELL_TIME)
+    window = (decks.READOUT_START + 20e-9, decks.READOUT_START + 20e-9 + capture.CELL_TIME)
     frame = f"from={window[0]:.6g} to={window[1]:.6g}"
     extra = [f".meas tran vddh_uw avg par('-1e6*v(vddh_source)*i(vvddh)') {frame}",
              f".meas tran vddl_uw avg par('-1e6*v(vddl_source)*i(vvddl)') {frame}",
              f".meas tran iref_uw avg par('-1e6*v(iref_supply)*i(viref_supply)') {frame}",
              f".meas tran vrst_uw avg par('-1e6*v(vrst_source)*i(vvrst)') {frame}"]
     cosim = spice.link_cosim(conditions.folder, "conversion")
-    top, _ = decks.capture_top(conditions.vdd, conditions.vddl, iref, 1 << capture.CHECKED, cosim, measure.staircase(),
-                               start, window[1] + 50e-9, extra)
-    text = f"* housnap conversion power at {conditions.corner}\n" + conditions.header_at()
-    text += f'.include "{conditions.netlist}"\n' + spice.hierarchy() + top
-    log = spice.run(conditions.folder, "conversion", text, minutes=60)
+    top = decks.capture_top(conditions.vdd, conditions.vddl, iref, 1 << capture.CHECKED, cosim, measure.staircase(),
+                            window[1] + 50e-9, extra)
+    log = spice.run(conditions.folder, "conversion", conditions.deck("conversion power", top), minutes=60)
     return measure.read_figures(log, ["vddh_uw", "vddl_uw", "iref_uw", "vrst_uw"])
 
 

@@ -44,8 +44,10 @@ class Conditions:
         return text
 
 
-def hierarchy():
-    return "".join(f'.include "{ROOT / name}"\n' for name in HIERARCHY)
+    def deck(self, title, top, temp=None, vdd=None):
+        """A deck of the listed cells and the levels above them, with the bench top below."""
+        includes = "".join(f'.include "{ROOT / name}"\n' for name in HIERARCHY)
+        return f"* housnap {title} at {self.corner}\n{self.header_at(temp, vdd)}.include \"{self.netlist}\"\n{includes}{top}"
 
 
 def run(folder, name, text, minutes=40):
