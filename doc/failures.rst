@@ -97,6 +97,17 @@ Code window 25 mV high
 Bench and tool faults
 ---------------------
 
+Staircase step corrupted the opening cell
+   The capture's rail stepped 0.5 ns after each nominal phase edge, but the real sampling instant lags the phase pin by
+   the buffer, the level shifter and the gate fall. At ss and 27 C the previous cell was still conducting when the
+   rail moved, and the trim read cell 0 at 0.99 V in place of 1.26 V (bus gain 0.65), so slow_cold read cell 7 as
+   under. The rail now steps 1.1 ns after each edge, and the capture reads 0 LSB at slow_cold.
+
+Supply bench time-out
+   With its three captures one after another, the supply bench at -40 C passed signoff's 30-minute limit on a loaded
+   machine. The three captures now run in parallel, each in its own folder with one ngspice thread, and the
+   whole-circuit benches allow 60 minutes.
+
 Operating point by transient fallback (open)
    The CI run of signoff notes that the settle, track and noise_hold decks reached their operating point only by
    ngspice's transient fallback. settle and track start from a supply ramp, so their transients do not rest on it.
