@@ -1,10 +1,7 @@
 Sampler settling and kick
-.include ../analog/bootstrap_switch.spice
-.include ../analog/hold_cell.spice
-.include ../analog/hold_bank.spice
 
-* Step time and whether cell 5 joins
-.param tstep=304.5n join=1
+* Step time, rail levels before and after it, and whether cell 5 joins
+.param tstep=304.5n before=1.1 after=1.3 join=1
 
 * Supplies from a ramp
 Vvddh vddh 0 PWL(0 0 200n {vdd})
@@ -46,30 +43,37 @@ Rtrack7 track_drive7 track7 300
 Rtrack_b7 track_b_drive7 track_b7 300
 
 * Rail step through the source resistance
-Vrail rail_drive 0 PWL(0 1.1 {tstep-50p} 1.1 {tstep+50p} 1.3)
+Vrail rail_drive 0 PWL(0 {before} {tstep-50p} {before} {tstep+50p} {after})
 Rrail rail_drive rail 20
 Xrail_wire rail vss cparasitic c=100f
 
-* Bank with its readout loads
-Xbank rail hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7
-+ track0 track1 track2 track3 track4 track5 track6 track7
-+ track_b0 track_b1 track_b2 track_b3 track_b4 track_b5 track_b6 track_b7 vddh vss hold_bank
-Xmux_load0 hold0 vss cparasitic c=5f
-Xmux_load1 hold1 vss cparasitic c=5f
-Xmux_load2 hold2 vss cparasitic c=5f
-Xmux_load3 hold3 vss cparasitic c=5f
-Xmux_load4 hold4 vss cparasitic c=5f
-Xmux_load5 hold5 vss cparasitic c=5f
-Xmux_load6 hold6 vss cparasitic c=5f
-Xmux_load7 hold7 vss cparasitic c=5f
+* Mux idle as between readouts: selects off, bus held at the reset level
+Vvrst vrst_drive 0 1.32
+Rvrst vrst_drive vrst 100
+Vsel sel_drive 0 0
+Vsel_b sel_b_drive 0 PWL(0 0 200n {vdd})
+Rsel sel_drive sel 300
+Rsel_b sel_b_drive sel_b 300
+Vbus_rst bus_rst_drive 0 PWL(0 0 200n {vdd})
+Vbus_rst_b bus_rst_b_drive 0 0
+Rbus_rst bus_rst_drive bus_rst 300
+Rbus_rst_b bus_rst_b_drive bus_rst_b 300
+* Comparator input pair gate and its wire
+Xbus_load bus vss cparasitic c=10f
+
+* Sample array
+Xarray rail bus vrst track0 track1 track2 track3 track4 track5 track6 track7
++ track_b0 track_b1 track_b2 track_b3 track_b4 track_b5 track_b6 track_b7
++ sel sel sel sel sel sel sel sel sel_b sel_b sel_b sel_b sel_b sel_b sel_b sel_b bus_rst bus_rst_b vddh vss sample_array
 
 .control
-save v(hold3)
+save v(xarray.hold3)
 
 * Run each case from power-up so every cell joins from 0 V
+* Runs: step 1.5 ns and 1 ns before the sample, settled at 1.3 V with and without the join, then the same at 0.5 V
 let run = 0
-let held = vector(4)
-while run < 4
+let held = vector(6)
+while run < 6
   if run = 1
     alterparam tstep = 305n
     reset
@@ -82,19 +86,36 @@ while run < 4
     alterparam join = 0
     reset
   end
+  if run = 4
+    alterparam join = 1
+    alterparam before = 0.7
+    alterparam after = 0.5
+    reset
+  end
+  if run = 5
+    alterparam join = 0
+    reset
+  end
   tran 10p 330n
-  linearize v(hold3)
-  let held[run] = v(hold3)[(306n + 20n) / 10p]
+  linearize v(xarray.hold3)
+  let held[run] = v(xarray.hold3)[(306n + 20n) / 10p]
   let run = run + 1
 end
 
 * Report each error against the settled sample
 let error = 1e3 * abs(held[0] - held[2])
 let error_1ns = 1e3 * abs(held[1] - held[2])
-let kick = 1e3 * abs(held[2] - held[3])
+let kick_high = 1e3 * abs(held[2] - held[3])
+let kick_low = 1e3 * abs(held[4] - held[5])
+let kick = kick_high
+if kick_low > kick_high
+  let kick = kick_low
+end
 echo "held values $&held"
 echo "error_mv = $&error"
 echo "error_1ns_mv = $&error_1ns"
+echo "kick_high_mv = $&kick_high"
+echo "kick_low_mv = $&kick_low"
 echo "kick_mv = $&kick"
 .endc
 .end
