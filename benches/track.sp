@@ -1,6 +1,4 @@
 Sampler tracking linearity
-.include ../analog/bootstrap_switch.spice
-.include ../analog/hold_cell.spice
 
 .param period=30n width=5.5n edge=200p t0=300n
 
@@ -24,12 +22,21 @@ Vrail rail_drive 0 PWL(0n 0.5 356.5n 0.5 356.6n 0.55 386.5n 0.55 386.6n 0.6 416.
 Rrail rail_drive rail 20
 Xrail_wire rail vss cparasitic c=100f
 
-* Cell with its readout load
-Xcell rail hold track track_b vddh vss hold_cell
-Xmux_load hold vss cparasitic c=5f
+* Other cells held, mux idle as between readouts
+Vidle idle_drive 0 0
+Vidle_b idle_b_drive 0 PWL(0 0 200n {vdd})
+Ridle idle_drive idle 300
+Ridle_b idle_b_drive idle_b 300
+Vvrst vrst_drive 0 1.32
+Rvrst vrst_drive vrst 100
+Xbus_load bus vss cparasitic c=10f
+
+* Sample array with cell 3 tracking the staircase
+Xarray rail bus vrst idle idle idle track idle idle idle idle idle_b idle_b idle_b track_b idle_b idle_b idle_b idle_b
++ idle idle idle idle idle idle idle idle idle_b idle_b idle_b idle_b idle_b idle_b idle_b idle_b idle_b idle vddh vss sample_array
 
 .control
-save v(hold) v(rail) v(vddh)
+save v(xarray.hold3) v(rail) v(vddh)
 
 * Sample the staircase at the corner supply, then at both supply ends
 let run = 0
@@ -43,13 +50,13 @@ while run < 3
     reset
   end
   tran 10p 838n
-  linearize v(hold) v(rail) v(vddh)
+  linearize v(xarray.hold3) v(rail) v(vddh)
   let j = 0
   while j < 17
     let k = (300n + (j + 1) * 30n + 5.5n + 20n) / 10p
     let supplyv = v(vddh)[k]
     let railv = v(rail)[k]
-    let holdv = v(hold)[k]
+    let holdv = v(xarray.hold3)[k]
     echo "track_sample $&run $&supplyv $&railv $&holdv"
     let j = j + 1
   end

@@ -20,11 +20,11 @@ def trim(conditions, vdd=None):
     return iref, gain
 
 
-def capture(conditions, iref, cells, name="capture", vdd=None):
+def capture(conditions, iref, cells, name="capture", vdd=None, levels=None):
     """One power-up, burst and readout; returns the codes by cell and the held volts."""
     vdd = conditions.vdd if vdd is None else vdd
     mask = sum(1 << cell for cell in cells)
-    levels = measure.staircase()
+    levels = measure.staircase() if levels is None else levels
     cosim = spice.link_cosim(conditions.folder, name)
     top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, decks.READOUT_START + 100e-9 + CELL_TIME * len(cells))
     log = spice.run(conditions.folder, name, conditions.deck(name, top, vdd=vdd), minutes=60)

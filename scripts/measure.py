@@ -78,6 +78,14 @@ def capture_error(codes, levels, checked, low, high):
     return (corrected(codes[checked]["code"], line) - levels[checked]) / LSB, line[0]
 
 
+def window_ends(line):
+    """The lowest input that reads code 0 and the highest that reads code 255, on a correction line."""
+    slope, _ = line
+    if slope <= 0:
+        raise MeasureError(f"codes fall as the input rises ({slope * 1e3:.4f} mV per code)")
+    return corrected(-0.5, line), corrected(255.5, line)
+
+
 def worst(values):
     """The value of largest magnitude, keeping its sign."""
     values = list(values)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-HIERARCHY = ["analog/hold_cell.spice", "analog/hold_bank.spice", "analog/sample_array.spice", "analog/housnap_analog.spice"]
+# Only the level above the listed cells; the sample array and its children come in the netlist, drawn or not
+HIERARCHY = ["analog/housnap_analog.spice"]
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\(s\) aborted|Unable to open|"
                    r"could not find a valid modelname|^\s*Undefined parameter|Too (few|many) parameters", re.M)
 
@@ -50,9 +51,35 @@ class Conditions:
         return f"* housnap {title} at {self.corner}\n{self.header_at(temp, vdd)}.include \"{self.netlist}\"\n{includes}{top}"
 
 
+def definitions(text, seen=None, base=None):
+    """Every subcircuit name defined in a deck and the files it includes, with its count."""
+    counts = {} if seen is None else seen
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            counts[words[1].lower()] = counts.get(words[1].lower(), 0) + 1
+        elif keyword in (".include", ".inc") and len(words) > 1:
+            path = Path(words[1].strip('"\''))
+            if base is not None and not path.is_absolute():
+                path = base / path
+            if not path.exists():
+                raise SimulationError(f"included file {path} is missing")
+            definitions(path.read_text(errors="replace"), counts, path.parent)
+    return counts
+
+
+def defined_twice(text, base=None):
+    return sorted(name for name, count in definitions(text, base=base).items() if count > 1)
+
+
 def run(folder, name, text, minutes=40):
     """Run one deck in its own folder and return the log; any error in it fails the bench."""
     folder = Path(folder) / name
+    if twice := defined_twice(text, folder):
+        raise SimulationError(f"{name}: subcircuits defined more than once: {', '.join(twice)}")
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)

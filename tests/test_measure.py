@@ -108,3 +108,22 @@ def test_trim_scales_with_slope_and_gain():
     assert measure.trimmed_iref(5e-6, target, 0.943 / 2) == pytest.approx(2.5e-6)
     with pytest.raises(MeasureError):
         measure.trimmed_iref(5e-6, -target, 0.943)
+
+
+def test_window_ends_of_a_known_line():
+    # 3.125 mV a code with code 0 centred on 0.5 V
+    low, high = measure.window_ends((3.125e-3, 0.5))
+    assert low == pytest.approx(0.5 - 1.5625e-3)
+    assert high == pytest.approx(0.5 + 255.5 * 3.125e-3)
+
+
+def test_window_ends_from_two_cells_in_either_order():
+    line = measure.two_point(250, 1.28, 5, 0.52)
+    swapped = measure.two_point(5, 0.52, 250, 1.28)
+    assert measure.window_ends(line) == pytest.approx(measure.window_ends(swapped))
+    assert measure.window_ends(line)[0] < 0.52 < 1.28 < measure.window_ends(line)[1]
+
+
+def test_window_ends_of_a_falling_line_fail():
+    with pytest.raises(MeasureError):
+        measure.window_ends((-3.125e-3, 1.3))

@@ -1,0 +1,37 @@
+"""Window ends at the corner"""
+
+from . import capture, measure, spice
+
+ENDS = (1.295, 0.505)
+CELLS = (capture.HIGH, capture.LOW)
+
+
+def main():
+    conditions = spice.Conditions()
+
+    # capture both ends of the range on the correction cells
+    iref, _ = capture.trim(conditions)
+    levels = measure.staircase(*ENDS)
+    codes, _, _ = capture.capture(conditions, iref, list(CELLS), "window", levels=levels)
+    flagged = []
+    for cell in CELLS:
+        entry = codes[cell]
+        flags = "over" if entry["over"] else "under" if entry["under"] else "none"
+        print(f"cell {cell} at {levels[cell]:.3f} V: code {entry['code']}, flag {flags}")
+        print(f"code_cell{cell} = {entry['code']}")
+        if entry["over"] or entry["under"]:
+            flagged.append(cell)
+    print(f"flagged_cells = {len(flagged)}")
+
+    # locate the window on the line through both ends
+    if flagged:
+        print(f"window ends not located: cells {flagged} read a flag")
+        return
+    line = measure.two_point(codes[CELLS[0]]["code"], levels[CELLS[0]], codes[CELLS[1]]["code"], levels[CELLS[1]])
+    low, high = measure.window_ends(line)
+    print(f"window_low_v = {low:.5f}")
+    print(f"window_high_v = {high:.5f}")
+
+
+if __name__ == "__main__":
+    spice.guarded(main, "window")
