@@ -55,7 +55,9 @@ agreement, the logic bench and flow, and the layout).
 
 ```
 make capture     # capture and convert cells 0, 3 and 7 at typical; prints a table and writes doc/capture_tt.png
-make test        # build, unit tests, then signoff run signoff/housnap.toml
+make test        # build, unit tests, the own rule check, then signoff run signoff/housnap.toml
+make rules       # the own rule check of build/layout/sample_array.gds
+make coupling    # extracts the sample array and prints the coupling into each hold node
 ```
 
 `make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. The plots
@@ -67,6 +69,45 @@ read_slang, and `signoff`, the sign-off command that judges the benches against 
 under `$PDK_ROOT` (ihp-sg13g2). `.ci/run` installs the Python and system packages that it uses and checks that the
 others are present. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
+
+## Own checks of the drawn sample array
+
+`scripts/rules.py GDS [CELL]` measures two of the kit's rules on a GDS of your choice, flattened from the named
+cell (or the only top cell). It prints each violation with its rule, layer and place in um, then a count for each
+rule, and exits non-zero on any violation and on a file or cell that it cannot read. The rule names and values are
+those of the SG13G2 layout rules of the kit (sections 5.16, 5.17, 5.25 and 7.2), which the kit's KLayout deck
+repeats.
+
+| rule | layer | space or distance | applies beside or to |
+| --- | --- | --- | --- |
+| LU.b | N+ Activ outside NWell | at most 20 um from a substrate tie | every point of the N+ area |
+| M1.e | Metal1 | at least 0.22 um | a line wider than 0.3 um, run above 1 um |
+| M2.e to M5.e | Metal2 to Metal5 | at least 0.24 um | a line wider than 0.39 um, run above 1 um |
+| M1.f, M2.f to M5.f | Metal1 to Metal5 | at least 0.6 um | a line wider than 10 um, run above 10 um |
+| TM2.bR | TopMetal2 | at least 5 um | a line wider than 5 um, run above 50 um, outside IND |
+
+The layers are derived as in the kit's deck. An N+ area is Activ (1/0) under neither pSD (14/0) nor nSD block
+(7/21), and a substrate tie is Activ under pSD, both in pwell, which is everything outside NWell (31/0), PWell block
+(46/21) and the rim of digisub (60/0). The metals are the drawing layers 8, 10, 30, 50, 67 and 134 (purpose 0). The
+ties are grown by a polygon inside a 20 um circle, so LU.b errs on the strict side by at most 5 nm. The spacing is
+measured without shielding. Note that the kit's deck shields, and in a run of its metal1 table on two 0.5 um Metal1
+lines 0.21 um apart over 5 um it reported no M1.e error, which this check does report.
+
+`scripts/coupling.py NETLIST` reads the extracted sample array and sums, for each hold node, the capacitance to the
+other cells' track, track_b, select and sel_b wires, boosted gates and boost capacitor plates. It prints each class
+in aF and as a held-value shift for its swing over the hold capacitance (1 pF plus the extracted capacitance on the
+node).
+
+| class | nets of cell j | swing |
+| --- | --- | --- |
+| control wires | trackj, track_bj, selj, sel_bj | 3.3 V |
+| boosted gate, boost capacitor top plate | xbank_xcellj_xswitch_gate, _top | 3.9 V |
+| boost capacitor bottom plate | xbank_xcellj_xswitch_bottom | 1.3 V |
+
+Each swing is taken in one direction, so the shifts are upper bounds. For every cell the script then adds up the
+shift from the cells sampled after it (their track, track_b, gate and plates, which move when they go to hold), and
+prints `coupling_residue_mv`, what remains at cell 3 after the straight line through cells 0 and 7 is taken off.
+It fails on a missing file, subcircuit, hold node or net, and on a capacitor line that it cannot read.
 
 ## Ports
 
@@ -110,6 +151,8 @@ simulation, so the project checks these:
 - `tests/test_netlists.py` reads every file under analog/ and fails on any element that is not an hv MOS, cap_cmim
   or cparasitic of the kit or one of the project's own subcircuits, on m= on an own subcircuit, and on junction areas
   set by hand.
+- `make test` runs the own rule check (`make rules`) on the drawn sample array before `signoff run`. It fails while
+  build/layout/sample_array.gds is missing.
 - The command benches (capture, readout, supply, power) build their decks from `$SIGNOFF_HEADER` and
   `$SIGNOFF_NETLIST`, run ngspice, and exit non-zero on any ngspice error, on a failed measure and on a missing or
   unreadable code. Their figures are parsed from the simulation logs by `scripts/measure.py`, which has its own tests.
