@@ -10,4 +10,10 @@ Xcell4 rail hold4 track4 track_b4 vddh vss hold_cell
 Xcell5 rail hold5 track5 track_b5 vddh vss hold_cell
 Xcell6 rail hold6 track6 track_b6 vddh vss hold_cell
 Xcell7 rail hold7 track7 track_b7 vddh vss hold_cell
+
+* End dummies on the rail
+* The hold capacitors at each end match the outer cells' surroundings. On the rail they add 2 pF of local charge,
+* so the charge that a switch returns to the rail at turn-off no longer depends on how many neighbours track.
+Xend_low rail vss cap_cmim w=25.82u l=25.82u
+Xend_high rail vss cap_cmim w=25.82u l=25.82u
 .ends hold_bank

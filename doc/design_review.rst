@@ -1,10 +1,12 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any design work by engineers who had no part in it and had only the requirements and
-the plan. They worked concrete cases by reading the kit's model files and by arithmetic, without simulation, so every
-number in the failing cases is an estimate until a bench confirms it. A second reading of the plan added case 14.
-Severity is what the case threatens if left as it was.
+The plan was reviewed before any design work by reading, with only the requirements and the plan at hand, by
+readers who had no part in it. They worked concrete cases by reading the kit's model files and by arithmetic,
+without simulation, so every number in the failing cases is an estimate until a bench confirms it. A second reading
+of the plan added case 14. A third reading, after the first circuit had landed, took the window trim, the drawn
+core, the model and the logic where they meet what exists, and added cases 15 to 22. Case 18 rests on a transient
+run of the settle bench at fast_hot as well. Severity is what the case threatens if left as it was.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +106,50 @@ Severity is what the case threatens if left as it was.
        opens.
      - the project's row joining_kick (settle bench with 5.5 ns phases), still open at 0.80 mV; the capture bench
        uses the same timing.
+   * - 15
+     - The drawn core's children live in other files, which LVS does not read, and the whole-circuit decks
+       included the drawn levels after the netlist, so the extracted array would be defined twice.
+     - fails LVS and every whole-circuit row
+     - The children are listed as schematic-only cells of the sample array's configuration, the decks include
+       only the analog top, and every command bench lists the sample array.
+     - LVS of signoff/sample_array.toml; scripts/spice.py refuses a deck that defines a subcircuit in two files,
+       with tests in tests/test_decks.py.
+   * - 16
+     - 256 codes of 3.125 mV span exactly 0.5 to 1.3 V, so one end always reads a flag, and at slow_cold the codes
+       span only 791 to 797 mV.
+     - a row that could not be met as written
+     - The window-end row puts 0.505 V and 1.295 V on cells 0 and 7 at every corner, after the production trim.
+     - the project's row window_ends (window bench), which also prints the window's ends.
+   * - 17
+     - A linearity sweep over 0.5 to 1.3 V misses the end transitions where the window lies outside the range.
+     - risks the linearity row
+     - The model's sweep runs until both flags appear, with the IREF of its own trim at 27 C.
+     - the linearity bench, which comes with the model.
+   * - 18
+     - Device stress was held at exactly the supply, and a run at fast_hot showed 4.33 V for about 45 ps across
+       the boost capacitor's top plate and the switch gate at each track start.
+     - a row that could not be met as written, device reliability
+     - Two rows at VDDH 3.6 V: steady state at most VDDH and edges at most 3.96 V, with the largest excursion printed.
+     - the project's rows stress_steady and stress_edge (stress bench) at slow_cold and fast_hot.
+   * - 19
+     - Later cells' falling phases and boosted gates couple into earlier held values, and cell 7 has none after it,
+       so correction from cells 0 and 7 leaves 6/7 of one edge's shift at cell 3.
+     - risks whole circuit once extracted
+     - Hold nodes are drawn away from other cells' control wires, and coupling is its own budget line.
+     - make coupling prints each hold node's extracted coupling and the residue at cell 3; whole_circuit on the
+       extracted array.
+   * - 20
+     - A preset of the hold capacitors shrinks the kick at 1.3 V and grows it at 0.5 V.
+     - a fix that could pass its row and fail in use
+     - The kick is measured at both ends of the range, and no preset is used.
+     - settle bench kick_high_mv and kick_low_mv, with joining_kick on the larger.
+   * - 21
+     - The plan gave 2.78 us a cell from a lead of 10 counts, and the logic uses 18.
+     - clarity
+     - The timing figures are taken from the logic, 2.87 us a cell and 23 us a readout.
+     - tests/test_decks.py derives the cell time from the logic source; the datasheet's timing table comes with it.
+   * - 22
+     - The droop bench loaded each hold node with 5 fF, without the mux gate, its leakage or the swinging bus.
+     - the droop row judged on less than the circuit
+     - The droop bench instantiates the sample array and reads the other cells over the 25 us.
+     - droop and droop_1mv on the extracted array at fast_hot.

@@ -27,6 +27,22 @@ Pedestal slope against VDDH (open)
    the budget's 1.7 mV/V. The dummy can centre the slope over the range but not flatten it, because the main switch's
    share of channel charge changes with the rail level. The supply bench shows what reaches the code.
 
+Joining kick was the neighbours' share of the turn-off charge
+   With the settle bench on the sample array and its real mux, a cell joining 1.5 ns before cell 3 opens moved
+   cell 3's sample by 0.89 mV at 1.3 V and 0.90 mV at 0.5 V (settle, kick_high_mv and kick_low_mv at tt), against
+   the project's 0.7 mV. Waveforms of cell 3 showed only 0.1 mV left of the join itself at the phase edge. The rest
+   appears while its gate falls: with one more cell tracking, the rail side of the opening switch holds more
+   capacitance through the neighbours' switches, so less of the switch's own charge returns to the hold node. The
+   move does not scale with the rail level because the bootstrapped channel charge does not.
+
+   Attempt 1, a slower gate fall (gate_cascode and gate_off 2 um in place of 4 um), gave 0.96 mV at 1.3 V, so the
+   split does not settle towards the rail side within the fall. Attempt 2 put local charge on the rail: a capacitor
+   from rail to vss of 1 pF gave 0.59 mV and 3 pF 0.18 mV at 1.3 V (hand-run copies of the settle deck at tt,
+   without the 0.5 V case). With 2 pF the full settle bench gave 0.33 mV at 1.3 V and 0.62 mV at 0.5 V, and
+   settling in 1 ns rose from 0.27 to 0.43 mV, so 3 pF (0.59 mV in 1 ns) was not taken. The fix places the two end
+   dummies of the hold capacitors, 1 pF each, on the rail: joining_kick is 0.60 mV at slow_cold and 0.56 mV at
+   fast_hot (settle bench, schematic), with settling 0.11 and 0.21 mV and settling in 1 ns 0.44 and 0.48 mV.
+
 Gate oxide at switching edges (open)
    On an earlier sizing the recharge PMOS, pgate_high, pgate_low and bottom_early saw up to 3.67 V for about 100 ps at
    the edges with VDDH 3.3 V, and about 0.3 V more is expected at 3.6 V. The steady state stays at or below VDDH.

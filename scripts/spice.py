@@ -51,28 +51,38 @@ class Conditions:
         return f"* housnap {title} at {self.corner}\n{self.header_at(temp, vdd)}.include \"{self.netlist}\"\n{includes}{top}"
 
 
-def definitions(text, seen=None, base=None):
-    """Every subcircuit name defined in a deck and the files it includes, with its count."""
-    counts = {} if seen is None else seen
+def definitions(text, source="deck", base=None, found=None):
+    """Every subcircuit defined in a deck and the files it includes, as name: [(file, body), ...]."""
+    found = {} if found is None else found
+    name, body = None, []
     for line in text.splitlines():
         words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
+        keyword = words[0].lower() if words else ""
         if keyword == ".subckt" and len(words) > 1:
-            counts[words[1].lower()] = counts.get(words[1].lower(), 0) + 1
+            name, body = words[1].lower(), [line.strip()]
+        elif keyword.startswith(".ends") and name:
+            found.setdefault(name, []).append((source, "\n".join(body + [line.strip()])))
+            name = None
+        elif name:
+            body.append(line.strip())
         elif keyword in (".include", ".inc") and len(words) > 1:
             path = Path(words[1].strip('"\''))
             if base is not None and not path.is_absolute():
                 path = base / path
             if not path.exists():
                 raise SimulationError(f"included file {path} is missing")
-            definitions(path.read_text(errors="replace"), counts, path.parent)
-    return counts
+            definitions(path.read_text(errors="replace"), str(path), path.parent, found)
+    return found
 
 
 def defined_twice(text, base=None):
-    return sorted(name for name, count in definitions(text, base=base).items() if count > 1)
+    """Subcircuits defined in two files, or twice with different bodies.
+
+    signoff writes each listed cell with its whole hierarchy, so its netlist repeats a child word for word
+    inside every parent. Only those exact repeats within one file pass.
+    """
+    return sorted(name for name, places in definitions(text, base=base).items()
+                  if len({source for source, _ in places}) > 1 or len({body for _, body in places}) > 1)
 
 
 def run(folder, name, text, minutes=40):

@@ -55,8 +55,12 @@ def test_cell_time_without_lead_fails():
 def assembled(tmp_path, monkeypatch, cells):
     """A capture deck assembled as signoff would give it, with the listed cells in the netlist."""
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((spice.ROOT / "analog" / f"{cell}.spice").read_text() for cell in cells
-                               if (spice.ROOT / "analog" / f"{cell}.spice").exists()))
+    # write each cell with its whole hierarchy, as signoff does
+    own = {cell: (spice.ROOT / "analog" / f"{cell}.spice").read_text() for cell in cells
+           if (spice.ROOT / "analog" / f"{cell}.spice").exists()}
+    below = {"hold_cell": ["bootstrap_switch"], "hold_bank": ["bootstrap_switch", "hold_cell"],
+             "sample_array": ["bootstrap_switch", "hold_cell", "hold_bank", "readout_mux"]}
+    netlist.write_text("".join(own[child] for cell in own for child in below.get(cell, []) + [cell]))
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=3.3\n")
     for key, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_NETLIST": netlist, "SIGNOFF_HEADER": header,
@@ -77,7 +81,7 @@ def test_every_subcircuit_is_defined_once(tmp_path, monkeypatch):
     found = spice.definitions(text)
     assert spice.defined_twice(text) == []
     for name in ("sample_array", "hold_bank", "hold_cell", "bootstrap_switch", "readout_mux", "housnap_analog"):
-        assert found.get(name) == 1, name
+        assert len({source for source, _ in found[name]}) == 1, name
 
 
 def test_a_drawn_level_included_again_is_found(tmp_path, monkeypatch):
@@ -89,3 +93,10 @@ def test_a_drawn_level_included_again_is_found(tmp_path, monkeypatch):
 def test_a_missing_include_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.definitions(f'.include "{tmp_path / "absent.spice"}"\n')
+
+
+def test_a_changed_repeat_in_the_netlist_is_found(tmp_path, monkeypatch):
+    text = assembled(tmp_path, monkeypatch, capture_cells())
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist.read_text() + (spice.ROOT / "analog" / "hold_cell.spice").read_text().replace("25.82u", "25u"))
+    assert spice.defined_twice(text) == ["hold_cell"]
