@@ -40,8 +40,18 @@ Joining kick was the neighbours' share of the turn-off charge
    from rail to vss of 1 pF gave 0.59 mV and 3 pF 0.18 mV at 1.3 V (hand-run copies of the settle deck at tt,
    without the 0.5 V case). With 2 pF the full settle bench gave 0.33 mV at 1.3 V and 0.62 mV at 0.5 V, and
    settling in 1 ns rose from 0.27 to 0.43 mV, so 3 pF (0.59 mV in 1 ns) was not taken. The fix places the two end
-   dummies of the hold capacitors, 1 pF each, on the rail: joining_kick is 0.60 mV at slow_cold and 0.56 mV at
-   fast_hot (settle bench, schematic), with settling 0.11 and 0.21 mV and settling in 1 ns 0.44 and 0.48 mV.
+   dummies of the hold capacitors, 1 pF each, on the rail: joining_kick is 0.62, 0.60 and 0.56 mV at tt, slow_cold
+   and fast_hot (settle bench, schematic), with settling 0.16, 0.11 and 0.21 mV and settling in 1 ns 0.43, 0.44
+   and 0.48 mV. The larger figure is now the one at 0.5 V.
+
+Cell-to-cell mismatch over its budget line (open)
+   Eight cells taking one 0.9 V rail in turn, over five fixed-seed samples at tt, spread by 0.45 to 0.65 mV, and cell 3
+   departs from the line through cells 0 and 7 by up to 0.39 mV (mismatch bench, schematic), against the budget's
+   0.2 mV. Hand-run copies of the worst sample with mismatch left on one group of devices at a time gave a
+   cell-to-cell sigma of 0.13 mV from the sampling switch alone, 0.12 mV from the dummy, 0.03 mV from the rest of
+   the bootstrap circuit and 0.006 mV from the capacitors. The charge that a threshold mismatch moves grows with the
+   square root of the gate area, so a larger switch or dummy makes it worse, and only a larger hold capacitor would
+   divide it. The whole circuit over the same kind of samples stays within 0.57 LSB.
 
 Gate oxide at switching edges (open)
    On an earlier sizing the recharge PMOS, pgate_high, pgate_low and bottom_early saw up to 3.67 V for about 100 ps at
