@@ -27,7 +27,4 @@ Xsel_p7 bus sel_b7 hold7 vddh sg13_hv_pmos w=1.5u l=0.45u
 Xreset_n bus bus_rst vrst vss sg13_hv_nmos w=0.5u l=0.45u
 Xreset_p bus bus_rst_b vrst vddh sg13_hv_pmos w=0.5u l=0.45u
 
-* Bus wire
-* 5 fF assumes the nine gates sit together beside the comparator and the long runs stay on the hold side
-Xbus_wire bus vss cparasitic c=5f
 .ends readout_mux

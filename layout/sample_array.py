@@ -1,0 +1,472 @@
+"""housnap sample array: eight bootstrapped hold cells on one rail strap, and the readout mux.
+
+Run headless with the kit's PCells:
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sample_array.py
+writes build/layout/sample_array.gds (top cell sample_array).
+
+Drawn from analog/bootstrap_switch.spice at commit 28ae910, hold_cell, hold_bank and readout_mux.
+
+Floorplan, all in um. Cell k's column is x in [k*P, (k+1)*P]; from the bottom edge up:
+  strap row   y 1.0-6.4   the rail strap (Metal2, 3 and 4) over the main switch, bottom_switch and bottom_early
+  switch row  y 6.4-18.9  the boost capacitor (west) with the dummy under it, the other switch devices (east)
+  cap row     y 20.6-47.6 the hold capacitors on one VSS Metal5 plate, a dummy capacitor beyond each end;
+                          under the plate, the hold wires on Metal3 run to the mux under cells 3 and 4
+Each hold node leaves its switch only by its own stack (between its boost capacitor and its hold capacitor) and
+then runs under the VSS plate, where it meets no other cell's track, track_b, select wire, gate or boost plate.
+
+Rail resistance, counted with the kit's worst sheet and via resistances (SG13G2 process specification, 2.13 and
+2.14: Metal2-4 103 mohm/sq, Via1 20 ohm per via, Cont 22 ohm per contact):
+  strap, Metal2+3+4 in parallel, 5.4 um wide, from the pin at x = 4P to cell 0's or 7's switch at 3.5P + 2 =
+  98 um: 98 / 5.4 = 18.1 squares x 0.103 / 3 = 0.62 ohm
+  Via1 from the strap onto the main switch's three rail strips: 3 x 2 x 11 = 66 vias, 20 / 66 = 0.30 ohm
+  strap to the rail strips: 0.92 ohm from the pin to the farthest switch's source metal (0.55 ohm typical)
+  the strips' 3 x 14 contacts add 0.52 ohm at most (0.40 typical) inside the device: 1.44 ohm in all, under 2 ohm.
+"""
+
+import os
+
+import klayout.db as db
+
+OUT = os.environ.get("SAMPLE_ARRAY_GDS", "build/layout/sample_array.gds")
+
+# Every device size, by the schematic's instance names (PCell, w, l, fingers).
+SIZES = {
+    "Xmain":          ("nmosHV", "20u", "0.45u", 4),
+    "Xdummy":         ("nmosHV", "7u", "0.45u", 2),
+    "Xboost":         ("cmim", "16.33u", "16.33u", 1),
+    "Xcharge":        ("pmosHV", "2u", "0.45u", 1),
+    "Xbottom_reset":  ("nmosHV", "2u", "0.45u", 1),
+    "Xtop_switch":    ("pmosHV", "6u", "0.45u", 2),
+    "Xbottom_switch": ("nmosHV", "4u", "0.45u", 1),
+    "Xbottom_early":  ("nmosHV", "0.6u", "0.45u", 1),
+    "Xpgate_high":    ("pmosHV", "1u", "0.45u", 1),
+    "Xpgate_low":     ("nmosHV", "3u", "0.45u", 1),
+    "Xgate_cascode":  ("nmosHV", "4u", "0.45u", 1),
+    "Xgate_off":      ("nmosHV", "4u", "0.45u", 1),
+    "Xhold":          ("cmim", "25.82u", "25.82u", 1),
+    "Xsel_n":         ("nmosHV", "0.5u", "0.45u", 1),
+    "Xsel_p":         ("pmosHV", "1.5u", "0.45u", 1),
+    "Xreset_n":       ("nmosHV", "0.5u", "0.45u", 1),
+    "Xreset_p":       ("pmosHV", "0.5u", "0.45u", 1),
+}
+
+P = 27.5          # cell pitch
+CELLS = 8
+
+# GDS layers
+ACT, POLY, CONT, M1, V1, M2, V2, M3, V3, M4, V4, M5, TV1, TM1 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), \
+    (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
+NWELL, TGO = (31, 0), (44, 0)
+METALS = [M1, M2, M3, M4, M5]
+VIAS = [V1, V2, V3, V4]
+
+ly = db.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("sample_array")
+pcells = {}
+
+
+def nm(v):
+    return int(round(v * 200)) * 5  # um to nm on the 5 nm grid
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(ly.layer(*layer)).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def wire(layer, x1, y1, x2, y2, w):
+    """A straight wire of width w from (x1, y1) to (x2, y2), square ends reaching w/2 past both points."""
+    rect(layer, min(x1, x2) - w / 2, min(y1, y2) - w / 2, max(x1, x2) + w / 2, max(y1, y2) + w / 2)
+
+
+def path(layer, points, w):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        wire(layer, x1, y1, x2, y2, w)
+
+
+def via(lo, hi, x, y):
+    """Vias from metal index lo to hi (1 = Metal1 ... 5 = Metal5) at (x, y), with pads that meet every enclosure and area."""
+    for n in range(lo, hi):
+        rect(VIAS[n - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for n in range(lo, hi + 1):
+        half = 0.155 if n == 1 else 0.19
+        rect(METALS[n - 1], x - half, y - half, x + half, y + half)
+
+
+def pcell(key, x, y, rot=0, **more):
+    kind, w, l, ng = SIZES[key]
+    params = {"w": w, "l": l} | ({"ng": str(ng)} if kind != "cmim" else {}) | more
+    name = (kind, tuple(sorted(params.items())))
+    if name not in pcells:
+        pcells[name] = ly.create_cell(kind, "SG13_dev", params)
+    top.insert(db.CellInstArray(pcells[name].cell_index(), db.Trans(rot, False, nm(x), nm(y))))
+    return pcells[name]
+
+
+def tie(kind, x, y):
+    """A 1 um square ptap1 or ntap1 at (x, y), lower left corner of its Activ."""
+    name = (kind, ())
+    if name not in pcells:
+        pcells[name] = ly.create_cell(kind, "SG13_dev", {"w": "1u", "l": "1u"})
+    top.insert(db.CellInstArray(pcells[name].cell_index(), db.Trans(nm(x), nm(y))))
+
+
+def um(text):
+    return float(text.rstrip("u"))
+
+
+class Mos:
+    """A MOS PCell placed with its Activ's lower left corner at (x, y); its fingers stand upright."""
+
+    def __init__(self, key, x, y):
+        kind, w, l, ng = SIZES[key]
+        self.x, self.y, self.ng, self.wf = x, y, ng, um(w) / ng
+        self.top = y + self.wf
+        pcell(key, x, y)
+        pitch = 0.3 + um(l) + 0.08 * 0  # contact strip 0.16 + 2 x 0.11 space + l: 0.83 um at l = 0.45 um
+        pitch = 0.38 + um(l)
+        self.strips = [x + 0.15 + pitch * i for i in range(ng + 1)]           # centres of the S/D Metal1 strips
+        self.fingers = [x + 0.34 + pitch * i + um(l) / 2 for i in range(ng)]  # centres of the gate fingers
+        self.right = x + 0.3 + pitch * ng
+
+    def gate(self, side="N", bar=False):
+        """Contacts on each finger beyond the Activ on one side, with Metal1 pads (joined by a Metal1 bar if bar)."""
+        if side == "N":
+            p1, p2, c1, c2, m1, m2 = self.top, self.top + 0.495, self.top + 0.26, self.top + 0.42, self.top + 0.185, self.top + 0.495
+        else:
+            p1, p2, c1, c2, m1, m2 = self.y - 0.495, self.y, self.y - 0.42, self.y - 0.26, self.y - 0.495, self.y - 0.185
+        for fx in self.fingers:
+            rect(POLY, fx - 0.225, p1, fx + 0.225, p2)
+            rect(CONT, fx - 0.08, c1, fx + 0.08, c2)
+            rect(M1, fx - 0.15, m1, fx + 0.15, m2)
+        if self.ng > 1:
+            rect(POLY, self.fingers[0] - 0.225, p1 + (0.18 if side == "N" else 0.135), self.fingers[-1] + 0.225, p2 - (0 if side == "N" else 0.18))
+            if bar:
+                rect(M1, self.fingers[0] - 0.15, m1, self.fingers[-1] + 0.15, m2)
+        return (self.fingers[0], (m1 + m2) / 2)
+
+    def extend(self, i, y, w=0.16):
+        """Run strip i's Metal1 on to y."""
+        s = self.strips[i]
+        rect(M1, s - w / 2, min(y, self.y), s + w / 2, max(y, self.top))
+
+    def tap(self, i, y, lo=1, hi=2):
+        """A via stack on strip i at height y."""
+        via(lo, hi, self.strips[i], y)
+
+
+def label(metal, text, x, y, w=0.4, h=0.4):
+    """A port label as the kit's LVS reads it: text on the metal's label purpose 25 over a pin shape (purpose 2)."""
+    rect((metal[0], 2), x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    rect(metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    top.shapes(ly.layer(metal[0], 25)).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Vertical plan
+STRAP = (1.0, 6.4)           # rail strap, Metal2-4
+MAIN_Y = 1.5                 # Activ bottom of the main switch
+ROW_TOP = 6.5                # Activ top of the strap row
+VDDH_Y = (7.2, 7.7)          # VDDH line, Metal4
+BOOST_Y = 1.2                # boost MIM bottom
+NMOS_Y = 8.6                 # Activ bottom of the switch's NMOS row
+PMOS_Y = 14.6                # Activ bottom of the switch's PMOS row
+HOLD_STACK = (8.5, 20.05)    # hold node: Metal5 island and TopVia1 between the boost and hold capacitors
+PLATE = (20.6, 47.62)        # VSS Metal5 plate of the hold capacitors
+HOLD_Y = 21.2                # hold MIM bottom
+TOP_EDGE = 48.2
+TRACKS = [21.7, 22.4, 23.1, 23.8]   # hold wires under the plate, south to north
+
+
+def switch(k):
+    """Cell k's bootstrapped switch, its wiring and its ties; returns the x of its hold stack."""
+    o = k * P
+
+    # Strap row: main switch, bottom_switch and bottom_early, their rail strips under the strap.
+    main = Mos("Xmain", o + 9.5, MAIN_Y)
+    bsw = Mos("Xbottom_switch", o + 14.0, ROW_TOP - um(SIZES["Xbottom_switch"][1]))
+    bearly = Mos("Xbottom_early", o + 15.7, ROW_TOP - um(SIZES["Xbottom_early"][1]))
+    for i in (0, 2, 4):
+        s = main.strips[i]
+        rect(M1, s - 0.31, main.y, s + 0.31, main.top)
+        for j in range(11):
+            for dx in (-0.205, 0.205):
+                rect(V1, s + dx - 0.095, main.y + 0.2 + 0.41 * j - 0.095, s + dx + 0.095, main.y + 0.2 + 0.41 * j + 0.095)
+    for dev, i in ((bsw, 0), (bearly, 1)):
+        s = dev.strips[i]
+        rect(M1, s - 0.145, dev.y, s + 0.145, dev.top)
+        n = max(1, int((dev.wf - 0.4) / 0.41) + 1)
+        for j in range(n):
+            yv = dev.top - 0.3 - 0.41 * j
+            rect(V1, s - 0.095, yv - 0.095, s + 0.095, yv + 0.095)
+    # Main gate: contacts on a poly bar beyond the rail strips, joined on Metal2 with bottom_switch's gate.
+    gy = main.top + 0.34
+    rect(POLY, main.x, main.top + 0.18, main.right, main.top + 0.5)
+    for i in (0, 2, 4):
+        s = main.strips[i]
+        rect(CONT, s - 0.08, gy - 0.08, s + 0.08, gy + 0.08)
+        rect(M1, s - 0.15, main.top + 0.185, s + 0.15, main.top + 0.495)
+        rect(V1, s - 0.095, gy - 0.095, s + 0.095, gy + 0.095)
+    bsw.gate("N")
+    fx = bsw.fingers[0]
+    rect(V1, fx - 0.095, gy - 0.095, fx + 0.095, gy + 0.095)
+    rect(M2, main.strips[0] - 0.15, gy - 0.15, fx + 0.15, gy + 0.15)
+    rect(V2, fx - 0.6 - 0.095, gy - 0.095, fx - 0.6 + 0.095, gy + 0.095)
+    gate_x = o + 27.15
+    rect(M3, fx - 0.75, gy - 0.15, gate_x + 0.15, gy + 0.15)                     # gate run east to the zone
+    rect(V2, gate_x - 0.095, gy - 0.095, gate_x + 0.095, gy + 0.095)
+    rect(M2, gate_x - 0.15, gy - 0.15, gate_x + 0.15, 16.15)                       # gate riser at the east edge
+
+    # Hold: main's hold strips and the dummy's strips on one Metal1 bar, then up the riser to the hold stack.
+    hx = o + HOLD_STACK[0]
+    dummy = Mos("Xdummy", o + 6.2, 8.3)
+    for i in (1, 3):
+        main.extend(i, 7.65)
+    for i in range(3):
+        dummy.extend(i, 7.35)
+    rect(M1, dummy.strips[0] - 0.08, 7.35, main.strips[3] + 0.08, 7.65)
+    via(1, 2, hx, 7.5)
+    rect(M2, hx - 0.15, 7.5, hx + 0.15, HOLD_STACK[1])
+    via(2, 5, hx, HOLD_STACK[1])
+    rect(TV1, hx - 0.21, HOLD_STACK[1] - 0.21, hx + 0.21, HOLD_STACK[1] + 0.21)
+    rect(M5, hx - 0.31, HOLD_STACK[1] - 0.31, hx + 0.31, HOLD_STACK[1] + 0.31)
+    rect(TM1, hx - 0.82, HOLD_STACK[1] - 0.82, hx + 0.82, HOLD_Y + 0.6)
+
+    # Dummy gate (pgate) on Metal3 east to pgate_low's drain.
+    dg = dummy.gate("N", bar=True)
+    dgx = (dummy.fingers[0] + dummy.fingers[1]) / 2
+    via(1, 3, dgx, dg[1])
+    pgl = Mos("Xpgate_low", o + 19.6, NMOS_Y)
+    rect(M3, dgx, dg[1] - 0.15, pgl.strips[0] + 0.15, dg[1] + 0.15)
+
+    # Bottom: bottom_switch's and bottom_early's drains up into the boost plate.
+    bsw.extend(1, 7.65)
+    bearly.extend(0, 7.65)
+    rect(M1, bsw.strips[1] - 0.08, 7.35, bearly.strips[0] + 0.08, 7.65)
+    rect(M1, o + 15.3, 7.35, o + 15.6, 8.55)
+    via(1, 5, o + 15.45, 8.4)
+
+    # Tracks: Metal1 from the bottom edge under the strap.
+    tx, tbx = o + 19.0, o + 22.3
+    rect(M1, tx - 0.15, 0, tx + 0.15, NMOS_Y - 0.185)
+    rect(M1, tbx - 0.15, 0, tbx + 0.15, NMOS_Y - 0.185)
+    label(M1, f"track{k}", tx, 0.25, 0.3, 0.5)
+    label(M1, f"track_b{k}", tbx, 0.25, 0.3, 0.5)
+    eg = bearly.gate("N")
+    rect(V1, eg[0] - 0.095, gy - 0.095, eg[0] + 0.095, gy + 0.095)
+    rect(V1, tx - 0.095, gy - 0.095, tx + 0.095, gy + 0.095)
+    rect(M2, eg[0] - 0.15, gy - 0.15, tx + 0.15, gy + 0.15)
+
+    # Switch NMOS row: pgate_low [pgate | bottom] bottom_reset [bottom | vss] gate_off [vss | middle] cascode [middle | gate]
+    brst = Mos("Xbottom_reset", o + 21.33, NMOS_Y)
+    goff = Mos("Xgate_off", o + 23.06, NMOS_Y)
+    casc = Mos("Xgate_cascode", o + 24.79, NMOS_Y)
+    for dev in (pgl, brst, goff, casc):
+        dev.gate("S")
+    rect(M1, tx - 0.15, NMOS_Y - 0.495, pgl.fingers[0] + 0.145, NMOS_Y - 0.185)      # track to pgate_low
+    rect(M1, brst.fingers[0] - 0.145, NMOS_Y - 0.495, goff.fingers[0] + 0.145, NMOS_Y - 0.185)   # track_b
+    cg = casc.fingers[0]                                                           # cascode gate to VDDH
+    vx = o + 24.45
+    rect(M1, cg - 0.145, VDDH_Y[0] + 0.1, cg + 0.145, NMOS_Y - 0.185)
+    rect(M1, vx - 0.155, VDDH_Y[0] + 0.1, cg + 0.145, VDDH_Y[1] - 0.1)
+    via(1, 4, vx, sum(VDDH_Y) / 2)
+    rect(M2, vx - 0.15, sum(VDDH_Y) / 2, vx + 0.15, 16.15)                       # VDDH riser to the charge PMOS
+    link = 13.0
+    pgl.extend(1, link + 0.15)
+    brst.extend(0, link + 0.15)
+    brst.extend(1, 13.7)
+    goff.extend(0, 13.7)
+    goff.extend(1, link + 0.15)
+    casc.extend(0, link + 0.15)
+    rect(M1, pgl.strips[1] - 0.08, link - 0.15, brst.strips[0] + 0.08, link + 0.15)      # bottom
+    rect(M1, goff.strips[1] - 0.08, link - 0.15, casc.strips[0] + 0.08, link + 0.15)     # middle
+    vss_x = o + 26.55
+    rect(M1, brst.strips[1] - 0.08, 13.4, vss_x + 0.15, 13.7)                     # vss
+    casc.tap(1, 12.3, 1, 3)
+    rect(M3, casc.strips[1] - 0.15, 12.15, gate_x + 0.15, 12.45)
+    rect(V2, gate_x - 0.095, 12.3 - 0.095, gate_x + 0.095, 12.3 + 0.095)
+    # bottom on Metal3 west into the boost plate
+    via(1, 3, (pgl.strips[1] + brst.strips[0]) / 2, link)
+    rect(M3, o + 16.65, link - 0.15, (pgl.strips[1] + brst.strips[0]) / 2, link + 0.15)
+    via(3, 5, o + 16.8, link)
+    # pgate: pgate_low's drain strip up to the top switch's gate bar, the dummy's Metal3 line onto it
+    pgl.extend(0, 14.4)
+    via(1, 3, pgl.strips[0], 12.14)
+    # ptap and the VSS riser to the plate
+    tie("ptap1", o + 26.13, 9.0)
+    rect(M2, vss_x - 0.15, 9.5, vss_x + 0.15, PLATE[0] + 0.3)
+    via(1, 2, vss_x, 9.5)
+    via(1, 2, vss_x, 13.55)
+    via(2, 5, vss_x, PLATE[0] + 0.3)
+
+    # Switch PMOS row in one n-well on top: top_switch [top | gate | top] pgate_high [top | pgate] charge [vddh | top]
+    tsw = Mos("Xtop_switch", o + 19.3, PMOS_Y)
+    pgh = Mos("Xpgate_high", o + 21.9, PMOS_Y)
+    chg = Mos("Xcharge", o + 23.7, PMOS_Y)
+    tie("ntap1", o + 25.4, 15.0)
+    rect(NWELL, o + 18.68, PMOS_Y - 0.62, o + 27.02, 18.62)
+    rect((14, 0), tsw.x - 0.18, PMOS_Y - 0.4, chg.right + 0.18, 18.0)
+    tsw.gate("S", bar=True)
+    pgh.gate("S")
+    chg.gate("S")
+    rect(M1, tsw.fingers[0] - 0.145, PMOS_Y - 0.495, o + 21.6, PMOS_Y - 0.185)     # pgate bar
+    rect(M1, pgh.fingers[0] - 0.145, PMOS_Y - 0.495, gate_x + 0.15, PMOS_Y - 0.185)  # gate bar
+    rect(V1, gate_x - 0.095, PMOS_Y - 0.34 - 0.095, gate_x + 0.095, PMOS_Y - 0.34 + 0.095)
+    # pgate to pgate_high's drain
+    via(1, 2, o + 21.45, PMOS_Y - 0.34)
+    rect(M2, o + 21.3, PMOS_Y - 0.34, o + 21.6, 15.15)
+    rect(M2, o + 21.3, 14.85, pgh.strips[1] + 0.15, 15.15)
+    pgh.tap(1, 15.0)
+    # top_switch drain (gate) on Metal3 to the gate riser
+    tsw.tap(1, 16.0, 1, 3)
+    rect(M3, tsw.strips[1] - 0.15, 15.85, gate_x + 0.15, 16.15)
+    rect(V2, gate_x - 0.095, 16.0 - 0.095, gate_x + 0.095, 16.0 + 0.095)
+    # charge source to the VDDH riser
+    chg.tap(0, 16.0)
+    rect(M2, chg.strips[0] - 0.15, 15.85, vx + 0.15, 16.15)
+    # top: the PMOS top strips and the n-well tap on one bar, west to the boost plate's top stack
+    ybar = 18.05
+    tpx = o + 18.08
+    for dev, i in ((tsw, 0), (tsw, 2), (pgh, 0), (chg, 1)):
+        dev.extend(i, ybar + 0.15)
+    rect(M1, o + 25.48, 15.5, o + 26.32, ybar + 0.15)
+    rect(M1, tpx - 0.15, ybar - 0.15, o + 26.32, ybar + 0.15)
+    ty = 16.5
+    rect(M1, tpx - 0.15, ty, tpx + 0.15, ybar)
+    via(1, 5, tpx, ty)
+    rect(TV1, tpx - 0.21, ty - 0.21, tpx + 0.21, ty + 0.21)
+    rect(M5, tpx - 0.31, ty - 0.31, tpx + 0.31, ty + 0.31)
+    rect(TM1, o + 16.6, ty - 0.82, tpx + 0.84, ty + 0.82)
+
+    # Boost capacitor, its MIM's lower left corner at (o + 0.6, BOOST_Y).
+    pcell("Xboost", o + 0.6, BOOST_Y)
+
+    # Under-boost ptap for the main switch and dummy, on its own VSS riser.
+    tie("ptap1", o + 2.5, 9.0)
+    via(1, 2, o + 3.0, 9.5)
+    rect(M2, o + 2.85, 9.5, o + 3.15, PLATE[0] + 0.3)
+    via(2, 5, o + 3.0, PLATE[0] + 0.3)
+    return hx
+
+
+def rail_strap():
+    x1, x2 = 0.3, CELLS * P - 0.3
+    for m in (M2, M3, M4):
+        rect(m, x1, STRAP[0], x2, STRAP[1])
+    # stitch the three layers
+    x = x1 + 0.3
+    while x < x2 - 0.3:
+        for yv in (STRAP[0] + 0.3, STRAP[0] + 1.26, STRAP[1] - 1.26, STRAP[1] - 0.3):
+            for v in (V2, V3):
+                rect(v, x - 0.095, yv - 0.095, x + 0.095, yv + 0.095)
+        x += 0.96
+    label(M2, "rail", CELLS * P / 2, STRAP[0] + 0.3, 0.6, 0.4)
+
+
+def cap_row(holds):
+    rect(M5, -P + 0.24, PLATE[0], (CELLS + 1) * P - 0.24, PLATE[1])
+    for k in range(-1, CELLS + 1):
+        pcell("Xhold", k * P + 0.84, HOLD_Y)
+        if k in (-1, CELLS):   # dummy: its top plate on VSS through a stack into the plate
+            hx = k * P + HOLD_STACK[0]
+            rect(TV1, hx - 0.21, HOLD_STACK[1] - 0.21, hx + 0.21, HOLD_STACK[1] + 0.21)
+            rect(M5, hx - 0.31, HOLD_STACK[1] - 0.31, hx + 0.31, HOLD_STACK[1] + 0.31)
+            rect(TM1, hx - 0.82, HOLD_STACK[1] - 0.82, hx + 0.82, HOLD_Y + 0.6)
+            via(4, 5, hx, HOLD_STACK[1])
+            rect(M4, hx - 0.19, HOLD_STACK[1], hx + 0.19, PLATE[0] + 0.49)
+            via(4, 5, hx, PLATE[0] + 0.3)
+    label(M5, "vss", -P + 1.0, sum(PLATE) / 2, 0.8, 0.8)
+
+
+def mux(holds):
+    """Nine transmission gates under cells 3 and 4; the hold wires come in from below, the controls from the top edge."""
+    sp = 2.6
+    mid = CELLS * P / 2
+    # west edges: 0 1 2 3 R 4 5 6 7, the reset slot R wider for the bus riser
+    slots = [mid - 1.9 - (4 - i) * sp for i in range(4)] + [mid - 1.9] + [mid + 1.9 + i * sp for i in range(4)]
+    order = [0, 1, 2, 3, "R", 4, 5, 6, 7]
+    yp, yn = 40.5, 44.5
+    bus_y = 43.2
+    for sx, name in zip(slots, order):
+        dx = 0.5 if name != "R" else 1.0
+        p = Mos("Xsel_p" if name != "R" else "Xreset_p", sx + dx, yp)
+        n = Mos("Xsel_n" if name != "R" else "Xreset_n", sx + dx, yn)
+        src, sel, sel_b = (f"hold{name}", f"sel{name}", f"sel_b{name}") if name != "R" else ("vrst", "bus_rst", "bus_rst_b")
+        hs, bs = p.strips[0], p.strips[1]
+        # source column (hold or vrst) and bus column, Metal2 over strip 0 and strip 1
+        pv = yp + min(0.75, p.wf / 2)
+        p.tap(0, pv)
+        n.tap(0, yn + 0.2)
+        p.tap(1, pv)
+        n.tap(1, yn + 0.2)
+        rect(M2, bs - 0.15, pv, bs + 0.15, yn + 0.2)
+        via(2, 3, bs, bus_y)
+        if name == "R":
+            rect(M2, hs - 0.15, pv, hs + 0.15, yn + 0.35)
+            rect(M2, sx + 0.3, yn + 0.05, hs + 0.15, yn + 0.35)
+            rect(M2, sx + 0.3, yn + 0.05, sx + 0.6, TOP_EDGE)
+            label(M2, src, sx + 0.45, TOP_EDGE - 0.25, 0.3, 0.5)
+        else:
+            rect(M2, hs - 0.15, TRACKS[0] - 0.15, hs + 0.15, yn + 0.2)
+        # NMOS gate north straight to the top edge; PMOS gate south, fed down the slot's west side
+        g = n.gate("N")
+        via(1, 2, g[0], g[1])
+        rect(M2, g[0] - 0.15, g[1], g[0] + 0.15, TOP_EDGE)
+        label(M2, sel, g[0], TOP_EDGE - 0.25, 0.3, 0.5)
+        g = p.gate("S")
+        sbx = sx - 0.2
+        via(1, 2, sbx, g[1])
+        rect(M1, sbx - 0.155, g[1] - 0.155, g[0], g[1] + 0.155)
+        rect(M2, sbx - 0.15, g[1], sbx + 0.15, TOP_EDGE)
+        label(M2, sel_b, sbx, TOP_EDGE - 0.25, 0.3, 0.5)
+        if name != "R":
+            holds[name] = (hs, holds[name])
+    rect(M3, slots[0] + 1.3, bus_y - 0.15, slots[-1] + 1.8, bus_y + 0.15)
+    bx = slots[4] + 2.75
+    via(2, 3, bx, bus_y)
+    rect(M2, bx - 0.15, bus_y, bx + 0.15, TOP_EDGE)
+    label(M2, "bus", bx, TOP_EDGE - 0.25, 0.3, 0.5)
+    # n-well of the PMOS row on VDDH, with its taps at both ends; ptaps at both ends of the NMOS row
+    x1, x2 = slots[0] - 2.2, slots[-1] + 4.0
+    rect(NWELL, x1 - 0.2, yp - 0.62, x2 + 0.2, yp + 1.5 + 0.62)
+    return slots, x1, x2, yp, yn
+
+
+def main():
+    holds = {}
+    for k in range(CELLS):
+        holds[k] = switch(k)
+    rail_strap()
+    cap_row(holds)
+    # VDDH line across the array
+    rect(M4, -P + 0.3, VDDH_Y[0], (CELLS + 1) * P - 0.3, VDDH_Y[1])
+    label(M4, "vddh", -P + 1.0, sum(VDDH_Y) / 2, 0.6, 0.4)
+    slots, x1, x2, yp, yn = mux(holds)
+    # hold wires: Metal3 from each stack up to its track, along it to its slot, Metal2 up into the mux
+    for k, (sx, hx) in holds.items():
+        ty = TRACKS[3 - k] if k < 4 else TRACKS[k - 4]
+        rect(M3, hx - 0.15, HOLD_STACK[1], hx + 0.15, ty + 0.15)
+        rect(M3, min(hx, sx) - 0.15, ty - 0.15, max(hx, sx) + 0.15, ty + 0.15)
+        via(2, 3, sx, ty)
+        label(M3, f"hold{k}", hx, ty, 0.3, 0.3)
+    # mux supplies: VDDH up the middle on Metal4 to the n-well taps, VSS from the plate to the ptaps
+    mid = CELLS * P / 2
+    rect(M4, mid - 0.15, VDDH_Y[0], mid + 0.15, yp - 1.3)
+    rect(M4, x1 + 0.5, yp - 1.45, x2 - 0.5, yp - 1.15)
+    for tx in (x1 + 0.5, x2 - 1.5):
+        tie("ntap1", tx, yp + 0.25)
+        via(1, 4, tx + 0.5, yp + 0.75)
+        rect(M4, tx + 0.31, yp - 1.45, tx + 0.69, yp + 0.75)
+        tie("ptap1", tx, yn - 0.25)
+        via(1, 5, tx + 0.5, yn + 0.25)
+    # thick gate oxide over every device
+    rect(TGO, 0.0, 0.6, CELLS * P, 19.3)
+    rect(TGO, x1 - 1.0, yp - 1.2, x2 + 1.0, yn + 1.5)
+    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+    ly.write(OUT)
+    box = top.dbbox()
+    print(f"wrote {OUT}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2; pitch {P} um")
+
+
+main()
