@@ -5,12 +5,15 @@ SIGNOFF ?= signoff
 CONFIG := signoff/housnap.toml
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KLAYOUT ?= klayout
+# The kit's KLayout folder, whose autorun macros register its PCell library SG13_dev
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build logic test unit signoff capture clean
+.PHONY: all build logic layout layout-png test unit signoff signoff-array capture clean
 
 all: build
 
-build: logic
+build: logic layout
 
 logic: build/logic/housnap_cosim.vvp build/logic/housnap_control.spice
 
@@ -25,11 +28,24 @@ build/logic/housnap_control.json: logic/housnap_control.sv scripts/synth.tcl
 build/logic/housnap_control.spice: build/logic/housnap_control.json scripts/netlist_spice.py
 	$(PYTHON) -m scripts.netlist_spice $< $(STDCELL_SPICE) housnap_control $@
 
+# The drawn sample array. The script takes seconds, so it runs every time.
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) SAMPLE_ARRAY_GDS=build/layout/sample_array.gds $(KLAYOUT) -zz -r layout/sample_array.py
+
+# doc/sample_array_layout.png, the picture of the drawn array, was written by this target's recipe (make layout-png).
+layout-png: layout
+	$(KLAYOUT) -zz -rd gds=build/layout/sample_array.gds -rd png=doc/sample_array_layout.png -r layout/png.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# DRC, LVS, extraction and the settling row of the drawn array at three corners: some 20 minutes
+signoff-array: layout
+	$(SIGNOFF) run signoff/sample_array.toml
 
 test: build unit signoff
 

@@ -65,6 +65,7 @@ ly.dbu = 0.001
 ly.technology_name = "sg13g2"
 top = ly.create_cell("sample_array")
 pcells = {}
+cuts = []          # x of the main switches' hold strips, kept out of the strap's Metal2
 
 
 def nm(v):
@@ -94,13 +95,13 @@ def via(lo, hi, x, y):
         rect(METALS[n - 1], x - half, y - half, x + half, y + half)
 
 
-def pcell(key, x, y, rot=0, **more):
+def pcell(key, x, y):
     kind, w, l, ng = SIZES[key]
-    params = {"w": w, "l": l} | ({"ng": str(ng)} if kind != "cmim" else {}) | more
+    params = {"w": w, "l": l} | ({"ng": str(ng)} if kind != "cmim" else {})
     name = (kind, tuple(sorted(params.items())))
     if name not in pcells:
         pcells[name] = ly.create_cell(kind, "SG13_dev", params)
-    top.insert(db.CellInstArray(pcells[name].cell_index(), db.Trans(rot, False, nm(x), nm(y))))
+    top.insert(db.CellInstArray(pcells[name].cell_index(), db.Trans(nm(x), nm(y))))
     return pcells[name]
 
 
@@ -123,12 +124,17 @@ class Mos:
         kind, w, l, ng = SIZES[key]
         self.x, self.y, self.ng, self.wf = x, y, ng, um(w) / ng
         self.top = y + self.wf
-        pcell(key, x, y)
-        pitch = 0.3 + um(l) + 0.08 * 0  # contact strip 0.16 + 2 x 0.11 space + l: 0.83 um at l = 0.45 um
-        pitch = 0.38 + um(l)
+        cell = pcell(key, x, y)
+        pitch = 0.38 + um(l)   # contact strip 0.16 um, 0.11 um to the gate on each side
         self.strips = [x + 0.15 + pitch * i for i in range(ng + 1)]           # centres of the S/D Metal1 strips
         self.fingers = [x + 0.34 + pitch * i + um(l) / 2 for i in range(ng)]  # centres of the gate fingers
         self.right = x + 0.3 + pitch * ng
+        # The PCell must have drawn what is assumed here, with contacts on every strip: it breaks some sizes silently.
+        found = sorted(p.bbox().center().x for p in db.Region(cell.begin_shapes_rec(ly.layer(*M1))).merged().each())
+        conts = db.Region(cell.begin_shapes_rec(ly.layer(*CONT)))
+        if [round(v / 1000 + x, 3) for v in found] != [round(v, 3) for v in self.strips] or \
+                any(conts.interacting(db.Region(db.Box(nm(v - x) - 10, 0, nm(v - x) + 10, nm(self.wf)))).is_empty() for v in self.strips):
+            raise RuntimeError(f"{key}: the {kind} PCell with w={w} l={l} ng={ng} is not drawn as expected")
 
     def gate(self, side="N", bar=False):
         """Contacts on each finger beyond the Activ on one side, with Metal1 pads (joined by a Metal1 bar if bar)."""
@@ -165,7 +171,7 @@ def label(metal, text, x, y, w=0.4, h=0.4):
 
 # ---------------------------------------------------------------------------------------------------------------
 # Vertical plan
-STRAP = (1.0, 6.4)           # rail strap, Metal2-4
+STRAP = (0.7, 6.4)           # rail strap, Metal2-4
 MAIN_Y = 1.5                 # Activ bottom of the main switch
 ROW_TOP = 6.5                # Activ top of the strap row
 VDDH_Y = (7.2, 7.7)          # VDDH line, Metal4
@@ -176,7 +182,12 @@ HOLD_STACK = (8.5, 20.05)    # hold node: Metal5 island and TopVia1 between the 
 PLATE = (20.6, 47.62)        # VSS Metal5 plate of the hold capacitors
 HOLD_Y = 21.2                # hold MIM bottom
 TOP_EDGE = 48.2
-TRACKS = [21.7, 22.4, 23.1, 23.8]   # hold wires under the plate, south to north
+TRACKS = [25.7, 26.9, 28.1, 29.3]   # hold wires under the plate, south to north, with VSS shields between
+
+
+def track_y(k):
+    """Hold wire k's track: the cells nearest the mux take the tracks nearest the capacitors, so that no wire crosses another."""
+    return TRACKS[3 - k] if k < 4 else TRACKS[k - 4]
 
 
 def switch(k):
@@ -187,12 +198,16 @@ def switch(k):
     main = Mos("Xmain", o + 9.5, MAIN_Y)
     bsw = Mos("Xbottom_switch", o + 14.0, ROW_TOP - um(SIZES["Xbottom_switch"][1]))
     bearly = Mos("Xbottom_early", o + 15.7, ROW_TOP - um(SIZES["Xbottom_early"][1]))
-    for i in (0, 2, 4):
+    # Via1 on the rail strips: two columns on the outer strips, widened away from the hold strips, one on the middle
+    # strip, which lies between them. The strap's Metal2 leaves the hold strips uncovered (see rail_strap).
+    for i, cols in ((0, (0, -0.41)), (2, (0,)), (4, (0, 0.41))):
         s = main.strips[i]
-        rect(M1, s - 0.31, main.y, s + 0.31, main.top)
+        rect(M1, s + min(cols) - 0.145, main.y, s + max(cols) + 0.145, main.top)
         for j in range(11):
-            for dx in (-0.205, 0.205):
-                rect(V1, s + dx - 0.095, main.y + 0.2 + 0.41 * j - 0.095, s + dx + 0.095, main.y + 0.2 + 0.41 * j + 0.095)
+            yv = main.y + 0.2 + 0.44 * j
+            for dx in cols:
+                rect(V1, s + dx - 0.095, yv - 0.095, s + dx + 0.095, yv + 0.095)
+    cuts.extend(main.strips[i] for i in (1, 3))
     for dev, i in ((bsw, 0), (bearly, 1)):
         s = dev.strips[i]
         rect(M1, s - 0.145, dev.y, s + 0.145, dev.top)
@@ -352,14 +367,19 @@ def switch(k):
 
 def rail_strap():
     x1, x2 = 0.3, CELLS * P - 0.3
-    for m in (M2, M3, M4):
+    for m in (M3, M4):
         rect(m, x1, STRAP[0], x2, STRAP[1])
+    # Metal2 stays off the main switches' hold strips, which would otherwise couple the rail into the held values.
+    box = lambda a, b, c, d: db.Region(db.Box(nm(a), nm(b), nm(c), nm(d)))
+    m2 = box(x1, STRAP[0], x2, STRAP[1]) - sum((box(c - 0.6, MAIN_Y - 0.2, c + 0.6, STRAP[1]) for c in cuts), db.Region())
+    top.shapes(ly.layer(*M2)).insert(m2)
     # stitch the three layers
     x = x1 + 0.3
     while x < x2 - 0.3:
         for yv in (STRAP[0] + 0.3, STRAP[0] + 1.26, STRAP[1] - 1.26, STRAP[1] - 0.3):
-            for v in (V2, V3):
-                rect(v, x - 0.095, yv - 0.095, x + 0.095, yv + 0.095)
+            if box(x - 0.15, yv - 0.15, x + 0.15, yv + 0.15).inside(m2).count():
+                rect(V2, x - 0.095, yv - 0.095, x + 0.095, yv + 0.095)
+            rect(V3, x - 0.095, yv - 0.095, x + 0.095, yv + 0.095)
         x += 0.96
     label(M2, "rail", CELLS * P / 2, STRAP[0] + 0.3, 0.6, 0.4)
 
@@ -381,7 +401,7 @@ def cap_row(holds):
 
 def mux(holds):
     """Nine transmission gates under cells 3 and 4; the hold wires come in from below, the controls from the top edge."""
-    sp = 2.6
+    sp = 2.8
     mid = CELLS * P / 2
     # west edges: 0 1 2 3 R 4 5 6 7, the reset slot R wider for the bus riser
     slots = [mid - 1.9 - (4 - i) * sp for i in range(4)] + [mid - 1.9] + [mid + 1.9 + i * sp for i in range(4)]
@@ -408,7 +428,7 @@ def mux(holds):
             rect(M2, sx + 0.3, yn + 0.05, sx + 0.6, TOP_EDGE)
             label(M2, src, sx + 0.45, TOP_EDGE - 0.25, 0.3, 0.5)
         else:
-            rect(M2, hs - 0.15, TRACKS[0] - 0.15, hs + 0.15, yn + 0.2)
+            rect(M2, hs - 0.15, track_y(name) - 0.15, hs + 0.15, yn + 0.2)
         # NMOS gate north straight to the top edge; PMOS gate south, fed down the slot's west side
         g = n.gate("N")
         via(1, 2, g[0], g[1])
@@ -422,6 +442,13 @@ def mux(holds):
         label(M2, sel_b, sbx, TOP_EDGE - 0.25, 0.3, 0.5)
         if name != "R":
             holds[name] = (hs, holds[name])
+        if name not in (7, "R"):   # VSS shield on Metal2 between this slot's hold and bus and the next slot's sel_b
+            shx = sx + 2.0
+            rect(M2, shx - 0.1, yp - 1.5, shx + 0.1, yn + 0.5)
+            for v, m in ((V2, M3), (V3, M4), (V4, None)):
+                rect(v, shx - 0.095, yn - 0.5 - 0.095, shx + 0.095, yn - 0.5 + 0.095)
+                if m:
+                    rect(m, shx - 0.1, yn - 0.9, shx + 0.1, yn - 0.1)
     rect(M3, slots[0] + 1.3, bus_y - 0.15, slots[-1] + 1.8, bus_y + 0.15)
     bx = slots[4] + 2.75
     via(2, 3, bx, bus_y)
@@ -431,6 +458,11 @@ def mux(holds):
     x1, x2 = slots[0] - 2.2, slots[-1] + 4.0
     rect(NWELL, x1 - 0.2, yp - 0.62, x2 + 0.2, yp + 1.5 + 0.62)
     return slots, x1, x2, yp, yn
+
+
+def mux_ptap(x, yn):
+    tie("ptap1", x, yn - 0.25)
+    via(1, 5, x + 0.5, yn + 0.25)
 
 
 def main():
@@ -445,11 +477,22 @@ def main():
     slots, x1, x2, yp, yn = mux(holds)
     # hold wires: Metal3 from each stack up to its track, along it to its slot, Metal2 up into the mux
     for k, (sx, hx) in holds.items():
-        ty = TRACKS[3 - k] if k < 4 else TRACKS[k - 4]
+        ty = track_y(k)
         rect(M3, hx - 0.15, HOLD_STACK[1], hx + 0.15, ty + 0.15)
         rect(M3, min(hx, sx) - 0.15, ty - 0.15, max(hx, sx) + 0.15, ty + 0.15)
         via(2, 3, sx, ty)
         label(M3, f"hold{k}", hx, ty, 0.3, 0.3)
+    # VSS shields between neighbouring hold wires, where both run, each tied up into the plate
+    for j in range(3):
+        for a, b in ((3 - j, 2 - j), (4 + j, 5 + j)):
+            lo, hi = sorted((holds[a][1], holds[b][0]))
+            lo, hi = lo + 0.8, hi - 0.8
+            ys = (TRACKS[j] + TRACKS[j + 1]) / 2
+            rect(M3, lo, ys - 0.1, hi, ys + 0.1)
+            for xv in sorted({lo + 0.2, (lo + hi) / 2, hi - 0.2} if hi - lo > 3 else {(lo + hi) / 2}):
+                rect(V3, xv - 0.095, ys - 0.095, xv + 0.095, ys + 0.095)
+                rect(M4, xv - 0.19, ys - 0.19, xv + 0.19, ys + 0.19)
+                rect(V4, xv - 0.095, ys - 0.095, xv + 0.095, ys + 0.095)
     # mux supplies: VDDH up the middle on Metal4 to the n-well taps, VSS from the plate to the ptaps
     mid = CELLS * P / 2
     rect(M4, mid - 0.15, VDDH_Y[0], mid + 0.15, yp - 1.3)
@@ -458,8 +501,9 @@ def main():
         tie("ntap1", tx, yp + 0.25)
         via(1, 4, tx + 0.5, yp + 0.75)
         rect(M4, tx + 0.31, yp - 1.45, tx + 0.69, yp + 0.75)
-        tie("ptap1", tx, yn - 0.25)
-        via(1, 5, tx + 0.5, yn + 0.25)
+    # The mux's substrate ties, one at each end of its NMOS row: the nearest others are 30 um away, under the switches.
+    mux_ptap(x1 + 0.5, yn)   # west
+    mux_ptap(x2 - 1.5, yn)   # east
     # thick gate oxide over every device
     rect(TGO, 0.0, 0.6, CELLS * P, 19.3)
     rect(TGO, x1 - 1.0, yp - 1.2, x2 + 1.0, yn + 1.5)
