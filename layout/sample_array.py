@@ -6,21 +6,24 @@ writes build/layout/sample_array.gds (top cell sample_array).
 
 Drawn from analog/bootstrap_switch.spice at commit 28ae910, hold_cell, hold_bank and readout_mux.
 
-Floorplan, all in um. Cell k's column is x in [k*P, (k+1)*P]; from the bottom edge up:
-  strap row   y 1.0-6.4   the rail strap (Metal2, 3 and 4) over the main switch, bottom_switch and bottom_early
-  switch row  y 6.4-18.9  the boost capacitor (west) with the dummy under it, the other switch devices (east)
+Floorplan, all in um. Cell k's column is x in [k*P, (k+1)*P], all eight alike; from the bottom edge up:
+  strap row   y 0.7-6.4   the rail strap (Metal2, 3 and 4) over the main switch, bottom_switch and bottom_early;
+                          track and track_b come in from the bottom edge on Metal1 under it
+  switch row  y 6.4-18.7  the boost capacitor (west) with the dummy under it, the other switch devices (east)
   cap row     y 20.6-47.6 the hold capacitors on one VSS Metal5 plate, a dummy capacitor beyond each end;
-                          under the plate, the hold wires on Metal3 run to the mux under cells 3 and 4
-Each hold node leaves its switch only by its own stack (between its boost capacitor and its hold capacitor) and
-then runs under the VSS plate, where it meets no other cell's track, track_b, select wire, gate or boost plate.
+                          under the plate the hold wires run on Metal3, with VSS shields, to the mux under cells
+                          3 and 4, whose selects come down from the top edge
+Each hold node leaves its switch by its own stack, between its boost and hold capacitors, and then runs under the
+VSS plate, where it meets no other cell's track, track_b, select wire, gate or boost capacitor.
 
 Rail resistance, counted with the kit's worst sheet and via resistances (SG13G2 process specification, 2.13 and
-2.14: Metal2-4 103 mohm/sq, Via1 20 ohm per via, Cont 22 ohm per contact):
-  strap, Metal2+3+4 in parallel, 5.4 um wide, from the pin at x = 4P to cell 0's or 7's switch at 3.5P + 2 =
-  98 um: 98 / 5.4 = 18.1 squares x 0.103 / 3 = 0.62 ohm
-  Via1 from the strap onto the main switch's three rail strips: 3 x 2 x 11 = 66 vias, 20 / 66 = 0.30 ohm
-  strap to the rail strips: 0.92 ohm from the pin to the farthest switch's source metal (0.55 ohm typical)
-  the strips' 3 x 14 contacts add 0.52 ohm at most (0.40 typical) inside the device: 1.44 ohm in all, under 2 ohm.
+2.14: Metal2-4 103 mohm/sq, Via1-3 20 ohm, Cont 22 ohm; typical 88 mohm/sq, 9 ohm, 17 ohm). The pin is at x = 4P;
+the farthest switch, cell 0's main switch, has its rail strips about x = 11.3, so 98.7 um away:
+  strap, Metal2+3+4 in parallel, 5.7 um wide: 98.7 / 5.7 = 17.3 squares x 0.103 ohm / 3 layers     0.59 ohm
+  Via2 and Via3 stitching the strap, 4 rows every 0.96 um (about 110 each along a cell), at most      0.20 ohm
+  Via1 onto the main switch's rail strips, 2 x 11 on the outer strips and 11 on the middle one: 20 / 55   0.36 ohm
+  pin to the switch's source metal: 1.15 ohm at most (0.76 ohm typical)
+  the rail strips' 3 x 14 contacts inside the device add 0.52 ohm at most (0.40 typical): 1.67 ohm in all.
 """
 
 import os
@@ -208,6 +211,7 @@ def switch(k):
             for dx in cols:
                 rect(V1, s + dx - 0.095, yv - 0.095, s + dx + 0.095, yv + 0.095)
     cuts.extend(main.strips[i] for i in (1, 3))
+    rect(M1, main.strips[4], bsw.y, bsw.strips[0], bsw.top)   # bottom_switch's rail strip shares main's vias too
     for dev, i in ((bsw, 0), (bearly, 1)):
         s = dev.strips[i]
         rect(M1, s - 0.145, dev.y, s + 0.145, dev.top)
