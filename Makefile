@@ -33,7 +33,8 @@ layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) SAMPLE_ARRAY_GDS=build/layout/sample_array.gds $(KLAYOUT) -zz -r layout/sample_array.py
 
-# doc/sample_array_layout.png, the picture of the drawn array, was written by this target's recipe (make layout-png).
+# doc/sample_array_layout.png, the picture of the drawn array, was made by this recipe (make layout-png):
+# klayout -zz with layout/png.py, a LayoutView of build/layout/sample_array.gds in the kit's colours.
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=build/layout/sample_array.gds -rd png=doc/sample_array_layout.png -r layout/png.py
 

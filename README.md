@@ -56,14 +56,21 @@ agreement, the logic bench and flow, and the layout).
 ```
 make capture     # capture and convert cells 0, 3 and 7 at typical; prints a table and writes doc/capture_tt.png
 make test        # build, unit tests, then signoff run signoff/housnap.toml
+make layout      # draw the sample array with the kit's PCells: build/layout/sample_array.gds
+make signoff-array  # DRC, LVS, extraction and the settling row of the drawn array (signoff/sample_array.toml)
 ```
 
 `make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. The plots
 doc/capture_tt.png and doc/readout_tt.png were written by scripts/capture.py in the capture and readout benches at tt. A capture can
 be read once: reading a cell shares its charge with the bus.
 
+layout/sample_array.py draws the hold bank and the readout mux (doc/sample_array_layout.png, from `make layout-png`):
+eight cells at a 27.5 um pitch with a dummy hold capacitor beyond each end, the rail strap fed at its middle, and the
+hold wires under the hold capacitors' VSS plate. `python3 layout/couplings.py` lists each hold node's extracted
+coupling to the other cells.
+
 The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, Yosys with
-read_slang, and `signoff`, the sign-off command that judges the benches against the locked limits. The PDK is found
+read_slang, KLayout (the layout script runs headless with the kit's PCells), and `signoff`, the sign-off command that judges the benches against the locked limits. The PDK is found
 under `$PDK_ROOT` (ihp-sg13g2). `.ci/run` installs the Python and system packages that it uses and checks that the
 others are present. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
