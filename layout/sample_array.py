@@ -13,6 +13,8 @@ Floorplan, all in um. Cell k's column is x in [k*P, (k+1)*P], all eight alike; f
   cap row     y 20.6-47.6 the hold capacitors on one VSS Metal5 plate, a dummy capacitor beyond each end;
                           under the plate the hold wires run on Metal3, with VSS shields, to the mux under cells
                           3 and 4, whose selects come down from the top edge
+Pitch 27.5 um; the array is 274.52 x 48.20 um, 13,232 um2 with the dummy columns (the eight cells' columns,
+mux and strap included, 220 x 48.2 um, 10,604 um2). The bus runs 25 um along the nine gates and 5 um to its pin.
 Each hold node leaves its switch by its own stack, between its boost and hold capacitors, and then runs under the
 VSS plate, where it meets no other cell's track, track_b, select wire, gate or boost capacitor.
 
