@@ -1,32 +1,25 @@
-"""housnap sample array: eight bootstrapped hold cells on one rail strap, and the readout mux.
+"""Sample array layout"""
 
-Run headless with the kit's PCells:
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sample_array.py
-writes build/layout/sample_array.gds (top cell sample_array).
+# Floorplan, in um. Cell k's column is x in [k*P, (k+1)*P], all eight alike, from the bottom edge up:
+#   strap row   y 0.7-6.4   the rail strap (Metal2, 3 and 4) over the main switch, bottom_switch and bottom_early,
+#                           with track and track_b coming in from the bottom edge on Metal1 under it
+#   switch row  y 6.4-18.7  the boost capacitor (west) with the dummy under it, the other switch devices (east)
+#   cap row     y 20.6-47.6 the hold capacitors on one VSS Metal5 plate, an end dummy beyond each end on the rail;
+#                           under the plate the hold wires run on Metal3, with VSS shields, to the mux under cells
+#                           3 and 4, whose selects come down from the top edge
+# The array is 274.52 x 48.20 um (13,232 um2 with the end columns; the eight cells' columns are 220 x 48.2 um).
+# Each hold node leaves its switch by its own stack, between its boost and hold capacitors, and then runs under the
+# VSS plate, where it meets no other cell's track, track_b, select wire, gate or boost capacitor.
 
-Drawn from analog/bootstrap_switch.spice at commit 28ae910, hold_cell, hold_bank and readout_mux.
-
-Floorplan, all in um. Cell k's column is x in [k*P, (k+1)*P], all eight alike; from the bottom edge up:
-  strap row   y 0.7-6.4   the rail strap (Metal2, 3 and 4) over the main switch, bottom_switch and bottom_early;
-                          track and track_b come in from the bottom edge on Metal1 under it
-  switch row  y 6.4-18.7  the boost capacitor (west) with the dummy under it, the other switch devices (east)
-  cap row     y 20.6-47.6 the hold capacitors on one VSS Metal5 plate, a dummy capacitor beyond each end;
-                          under the plate the hold wires run on Metal3, with VSS shields, to the mux under cells
-                          3 and 4, whose selects come down from the top edge
-Pitch 27.5 um; the array is 274.52 x 48.20 um, 13,232 um2 with the dummy columns (the eight cells' columns,
-mux and strap included, 220 x 48.2 um, 10,604 um2). The bus runs 25 um along the nine gates and 5 um to its pin.
-Each hold node leaves its switch by its own stack, between its boost and hold capacitors, and then runs under the
-VSS plate, where it meets no other cell's track, track_b, select wire, gate or boost capacitor.
-
-Rail resistance, counted with the kit's worst sheet and via resistances (SG13G2 process specification, 2.13 and
-2.14: Metal2-4 103 mohm/sq, Via1-3 20 ohm, Cont 22 ohm; typical 88 mohm/sq, 9 ohm, 17 ohm). The pin is at x = 4P;
-the farthest switch, cell 0's main switch, has its rail strips about x = 11.3, so 98.7 um away:
-  strap, Metal2+3+4 in parallel, 5.7 um wide: 98.7 / 5.7 = 17.3 squares x 0.103 ohm / 3 layers     0.59 ohm
-  Via2 and Via3 stitching the strap, 4 rows every 0.96 um (about 110 each along a cell), at most      0.20 ohm
-  Via1 onto the main switch's rail strips, 2 x 11 on the outer strips and 11 on the middle one: 20 / 55   0.36 ohm
-  pin to the switch's source metal: 1.15 ohm at most (0.76 ohm typical)
-  the rail strips' 3 x 14 contacts inside the device add 0.52 ohm at most (0.40 typical): 1.67 ohm in all.
-"""
+# Rail resistance, counted with the kit's worst sheet and via resistances (SG13G2 process specification, sections
+# 2.13 and 2.14: Metal2-4 103 mohm/sq, Via1-3 20 ohm, Cont 22 ohm; typical 88 mohm/sq, 9 ohm, 17 ohm). The pin is at
+# x = 4P, and the farthest switch, cell 0's main switch, has its rail strips about x = 11.3, so 98.7 um away:
+#   strap, Metal2+3+4 in parallel, 5.7 um wide: 98.7 / 5.7 = 17.3 squares x 0.103 ohm / 3 layers     0.59 ohm
+#   Via2 and Via3 stitching the strap, 4 rows every 0.96 um (about 110 each along a cell), at most      0.20 ohm
+#   Via1 onto the main switch's rail strips, 2 x 11 on the outer strips and 11 on the middle one: 20 / 55   0.36 ohm
+#   pin to the switch's source metal: 1.15 ohm at most (0.76 ohm typical)
+#   the rail strips' 3 x 14 contacts inside the device add 0.52 ohm at most (0.40 typical): 1.67 ohm in all.
+# Run headless as `make layout` does, with KLAYOUT_PATH on the kit's KLayout folder so that SG13_dev is registered.
 
 import os
 
@@ -187,6 +180,7 @@ HOLD_STACK = (8.5, 20.05)    # hold node: Metal5 island and TopVia1 between the 
 PLATE = (20.6, 47.62)        # VSS Metal5 plate of the hold capacitors
 HOLD_Y = 21.2                # hold MIM bottom
 TOP_EDGE = 48.2
+END_RAIL_Y = (3.0, 4.0)       # Metal3 from the end dummies to the rail strap
 TRACKS = [25.7, 26.9, 28.1, 29.3]   # hold wires under the plate, south to north, with VSS shields between
 
 
@@ -394,14 +388,15 @@ def cap_row(holds):
     rect(M5, -P + 0.24, PLATE[0], (CELLS + 1) * P - 0.24, PLATE[1])
     for k in range(-1, CELLS + 1):
         pcell("Xhold", k * P + 0.84, HOLD_Y)
-        if k in (-1, CELLS):   # dummy: its top plate on VSS through a stack into the plate
+        if k in (-1, CELLS):   # end dummy: its top plate down a stack and along Metal3 to the rail strap
             hx = k * P + HOLD_STACK[0]
             rect(TV1, hx - 0.21, HOLD_STACK[1] - 0.21, hx + 0.21, HOLD_STACK[1] + 0.21)
             rect(M5, hx - 0.31, HOLD_STACK[1] - 0.31, hx + 0.31, HOLD_STACK[1] + 0.31)
             rect(TM1, hx - 0.82, HOLD_STACK[1] - 0.82, hx + 0.82, HOLD_Y + 0.6)
-            via(4, 5, hx, HOLD_STACK[1])
-            rect(M4, hx - 0.19, HOLD_STACK[1], hx + 0.19, PLATE[0] + 0.49)
-            via(4, 5, hx, PLATE[0] + 0.3)
+            via(3, 5, hx, HOLD_STACK[1])
+            rect(M3, hx - 0.5, END_RAIL_Y[0], hx + 0.5, HOLD_STACK[1] + 0.19)
+            strap_end = 0.3 if k < 0 else CELLS * P - 0.3
+            rect(M3, min(hx, strap_end) - 0.5, END_RAIL_Y[0], max(hx, strap_end) + 0.5, END_RAIL_Y[1])
     label(M5, "vss", -P + 1.0, sum(PLATE) / 2, 0.8, 0.8)
 
 
