@@ -24,16 +24,16 @@ Whole circuit
      - By construction, half an LSB on the checked cell and on each interpolated correction point.
    * - Settling residue
      - 0.1
-     - 0.17
-     - settle, error_mv: a 200 mV step 1.5 ns before the track edge. The capture's steps are 109 mV, so about 0.09.
+     - 0.25
+     - settle, error_mv: a 200 mV step 1.5 ns before the track edge. The capture's steps are 109 mV, so about 0.14.
    * - Kick of a joining cell
      - 0.05
-     - 0.80
+     - 0.90
      - settle, kick_mv: the next cell joins from 0 V 1.5 ns before the sample. Over its line, and listed as the
        project's row joining_kick (0.7 mV of room in the total).
    * - Sampler charge injection, nonlinear part
      - 0.4
-     - 0.60
+     - 0.58
      - track, nonlinearity_mv: departure of the held value from its best-fit line over 0.5 to 1.3 V. It holds every
        nonlinear sampler term, so it overlaps the settling line.
    * - Droop after interpolation
@@ -65,11 +65,13 @@ Whole circuit
        input-referred (noise_ramp). The three conversions weight each term by 1.23, which gives 233 uV rms.
    * - Total
      - 5.6
-     - 5.7 with 0.2 for mismatch
-     - Against 6.25 mV. The kick and the noise are over their lines.
+     - 5.9 with 0.2 for mismatch
+     - Against 6.25 mV. The settling, kick, charge injection and noise terms are over their lines.
 
-The capture bench itself, with all of these at once, reads the checked cell within 0.14 LSB at tt, 0 LSB at
-slow_cold and 0.29 LSB at fast_hot (capture, error_lsb), and within 0.57 LSB over five fixed-seed mismatch samples
+The capture bench itself, with all of these at once, reads the checked cell within 0.57 LSB at tt, 0.42 LSB at
+slow_cold and 0.14 LSB at fast_hot (capture, error_lsb). At tt the held value of cell 3 lies 0.39 mV off the line
+through cells 0 and 7, as with the earlier 3 um pgate_low (0.40 mV, which read 0.14 LSB), so the change of code error
+is quantization. It reads within 0.57 LSB over five fixed-seed mismatch samples
 at tt. The readout bench converts all eight cells at tt, and the worst of the six middle cells is 0.71 LSB.
 
 Supply

@@ -27,10 +27,13 @@ Pedestal slope against VDDH (open)
    the budget's 1.7 mV/V. The dummy can centre the slope over the range but not flatten it, because the main switch's
    share of channel charge changes with the rail level. The supply bench shows what reaches the code.
 
-Gate oxide at switching edges (open)
-   On an earlier sizing the recharge PMOS, pgate_high, pgate_low and bottom_early saw up to 3.67 V for about 100 ps at
-   the edges with VDDH 3.3 V, and about 0.3 V more is expected at 3.6 V. The steady state stays at or below VDDH.
-   The final sizing was not rechecked.
+Gate oxide at switching edges
+   The level shifter raises track about 250 ps before it lowers track_b. In that overlap pgate_low emptied pgate
+   into the boost capacitor's lower plate while gate_off still held the gate at VSS, so the top plate rose 4.05 V
+   above the gate (recharge PMOS gate to drain, top switch drain to source, pgate_high gate to source). The stress
+   bench at fast_hot with VDDH 3.6 V had it above 3.96 V for 44 ps. pgate_low is now 1.5 um in place of 3 um, and
+   the switch's worst pair is 3.93 V at fast_hot and 3.90 V at slow_cold. A 4 um bottom_reset cut the peak as well,
+   but raised the joining kick to 1.05 mV and the tracking error to 0.79 mV at tt, and was dropped.
 
 Converter
 ---------
@@ -67,6 +70,14 @@ Interface
 Level shifter output through two inverters
    The slow latch edge was in series with both inverters, which gave 0.6 to 0.9 ns. Each output is now one inverter
    driven from the opposite latch node: 0.35 ns rise and 0.51 ns fall (shifter bench).
+
+Steady-state stress just above VDDH (open)
+   With VDDH 3.6 V the ramp reset's level shifter output stays up to 2.1 mV above the supply for about 10 ns after
+   the ramp reset closes, because the ramp capacitor recharging through the reset NMOS pulls its gate up faster than
+   the 3 um output PMOS can hold it. Leakage also leaves the boost capacitor's plates up to 0.6 mV beyond the rails
+   in hold. The stress bench reads 3.602 V in steady state at slow_cold and fast_hot against a 3.6 V row. A switch
+   that holds a node to within 0.1 mV of a 0.5 ohm supply cannot be had by sizing, so the row stands on the pending
+   list.
 
 Level shifter stall at the weak crossing
    At ss, -40 C, VDDH 3.6 V and VDDL 1.08 V a pull-down to load ratio of 4 lost to the PMOS. The ratio is 13, about
@@ -116,6 +127,11 @@ Operating point by transient fallback (open)
 Double clock edges through the bridge
    An adc_bridge with in_low below in_high gives an unknown state between them, and Icarus saw two rising edges per
    clock (0 to x and x to 1). Every adc_bridge now has in_low equal to in_high.
+
+Stress counted in the first half of an edge
+   The stress bench first started each edge at its control's mid crossing. The level shifter latches had by then
+   moved 25 mV beyond the rails, which read as 3.82 V in steady state. An edge now starts 100 ps before its
+   control leaves a tenth of its swing, because the logic's buffers kick their outputs before they move.
 
 Print step capped the time step
    A transistor run of the synthesised logic took 5 minutes for 100 ns, because a 20 ps print step also became the
