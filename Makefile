@@ -6,7 +6,7 @@ CONFIG := signoff/housnap.toml
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all build logic test unit signoff capture clean
+.PHONY: all build logic test unit signoff capture crossings clean
 
 all: build
 
@@ -36,6 +36,36 @@ test: build unit signoff
 capture: build
 	$(SIGNOFF) sim $(CONFIG) capture --corner tt --samples 0
 	$(PYTHON) -m scripts.show_capture build/signoff/housnap.sim.capture/spec/capture/tt
+
+# Each block's shortest bench at the crossings that no locked corner has, three simulations at a time.
+# The settle deck has no {vddl}, so it runs apart from the converter and interface blocks.
+CROSSINGS := build/crossings
+CROSSING_SETS := x1 x2 x3 x4
+x1_CONFIG := $(CONFIG)
+x1_AT := --corner slow_cold --at vdd=3.6
+x1_VDDL := 1.08
+x2_CONFIG := $(CONFIG)
+x2_AT := --corner fast_hot --at vdd=3.0
+x2_VDDL := 1.32
+x3_CONFIG := benches/crossings.toml
+x3_AT := --corner fast_wcs --at vdd=3.0
+x3_VDDL := 1.32
+x4_CONFIG := benches/crossings.toml
+x4_AT := --corner slow_bcs --at vdd=3.0
+x4_VDDL := 1.08
+
+crossings:
+	mkdir -p $(CROSSINGS)
+	status=0; $(MAKE) -k -j3 $(foreach set,$(CROSSING_SETS),crossing-$(set)-settle crossing-$(set)-blocks) || status=$$?; \
+	for set in $(CROSSING_SETS); do for part in settle blocks; do \
+	  echo "== $$set $$part"; cat $(CROSSINGS)/$${set}_$$part/spec/table.md || status=1; \
+	done; done; exit $$status
+
+crossing-%-settle:
+	$(SIGNOFF) sim $($*_CONFIG) settle $($*_AT) -j 1 --out $(CROSSINGS)/$*_settle > $(CROSSINGS)/$*_settle.log 2>&1 || (cat $(CROSSINGS)/$*_settle.log; false)
+
+crossing-%-blocks:
+	$(SIGNOFF) sim $($*_CONFIG) mux ramp comparator shifter $($*_AT) --at vddl=$($*_VDDL) -j 1 --out $(CROSSINGS)/$*_blocks > $(CROSSINGS)/$*_blocks.log 2>&1 || (cat $(CROSSINGS)/$*_blocks.log; false)
 
 clean:
 	rm -rf build

@@ -77,8 +77,8 @@ Severity is what the case threatens if left as it was.
      - No locked corner pairs ss and -40 C with VDDH 3.6 V and VDDL 1.08 V, where the level shifters are weakest.
      - risks every row
      - Level shifters sized at that crossing.
-     - the project's row shifter_crossing (slow_cold with VDDH 3.6 V and VDDL 1.08 V); the other crossings are
-       listed as not run yet.
+     - the project's row shifter_crossing (slow_cold with VDDH 3.6 V and VDDL 1.08 V); each block's shortest bench
+       at four crossings (``make crossings``, results in the crossings document).
    * - 11
      - The logic in transistors over a whole conversion takes 30 to 45 CPU minutes.
      - cost
@@ -102,5 +102,5 @@ Severity is what the case threatens if left as it was.
      - risks whole circuit
      - Phases 5.5 ns wide, so a cell joins 0.5 ns after the previous one has opened and 1.5 ns before the next one
        opens.
-     - the project's row joining_kick (settle bench with 5.5 ns phases), still open at 0.80 mV; the capture bench
+     - the project's row joining_kick (settle bench with 5.5 ns phases), still open at 0.90 mV at tt; the capture bench
        uses the same timing.

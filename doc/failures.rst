@@ -33,7 +33,9 @@ Gate oxide at switching edges
    above the gate (recharge PMOS gate to drain, top switch drain to source, pgate_high gate to source). The stress
    bench at fast_hot with VDDH 3.6 V had it above 3.96 V for 44 ps. pgate_low is now 1.5 um in place of 3 um, and
    the switch's worst pair is 3.93 V at fast_hot and 3.90 V at slow_cold. A 4 um bottom_reset cut the peak as well,
-   but raised the joining kick to 1.05 mV and the tracking error to 0.79 mV at tt, and was dropped.
+   but raised the joining kick to 1.05 mV (settle bench) and the tracking error to 0.79 mV (track bench) at tt, and
+   was dropped. The narrower pgate_low costs some settling, 0.25 mV in place of 0.17 mV at tt, and 0.53 mV in 1 ns at the
+   ff, 125 C, VDDH 3.0 V crossing, where it read 0.46 mV before.
 
 Converter
 ---------

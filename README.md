@@ -30,31 +30,38 @@ sg13g2_stdcell at 1.2 V.
 Figures from the schematic in transistors (no layout is drawn yet), with kit devices, estimated wire loads and
 the logic in the loop through d_cosim. Each was printed by `signoff sim signoff/housnap.toml BENCH --corner C`
 while the design was closed, and `signoff run` in CI repeats every one of them. The power row counts the
-synthesised logic in transistors over 40 cycles, scaled to a conversion, which is an estimate.
+synthesised logic in transistors over 40 cycles, scaled to a conversion, which is an estimate. The capture,
+settling and tracking rows were run again after pgate_low of the bootstrap switch went from 3 um to 1.5 um. The
+mismatch, readout, supply, power and droop rows come from the 3 um switch and were not rerun.
 
 | row | limit | figure | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
-| whole circuit | at most 2 LSB | 0.143, 0, 0.288 LSB | tt, slow_cold, fast_hot | schematic | capture bench, cells 0, 3, 7 |
+| whole circuit | at most 2 LSB | 0.570, 0.424, 0.145 LSB | tt, slow_cold, fast_hot | schematic | capture bench, cells 0, 3, 7 |
 | whole circuit, mismatch | at most 2 LSB | 0.570 LSB worst of 5 samples | tt | schematic | capture bench, fixed seeds |
 | full readout | at most 2 LSB | 0.715 LSB worst of cells 1 to 6 | tt | schematic | readout bench |
 | supply | at most 2 LSB | 0, 0, 1.01 LSB | tt at -40, 27, 125 C | schematic | supply bench, 3.0 to 3.6 V |
 | power | at most 700 uW | 249 uW (125 VDDH, 124 logic estimate) | tt | schematic | power bench |
-| settling | at most 1 mV | 0.173, 0.122, 0.223 mV | tt, slow_cold, fast_hot | schematic | settle bench |
-| settling in 1 ns (stretch) | at most 0.5 mV | 0.276, 0.225, 0.352 mV | tt, slow_cold, fast_hot | schematic | settle bench |
-| tracking | at most 1.5 mV | 0.603, 0.436, 1.19 mV | tt, slow_cold, fast_hot | schematic | track bench |
+| settling | at most 1 mV | 0.247, 0.170, 0.320 mV | tt, slow_cold, fast_hot | schematic | settle bench |
+| settling in 1 ns (stretch) | at most 0.5 mV | 0.344, 0.269, 0.435 mV | tt, slow_cold, fast_hot | schematic | settle bench |
+| tracking | at most 1.5 mV | 0.578, 0.384, 1.17 mV | tt, slow_cold, fast_hot | schematic | track bench |
 | droop | at most 3 mV | 0.018 mV | fast_hot | schematic | droop bench |
 | droop (stretch) | at most 1 mV | 0.018 mV | fast_hot | schematic | droop bench |
 
 The project adds rows of its own from the design review and the error budget: the joining kick, comparator
 recovery (5.0 to 5.1 ns), kT/C noise from .noise (0.96 to 1.05 of kT/C), the level shifter at its weakest crossing
-(0.65 ns), ramp linearity and the mux's supply shift. The joining kick is 0.80 mV at tt (0.66 and 0.71 mV at
-slow_cold and fast_hot) against its 0.7 mV and stands on the pending list. Rows not listed here are not built yet and stand in `signoff/pending` (the real-number model, its linearity and
+(0.65 ns), ramp linearity, the mux's supply shift and device stress. The joining kick is 0.90 mV at tt (0.96 and
+0.69 mV at slow_cold and fast_hot) against its 0.7 mV and stands on the pending list. The stress bench holds every
+MOS of the sampler, the mux and the level shifters at VDDH 3.6 V, at slow_cold and fast_hot: 3.94 V at edges
+against 3.96 V (a level shifter's latch at fast_hot), and 3.602 V in steady state against 3.6 V, which stands on
+the pending list. The crossings that no locked corner has are in doc/crossings.rst, and two of them are kept as
+rows. Rows not listed here are not built yet and stand in `signoff/pending` (the real-number model, its linearity and
 agreement, the logic bench and flow, and the layout).
 
 ## Use
 
 ```
 make capture     # capture and convert cells 0, 3 and 7 at typical; prints a table and writes doc/capture_tt.png
+make crossings   # each block's shortest bench at four crossings outside the locked corners, about 40 minutes
 make test        # build, unit tests, then signoff run signoff/housnap.toml
 ```
 
@@ -110,12 +117,17 @@ simulation, so the project checks these:
 - `tests/test_netlists.py` reads every file under analog/ and fails on any element that is not an hv MOS, cap_cmim
   or cparasitic of the kit or one of the project's own subcircuits, on m= on an own subcircuit, and on junction areas
   set by hand.
-- The command benches (capture, readout, supply, power) build their decks from `$SIGNOFF_HEADER` and
+- The command benches (capture, readout, supply, power, stress) build their decks from `$SIGNOFF_HEADER` and
   `$SIGNOFF_NETLIST`, run ngspice, and exit non-zero on any ngspice error, on a failed measure and on a missing or
   unreadable code. Their figures are parsed from the simulation logs by `scripts/measure.py`, which has its own tests.
+  The stress bench finds its devices and their nets in the deck that it simulates, the netlist from signoff and the
+  levels above it, so it covers an extracted sample array too. It fails if it does not find one sample array and
+  eighteen level shifters, and on an instance it does not know inside them, a node it did not save, or a readout
+  that never reached the ramp release. `scripts/device_stress.py` holds its measurement and has its own tests.
 
 ## Documents
 
 - doc/error_budget.rst: the error budget with the figures measured at typical.
 - doc/design_review.rst: the review of the plan and the runs that cover each case.
 - doc/failures.rst: design failures met, with their causes and fixes.
+- doc/crossings.rst: each block's shortest bench at the crossings of the specification's ranges.
