@@ -35,9 +35,10 @@ Xpgate_high pgate gate top top sg13_hv_pmos w=1u l=0.45u
 
 * Start the boost from bottom
 * pgate follows bottom, so the top switch never sees more than VDDH across its oxide.
-* 1.5 um still pulls pgate down ahead of bottom's rise. Keep it narrow: track rises about 250 ps before track_b
+* 2 um still pulls pgate down ahead of bottom's rise. Keep it narrow: track rises about 250 ps before track_b
 * falls, and at 3 um pgate_low emptied pgate into bottom in that overlap and lifted top 4.05 V above the held gate.
-Xpgate_low pgate track bottom vss sg13_hv_nmos w=1.5u l=0.45u
+* At 1.5 um the slower boost cost 0.03 to 0.04 mV of settling in 1 ns.
+Xpgate_low pgate track bottom vss sg13_hv_nmos w=2u l=0.45u
 
 * Discharge the gate in hold
 * Cascode at VDDH holds the pull-down below VDDH while the gate sits at VDDH plus the rail.

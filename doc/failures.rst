@@ -57,11 +57,21 @@ Gate oxide at switching edges
    The level shifter raises track about 250 ps before it lowers track_b. In that overlap pgate_low emptied pgate
    into the boost capacitor's lower plate while gate_off still held the gate at VSS, so the top plate rose 4.05 V
    above the gate (recharge PMOS gate to drain, top switch drain to source, pgate_high gate to source). The stress
-   bench at fast_hot with VDDH 3.6 V had it above 3.96 V for 44 ps. pgate_low is now 1.5 um in place of 3 um, and
-   the switch's worst pair is 3.93 V at fast_hot and 3.90 V at slow_cold. A 4 um bottom_reset cut the peak as well,
-   but raised the joining kick to 1.05 mV (settle bench) and the tracking error to 0.79 mV (track bench) at tt, and
-   was dropped. The narrower pgate_low costs some settling, 0.25 mV in place of 0.17 mV at tt, and 0.53 mV in 1 ns at the
-   ff, 125 C, VDDH 3.0 V crossing, where it read 0.46 mV before.
+   bench at fast_hot with VDDH 3.6 V had it above 3.96 V for 44 ps. A 4 um bottom_reset cut the peak as well, but
+   raised the joining kick to 1.05 mV (settle bench) and the tracking error to 0.79 mV (track bench) at tt, and was
+   dropped. pgate_low at 1.5 um in place of 3 um brought the worst pair to 3.94 V, set now by a level shifter's latch,
+   but with the extracted array and the rail dummies it read 0.50 mV of settling in 1 ns at tt and 0.57 mV at
+   fast_hot. pgate_low is 2 um: the stress bench reads 3.944 V at fast_hot and 3.914 V at slow_cold, unchanged, and
+   the settle bench reads 0.48 mV in 1 ns at tt and 0.54 mV at fast_hot (extracted array). The 1 ns row is a
+   stretch row.
+
+Steady-state stress just above VDDH (open)
+   The stress bench reads 3.602 V in steady state at slow_cold and fast_hot with VDDH 3.6 V, against the project's
+   row at VDDH (3.5999 V at the supply node). While the ramp recharges, its reset NMOS couples the ramp's rise into
+   its gate, and the ramp-reset shifter's output PMOS holds it 2.1 mV above VDDH for about 10 ns. Leakage leaves the
+   boost capacitors' plates up to 0.6 mV beyond the rails as well. A wider output PMOS would only divide the 2.1 mV,
+   and the leakage term stays, so no sizing holds a limit that lies 0.1 mV above the settled supply. The row stays
+   on the list of open items with its figure.
 
 Converter
 ---------
@@ -98,14 +108,6 @@ Interface
 Level shifter output through two inverters
    The slow latch edge was in series with both inverters, which gave 0.6 to 0.9 ns. Each output is now one inverter
    driven from the opposite latch node: 0.35 ns rise and 0.51 ns fall (shifter bench).
-
-Steady-state stress just above VDDH (open)
-   With VDDH 3.6 V the ramp reset's level shifter output stays up to 2.1 mV above the supply for about 10 ns after
-   the ramp reset closes, because the ramp capacitor recharging through the reset NMOS pulls its gate up faster than
-   the 3 um output PMOS can hold it. Leakage also leaves the boost capacitor's plates up to 0.6 mV beyond the rails
-   in hold. The stress bench reads 3.602 V in steady state at slow_cold and fast_hot against a 3.6 V row. A switch
-   that holds a node to within 0.1 mV of a 0.5 ohm supply cannot be had by sizing, so the row stands on the pending
-   list.
 
 Level shifter stall at the weak crossing
    At ss, -40 C, VDDH 3.6 V and VDDL 1.08 V a pull-down to load ratio of 4 lost to the PMOS. The ratio is 13, about

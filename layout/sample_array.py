@@ -38,7 +38,7 @@ SIZES = {
     "Xbottom_switch": ("nmosHV", "4u", "0.45u", 1),
     "Xbottom_early":  ("nmosHV", "0.6u", "0.45u", 1),
     "Xpgate_high":    ("pmosHV", "1u", "0.45u", 1),
-    "Xpgate_low":     ("nmosHV", "1.5u", "0.45u", 1),
+    "Xpgate_low":     ("nmosHV", "2u", "0.45u", 1),
     "Xgate_cascode":  ("nmosHV", "4u", "0.45u", 1),
     "Xgate_off":      ("nmosHV", "4u", "0.45u", 1),
     "Xhold":          ("cmim", "25.82u", "25.82u", 1),
