@@ -3,7 +3,9 @@ Crossings
 
 The locked corners pair slow devices with the low supply and cold, and fast devices with the high supply and heat.
 The specification's ranges allow other pairings, and each block's shortest bench was run once at four of them,
-outside CI. Figures are from the schematic, with the bootstrap switch's pgate_low at 1.5 um.
+outside CI. The sampler's figures are from the extracted sample array with the final circuit (pgate_low at 2 um and
+the end dummies on the rail). The other blocks' figures are from their schematics, which the sampler's changes
+do not touch.
 
 .. list-table::
    :header-rows: 1
@@ -48,22 +50,22 @@ signoff/housnap.toml and the locked limits. settling_1ns is a stretch row and ga
      - X4
    * - Sampler (settle)
      - settling, at most 1 mV
-     - 0.187
-     - 0.303
-     - 0.243
-     - 0.231
+     - 0.127
+     - 0.222
+     - 0.241
+     - 0.140
    * -
      - settling_1ns, at most 0.5 mV (stretch)
-     - 0.249
-     - **0.531 missed**
-     - **0.801 missed**
-     - 0.261
+     - 0.396
+     - **0.729 missed**
+     - **1.376 missed**
+     - 0.263
    * -
      - joining_kick, at most 0.7 mV
-     - **1.371 missed**
-     - 0.541
-     - 0.663
-     - **0.893 missed**
+     - **0.844 missed**
+     - 0.421
+     - **0.968 missed**
+     - 0.546
    * - Readout mux (mux)
      - mux_supply_shift, within 1 mV
      - 0.096
@@ -92,11 +94,13 @@ signoff/housnap.toml and the locked limits. settling_1ns is a stretch row and ga
 Every block works at every crossing. The level shifters switch with full swing everywhere, and the mux bus stays
 between 23 and 26 fF.
 
-The joining kick is the sampler's open row at the locked corners too (0.90 mV at tt, 0.96 mV at slow_cold), and X1
-is its worst case. X1 is kept as the row joining_kick_crossing (slow_cold with VDDH 3.6 V), which stands on the
-pending list with the kick. X4 reads 0.89 mV, close to the locked corners.
+The joining kick meets its row at the locked corners (0.60, 0.61 and 0.55 mV at tt, slow_cold and fast_hot). X1
+is kept as the row joining_kick_crossing (slow_cold with VDDH 3.6 V), which stands
+on the list of open items with the attempts in doc/failures.rst.
 
 The 1 ns settling misses its stretch line where the boost is least (VDDH 3.0 V at 125 C). X2 is kept as the stretch
-row settling_1ns_crossing (fast_hot with VDDH 3.0 V). With pgate_low at 3 um the settle bench read 0.463 mV there,
-and the narrower device that keeps the gate oxide within 3.96 V costs about 0.07 mV. X3 adds the slow passives and reads
-0.80 mV. No locked corner can hold X3, so it stands on the list of open items.
+row settling_1ns_crossing (fast_hot with VDDH 3.0 V). X3 adds the slow passives and reads 1.38 mV in 1 ns and a
+kick of 0.97 mV. No locked corner can hold X3, so it stands on the list of open items.
+
+The sampler's figures come from ``make crossing-x1-settle`` to ``make crossing-x4-settle`` (X2 from the settle bench at
+fast_hot, whose row settling_1ns_crossing runs at VDDH 3.0 V), run once on the final circuit.

@@ -3,9 +3,9 @@ Error budget
 
 The whole-circuit row allows 2 LSB (6.25 mV) between the corrected code of the checked cell and its input, after
 two-point correction from the lowest and highest cells of the same capture. Each term below is in millivolts referred
-to the rail after that correction. Measured figures come from schematic runs at tt (27 C, VDDH 3.3 V) with
-``signoff sim signoff/housnap.toml BENCH --corner tt``, transistors throughout and no layout. Mismatch has been
-simulated only in the whole capture, not term by term.
+to the rail after that correction. The measured figures are from runs at tt (27 C, VDDH 3.3 V) of
+``signoff sim signoff/housnap.toml BENCH --corner tt``, with the sample array extracted from its layout and the
+converter blocks as schematics, unless the line says otherwise.
 
 Whole circuit
 -------------
@@ -24,55 +24,63 @@ Whole circuit
      - By construction, half an LSB on the checked cell and on each interpolated correction point.
    * - Settling residue
      - 0.1
-     - 0.25
-     - settle, error_mv: a 200 mV step 1.5 ns before the track edge. The capture's steps are 109 mV, so about 0.14.
+     - 0.09
+     - settle, error_mv = 0.17 mV for a 200 mV step 1.5 ns before the track edge. The capture's steps are 109 mV.
    * - Kick of a joining cell
-     - 0.05
-     - 0.90
-     - settle, kick_mv: the next cell joins from 0 V 1.5 ns before the sample. Over its line, and listed as the
-       project's row joining_kick (0.7 mV of room in the total).
+     - 0.5
+     - 0.60
+     - settle, kick_mv: the larger of kick_high_mv (0.27 at 1.3 V) and kick_low_mv (0.60 at 0.5 V). Most of it is
+       the opening switch's charge split, which changes with the number of cells tracking beside it. The project's
+       row joining_kick holds it to 0.7 mV.
+   * - Coupling into held nodes
+     - 0.2
+     - 0.00
+     - ``make coupling`` on the extracted array: no hold node couples to a later cell's track, track_b, select,
+       boosted gate or boost capacitor, so coupling_residue_mv is 0. Each hold node sees 9.6 aF to the previous
+       cell's gate, which moves while the node still tracks. Each also sees about 1.6 fF to the rail, which moves
+       every held value by the same share of the rail's later swing (0.16 %), a gain and offset that the correction
+       removes as long as the rail stays put during the readout.
    * - Sampler charge injection, nonlinear part
      - 0.4
-     - 0.58
-     - track, nonlinearity_mv: departure of the held value from its best-fit line over 0.5 to 1.3 V. It holds every
-       nonlinear sampler term, so it overlaps the settling line.
+     - 0.39
+     - track, nonlinearity_mv (0.84 mV at fast_hot). It holds every nonlinear sampler term, so it overlaps the
+       settling line.
    * - Droop after interpolation
      - 0.2
-     - 0.06
-     - droop, drift_mv over 25 us (0.018 mV at fast_hot). The mux bench adds a bus drift of 0.001 mV at tt and
-       0.56 mV at fast_hot over one conversion.
+     - 0.08
+     - droop, drift_mv = 0.36 mV over 25 us at fast_hot while the other cells are read. The capture converts its
+       three cells within 5.7 us, so at most 0.08 mV of it reaches a code.
    * - Cell-to-cell mismatch
      - 0.2
-     - not run
-     - Comes with the mismatch run of the capture.
+     - 0.26
+     - mismatch, residue_mv, worst of five fixed-seed samples: cell 3 against the line through cells 0 and 7, all
+       taking one 0.9 V level in turn. The project's row cell_mismatch holds it to this line and stands on the
+       list of open items.
    * - Bus charge sharing, nonlinear part
      - 0.2
      - 0.03
-     - mux, sharing_nonlinearity_mv at three hold levels.
+     - mux, sharing_nonlinearity_mv at three hold levels (schematic mux bench).
    * - Comparator delay change over the range
      - 0.2
      - 0.05
-     - comparator, delay_change_ns = 0.16 ns at a ramp of 0.293 mV/ns, divided by the bus gain of 0.963.
+     - comparator, delay_change_ns = 0.16 ns at a ramp of 0.293 mV/ns, divided by the bus gain of 0.95.
    * - Ramp nonlinearity after endpoint correction
      - 0.5
      - 0.13
-     - ramp, inl_mv = 0.122 mV at the ramp, divided by the bus gain.
+     - ramp, inl_mv = 0.12 mV at the ramp, divided by the bus gain.
    * - Noise, 3 sigma
      - 0.6
      - 0.70
-     - Estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient:
-       kT/C 64 uV (noise_hold, within 0.1 % of kT/C), ramp sink 127 uV over a 2.56 us window and comparator 125 uV
-       input-referred (noise_ramp). The three conversions weight each term by 1.23, which gives 233 uV rms.
+     - Estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+       kT/C is 64 uV (noise_hold, within 0.2 % of kT/C). The ramp sink gives 127 uV over a 2.56 us window and the
+       comparator 125 uV input-referred (noise_ramp, ramp_noise_uv and comparator_noise_uv, from
+       ``signoff sim signoff/housnap.toml noise_ramp --corner tt``, which no row runs in CI). The three conversions
+       weight each term by 1.23, which gives 233 uV rms.
    * - Total
-     - 5.6
-     - 5.9 with 0.2 for mismatch
-     - Against 6.25 mV. The settling, kick, charge injection and noise terms are over their lines.
-
-The capture bench itself, with all of these at once, reads the checked cell within 0.57 LSB at tt, 0.42 LSB at
-slow_cold and 0.14 LSB at fast_hot (capture, error_lsb). At tt the held value of cell 3 lies 0.39 mV off the line
-through cells 0 and 7, as with the earlier 3 um pgate_low (0.40 mV, which read 0.14 LSB), so the change of code error
-is quantization. It reads within 0.57 LSB over five fixed-seed mismatch samples
-at tt. The readout bench converts all eight cells at tt, and the worst of the six middle cells is 0.71 LSB.
+     - 6.23
+     - 5.46
+     - Against 6.25 mV. The kick, mismatch and noise lines are over their shares and the coupling, droop, bus,
+       comparator and ramp lines well under.
 
 Supply
 ------

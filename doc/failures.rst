@@ -38,20 +38,23 @@ Joining kick was the neighbours' share of the turn-off charge
    Attempt 1, a slower gate fall (gate_cascode and gate_off 2 um in place of 4 um), gave 0.96 mV at 1.3 V, so the
    split does not settle towards the rail side within the fall. Attempt 2 put local charge on the rail: a capacitor
    from rail to vss of 1 pF gave 0.59 mV and 3 pF 0.18 mV at 1.3 V (hand-run copies of the settle deck at tt,
-   without the 0.5 V case). With 2 pF the full settle bench gave 0.33 mV at 1.3 V and 0.62 mV at 0.5 V, and
-   settling in 1 ns rose from 0.27 to 0.43 mV, so 3 pF (0.59 mV in 1 ns) was not taken. The fix places the two end
-   dummies of the hold capacitors, 1 pF each, on the rail: joining_kick is 0.62, 0.60 and 0.56 mV at tt, slow_cold
-   and fast_hot (settle bench, schematic), with settling 0.16, 0.11 and 0.21 mV and settling in 1 ns 0.43, 0.44
-   and 0.48 mV. The larger figure is now the one at 0.5 V.
+   without the 0.5 V case). The fix places the two end dummies of the hold capacitors, 1 pF each, on the rail. On
+   the extracted array with pgate_low at 2 um, joining_kick reads 0.60, 0.61 and 0.55 mV at tt, slow_cold and
+   fast_hot (settle bench), now set at 0.5 V, and the row is met.
+
+   At the crossing of slow_cold with VDDH 3.6 V (the project's row joining_kick_crossing) it reads 0.84 mV, and at
+   ff and 125 C with VDDH 3.0 V and wcs passives 0.97 mV. Attempt 3 was more rail charge: 3 pF in all gave 0.51 mV
+   at tt at both ends, but 0.59 mV of settling in 1 ns at tt against the 0.5 mV stretch line, where 2 pF gives
+   0.48 mV, so it was not taken. The crossing row stays open with 0.84 mV.
 
 Cell-to-cell mismatch over its budget line (open)
    Eight cells taking one 0.9 V rail in turn, over five fixed-seed samples at tt, spread by 0.45 to 0.65 mV, and cell 3
    departs from the line through cells 0 and 7 by up to 0.39 mV (mismatch bench, schematic), against the budget's
-   0.2 mV. Hand-run copies of the worst sample with mismatch left on one group of devices at a time gave a
+   0.2 mV. On the extracted array the same bench reads up to 0.26 mV, one sample of five over the line. Hand-run copies of the worst sample with mismatch left on one group of devices at a time gave a
    cell-to-cell sigma of 0.13 mV from the sampling switch alone, 0.12 mV from the dummy, 0.03 mV from the rest of
    the bootstrap circuit and 0.006 mV from the capacitors. The charge that a threshold mismatch moves grows with the
    square root of the gate area, so a larger switch or dummy makes it worse, and only a larger hold capacitor would
-   divide it. The whole circuit over the same kind of samples stays within 0.57 LSB.
+   divide it.
 
 Gate oxide at switching edges
    The level shifter raises track about 250 ps before it lowers track_b. In that overlap pgate_low emptied pgate
@@ -134,6 +137,14 @@ Code window 25 mV high
    every held value by 10 to 25 mV against VRST, which sets the ramp start, so the window sat at 0.525 to 1.324 V. The
    lead K is 18 counts in place of the planned 10, which centres the window on 0.90 V (cell 0 code 249, cell 7
    code 6 in the capture bench).
+
+Window end at slow_cold on the extracted array
+   With the extracted sample array and pgate_low at 2 um, the code window at slow_cold sat about 3 mV high, and
+   0.505 V on cell 7 read under (window bench, window_ends). The codes at slow_cold span only about 793 mV, so the
+   window's centre must be held within a few millivolts. The lead is now 19 counts, which moves the window one code
+   lower, and the trim at 27 C raises VRST from 1.32 V until the window's centre sits on 0.9 V. The window bench then
+   reads 0.5003 to 1.2997 V at tt (VRST 1.3216 V), 0.5035 to 1.2966 V at slow_cold (1.3200 V) and 0.4939 to
+   1.3029 V at fast_hot (1.3216 V).
 
 Bench and tool faults
 ---------------------

@@ -1,7 +1,7 @@
 // housnap conversion control
 
 module housnap_control #(
-  parameter int LEAD = 18
+  parameter int LEAD = 19
 ) (
   input  logic       clk,
   input  logic       rst_n,

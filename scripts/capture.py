@@ -11,23 +11,35 @@ CELL_TIME = decks.cell_time(decks.CONTROL.read_text())
 
 
 def trim(conditions, vdd=None):
-    """Find the IREF that makes one count 3.125 mV at the rail, at 27 C as production test would."""
+    """Find IREF and the reset level at 27 C, as production test would.
+
+    IREF makes one count 3.125 mV at the rail. The reset level then centres the code window on 0.9 V, from the codes
+    of two known inputs on the correction cells.
+    """
     vdd = conditions.vdd if vdd is None else vdd
     top, levels = decks.trim_top(vdd, conditions.vddl, IREF)
     log = spice.run(conditions.folder, "trim", conditions.deck("trim", top, temp=27, vdd=vdd))
     iref, gain, slope = decks.trim_result(log, IREF, levels)
     print(f"trim: bus gain {gain:.4f}, ramp {slope * 1e-6:.4f} V/us at {IREF * 1e6:.2f} uA, trimmed IREF {iref * 1e6:.3f} uA", flush=True)
-    return iref, gain
+
+    # centre the window with the reset level
+    codes, _, levels = capture(conditions, iref, [HIGH, LOW], "trim_centre", vdd=vdd, temp=27)
+    line = measure.two_point(codes[LOW]["code"], levels[LOW], codes[HIGH]["code"], levels[HIGH])
+    low, high = measure.window_ends(line)
+    vrst = measure.centred_reset(decks.VRST, low, high)
+    print(f"trim: window {low:.4f} to {high:.4f} V at {decks.VRST} V reset, trimmed reset level {vrst:.4f} V", flush=True)
+    return iref, vrst, gain
 
 
-def capture(conditions, iref, cells, name="capture", vdd=None, levels=None):
+def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst=decks.VRST, temp=None):
     """One power-up, burst and readout; returns the codes by cell and the held volts."""
     vdd = conditions.vdd if vdd is None else vdd
     mask = sum(1 << cell for cell in cells)
     levels = measure.staircase() if levels is None else levels
     cosim = spice.link_cosim(conditions.folder, name)
-    top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, decks.READOUT_START + 100e-9 + CELL_TIME * len(cells))
-    log = spice.run(conditions.folder, name, conditions.deck(name, top, vdd=vdd), minutes=60)
+    top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, decks.READOUT_START + 100e-9 + CELL_TIME * len(cells),
+                            vrst=vrst)
+    log = spice.run(conditions.folder, name, conditions.deck(name, top, temp=temp, vdd=vdd), minutes=60)
     codes = measure.read_codes(log)
     if missing := [cell for cell in cells if cell not in codes]:
         raise measure.MeasureError(f"no code for cells {missing}")
@@ -72,8 +84,8 @@ def main():
     cells = sorted({int(cell) for cell in args.cells.split(",")})
     conditions = spice.Conditions()
 
-    iref, gain = trim(conditions)
-    codes, held, levels = capture(conditions, iref, cells, args.bench)
+    iref, vrst, gain = trim(conditions)
+    codes, held, levels = capture(conditions, iref, cells, args.bench, vrst=vrst)
     error, volts_per_code = measure.capture_error(codes, levels, CHECKED, LOW, HIGH)
     line = measure.two_point(codes[LOW]["code"], levels[LOW], codes[HIGH]["code"], levels[HIGH])
     report = table(codes, held, levels, line)
@@ -83,6 +95,7 @@ def main():
 
     # figures
     print(f"iref_trim_ua = {iref * 1e6:.4f}")
+    print(f"vrst_trim_v = {vrst:.5f}")
     print(f"bus_gain = {gain:.5f}")
     print(f"lsb_at_rail_mv = {volts_per_code * 1e3:.5f}")
     for cell in cells:

@@ -42,7 +42,7 @@ def pulse_points(level, edges, start=0.0):
     return points
 
 
-def supplies(vdd, vddl, iref):
+def supplies(vdd, vddl, iref, vrst=VRST):
     on, full = SUPPLY_RAMP
     return "\n".join([
         "* supplies and bias pins",
@@ -52,7 +52,7 @@ def supplies(vdd, vddl, iref):
         "rvddl vddl_source vddl 0.5",
         f"viref_supply iref_supply 0 {pwl([(0, 0), (on, 0), (full, vdd)])}",
         f"iiref iref_supply iref {pwl([(0, 0), (on, 0), (full, iref)])}",
-        f"vvrst vrst_source 0 {pwl([(0, 0), (on, 0), (full, VRST)])}",
+        f"vvrst vrst_source 0 {pwl([(0, 0), (on, 0), (full, vrst)])}",
         "rvrst vrst_source vrst 100",
         "",
     ])
@@ -86,10 +86,11 @@ def dut():
             "xload_comp comp_out 0 cparasitic c=5f\n")
 
 
-def capture_top(vdd, vddl, iref, mask, cosim, levels, end_time, extra=(), start_time=READOUT_START, first_sample=500e-9):
+def capture_top(vdd, vddl, iref, mask, cosim, levels, end_time, extra=(), start_time=READOUT_START, first_sample=500e-9,
+                vrst=VRST):
     """The capture bench: power-up, one burst, a readout of the masked cells with the logic in the loop."""
     _, rail, phases = burst(first_sample, levels)
-    lines = [supplies(vdd, vddl, iref), "* rail through its source impedance",
+    lines = [supplies(vdd, vddl, iref, vrst), "* rail through its source impedance",
              f"vrail rail_source 0 {pwl(rail)}", f"rrail rail_source rail {RAIL_IMPEDANCE}", "", "* track phases"]
     lines += [drivers(f"phase{k}", pwl(pulse_points(vddl, phases[k]))) for k in range(8)]
 

@@ -86,6 +86,17 @@ def window_ends(line):
     return corrected(-0.5, line), corrected(255.5, line)
 
 
+def centred_reset(vrst, low, high, centre=0.9, floor=1.32):
+    """The reset level that puts the middle of the code window on `centre`; the window moves with the reset level.
+
+    The reset level never goes below `floor`, 20 mV above the highest input, which the comparator needs to recover
+    before the ramp starts. The lead of the logic puts the window low enough that the trim only raises it.
+    """
+    if not low < centre < high:
+        raise MeasureError(f"window {low:.4f} to {high:.4f} V does not hold {centre} V")
+    return max(floor, vrst + centre - (low + high) / 2)
+
+
 def worst(values):
     """The value of largest magnitude, keeping its sign."""
     values = list(values)

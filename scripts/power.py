@@ -5,7 +5,7 @@ from . import capture, decks, measure, spice
 LOGIC_CYCLES = 40
 
 
-def analog_power(conditions, iref):
+def analog_power(conditions, iref, vrst):
     """Average power of each supply and bench pin over one conversion, logic in d_cosim."""
     window = (decks.READOUT_START + 20e-9, decks.READOUT_START + 20e-9 + capture.CELL_TIME)
     frame = f"from={window[0]:.6g} to={window[1]:.6g}"
@@ -15,7 +15,7 @@ def analog_power(conditions, iref):
              f".meas tran vrst_uw avg par('-1e6*v(vrst_source)*i(vvrst)') {frame}"]
     cosim = spice.link_cosim(conditions.folder, "conversion")
     top = decks.capture_top(conditions.vdd, conditions.vddl, iref, 1 << capture.CHECKED, cosim, measure.staircase(),
-                            window[1] + 50e-9, extra)
+                            window[1] + 50e-9, extra, vrst=vrst)
     log = spice.run(conditions.folder, "conversion", conditions.deck("conversion power", top), minutes=60)
     return measure.read_figures(log, ["vddh_uw", "vddl_uw", "iref_uw", "vrst_uw"])
 
@@ -49,8 +49,8 @@ def logic_power(conditions):
 
 def main():
     conditions = spice.Conditions()
-    iref, _ = capture.trim(conditions)
-    parts = analog_power(conditions, iref)
+    iref, vrst, _ = capture.trim(conditions)
+    parts = analog_power(conditions, iref, vrst)
     logic = logic_power(conditions)
     print(f"vddh_uw = {parts['vddh_uw']:.3f}")
     print(f"vddl_analog_uw = {parts['vddl_uw']:.3f}")

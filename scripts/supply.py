@@ -13,11 +13,11 @@ def main():
     cells = [capture.HIGH, capture.CHECKED, capture.LOW]
 
     # capture at each supply in its own folder, in parallel
-    iref, _ = capture.trim(conditions, vdd=NOMINAL)
+    iref, vrst, _ = capture.trim(conditions, vdd=NOMINAL)
     supplies = (NOMINAL, *EDGES)
 
     def run_at(vdd):
-        return capture.capture(conditions, iref, cells, "supply_" + f"{vdd:.1f}".replace(".", "v"), vdd=vdd)
+        return capture.capture(conditions, iref, cells, "supply_" + f"{vdd:.1f}".replace(".", "v"), vdd=vdd, vrst=vrst)
 
     with ThreadPoolExecutor(len(supplies)) as pool:
         runs = list(pool.map(run_at, supplies))

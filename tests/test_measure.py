@@ -127,3 +127,19 @@ def test_window_ends_from_two_cells_in_either_order():
 def test_window_ends_of_a_falling_line_fail():
     with pytest.raises(MeasureError):
         measure.window_ends((-3.125e-3, 1.3))
+
+
+def test_centred_reset_moves_the_window_onto_the_middle():
+    # a window 4 mV low needs the reset level 4 mV higher
+    assert measure.centred_reset(1.32, 0.496, 1.296) == pytest.approx(1.324)
+    assert measure.centred_reset(1.32, 0.500, 1.300) == pytest.approx(1.32)
+
+
+def test_centred_reset_stops_at_its_floor():
+    assert measure.centred_reset(1.32, 0.504, 1.304) == pytest.approx(1.32)
+    assert measure.centred_reset(1.33, 0.504, 1.304) == pytest.approx(1.326)
+
+
+def test_centred_reset_of_swapped_ends_fails():
+    with pytest.raises(MeasureError):
+        measure.centred_reset(1.32, 1.296, 0.496)

@@ -17,7 +17,7 @@ module control_tb;
   int expected [8];
   logic [1:0] flags [8];
   realtime released_at;
-  localparam int LEAD = 18;
+  localparam int LEAD = 19;
 
   housnap_control dut (.*);
 

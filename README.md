@@ -149,11 +149,17 @@ cell has opened. The real sampling instant lags each phase pin by the buffer, le
 | 0 to 1 | on | on | off | held |
 | 2 | on | off | off | held |
 | 3 to 11 | on | off | on | held |
-| 12 to 286 | off | off | on | counts 0 to 274 |
+| 12 to 287 | off | off | on | counts 0 to 275 |
 
-The count latched at the first synchronised comparator edge carries a lead K of 18 counts (the sampler's pedestal
+The count latched at the first synchronised comparator edge carries a lead K of 19 counts (the sampler's pedestal
 below VRST, the synchroniser and the comparator delay). The code is 255 - (count - K), so every code is reachable.
-One cell takes 2.87 us and a full readout of eight cells 23 us.
+One cell takes 2.88 us and a full readout of eight cells 23.0 us.
+
+Production test trims two pins at 27 C. IREF sets one code to 3.125 mV at the rail, from the bus gain and the ramp
+slope of a short run. VRST then centres the code window on 0.9 V, from the codes of two known inputs on cells 0 and
+7. The lead of 19 counts puts the untrimmed window low, so the trim only raises VRST above 1.32 V, which keeps the
+comparator's 20 mV of recovery above the highest input. Every command bench finds both trims as production test
+would and prints them (iref_trim_ua, vrst_trim_v).
 
 ## How the sign-off is checked here
 
