@@ -155,6 +155,19 @@ Staircase step corrupted the opening cell
    rail moved, and the trim read cell 0 at 0.99 V in place of 1.26 V (bus gain 0.65), so slow_cold read cell 7 as
    under. The rail now steps 1.1 ns after each edge, and the capture reads 0 LSB at slow_cold.
 
+Planted sampler fault hidden by the extracted array
+   The first CI run with the drawn array reported that the fault boot_cap_to_vss no longer failed the tracking row.
+   Its patch changed only the bootstrap switch's schematic, and every sampler bench now simulates the netlist
+   extracted from the layout. The patch now returns the boost capacitor's lower plate to VSS in the schematic and in
+   the layout script alike (LVS of the patched copy matches), with `make layout` as its build, and the track bench
+   reads 107 mV at tt on the patched copy.
+
+Logic power run stalled on a clock edge
+   In the same CI run the power bench's transistor run of the synthesised logic stopped at 250 ns with 'timestep too
+   small' on the clock node, after the lead of 19 counts changed the netlist. The clock came from a 50 ohm source
+   straight onto the flip-flops' clock pins. A 20 fF wire load on the clock net, which the net has anyway, lets it
+   run through (122.6 uW in a hand-run copy of the deck; a copy with 200 ps clock edges ran as well).
+
 Supply bench time-out
    With its three captures one after another, the supply bench at -40 C passed signoff's 30-minute limit on a loaded
    machine. The three captures now run in parallel, each in its own folder with one ngspice thread, and the

@@ -34,6 +34,8 @@ def logic_power(conditions):
              f'.include "{spice.STDCELLS}"', f'.include "{netlist}"',
              f"vvdd vdd 0 {decks.pwl([(0, 0), (5e-9, 0), (25e-9, vddl)])}",
              f"vclk clk_source 0 pulse(0 {vddl} 30n {decks.EDGE} {decks.EDGE} {5e-9 - decks.EDGE} 10n)", "rclk clk_source clk 50",
+             "* Load the clock net with its wire; on the bare 50 ohm source ngspice stalled at a clock edge.",
+             "xclk_wire clk 0 cparasitic c=20f",
              f"vrst_n rst_n 0 {decks.pwl(decks.pulse_points(vddl, [30e-9]))}",
              f"vstart start 0 {decks.pwl(decks.pulse_points(vddl, [43e-9, 53e-9]))}",
              f"vcomp comp 0 {decks.pwl(decks.pulse_points(vddl, [begin + 300e-9]))}"]
