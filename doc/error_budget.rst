@@ -82,11 +82,17 @@ Whole circuit
      - Against 6.25 mV. The kick, mismatch and noise lines are over their shares and the coupling, droop, bus,
        comparator and ramp lines well under.
 
+The capture bench itself, with all of these at once and the trims found at 27 C, reads the checked cell within
+0.14 LSB at tt, 0.99 LSB at slow_cold and 0.29 LSB at fast_hot (capture, error_lsb), and within 0.57 LSB over five
+fixed-seed mismatch samples at tt. Most of each figure is quantization of the three codes. The readout bench converts
+all eight cells at tt, and the worst of the six middle cells is 0.71 LSB.
+
 Supply
 ------
 
 The supply row allows 2 LSB of code shift from 3.0 to 3.6 V with the correction taken at 3.3 V. Quantization of the
-fixed input can use 1 LSB, so the analog shift must stay under 3 mV.
+fixed input can use 1 LSB, so the analog shift must stay under 3 mV. The figures are from the supply bench in the CI
+run that the README's results come from (extracted sample array).
 
 .. list-table::
    :header-rows: 1
@@ -98,15 +104,14 @@ fixed input can use 1 LSB, so the analog shift must stay under 3 mV.
      - Bench and how the figure is read
    * - Pedestal with the dummy
      - 1.0
-     - 1.05
-     - supply, held_shift_3v0_mv and held_shift_3v6_mv of cell 3 at -40, 27 and 125 C, the largest (3.0 V at
-       125 C; 0.37 mV at 27 C). The track bench's
-       pedestal_slope_mv_per_v is -2.23 mV/V at 1.3 V and +2.06 mV/V at 0.5 V, over the 1.7 mV/V planned, but the
-       checked cell sits near the middle where the slope is small.
+     - 1.45
+     - supply, held_shift_3v0_mv and held_shift_3v6_mv of cell 3, the largest: -1.45 and +1.12 mV at 125 C,
+       -0.72 and +0.69 mV at 27 C, -0.48 and +0.56 mV at -40 C. The track bench's pedestal_slope_mv_per_v is
+       2.3 mV/V at tt, over the 1.7 mV/V planned.
    * - Select, bus-reset and ramp-reset gate charge
      - 1.0
-     - 0.24
-     - mux, vddh_shift_mv at the bus (0.44 at fast_hot). The ramp reset is inside the ramp bench, not split out.
+     - 0.26
+     - mux, vddh_shift_mv at the bus (0.47 at fast_hot). The ramp reset is inside the ramp bench, not split out.
    * - Comparator
      - 0.5
      - 0.02
@@ -116,5 +121,5 @@ fixed input can use 1 LSB, so the analog shift must stay under 3 mV.
      - not split
      - What the supply bench's code shift holds beyond the terms above.
 
-The supply bench reads the same code for cell 3 at 3.0, 3.3 and 3.6 V at -40 and 27 C, and one code more at 3.6 V
-and 125 C (shift_lsb = 1.01).
+The supply bench reads the same code for cell 3 at 3.0, 3.3 and 3.6 V at -40, 27 and 125 C (shift_lsb = 0). The
+pedestal line is over its share at 125 C, and the total analog shift stays under the 3 mV that the row leaves.

@@ -40,7 +40,7 @@ in transistors over 40 cycles, scaled to a conversion, which is an estimate.
 | whole circuit, mismatch | at most 2 LSB | 0.570 LSB worst of 5 samples | tt | extracted array | capture bench, fixed seeds |
 | full readout | at most 2 LSB | 0.715 LSB worst of cells 1 to 6 | tt | extracted array | readout bench |
 | supply | at most 2 LSB | 0, 0, 0 LSB | tt at -40, 27, 125 C | extracted array | supply bench, 3.0 to 3.6 V |
-| power | at most 700 uW | POWER_FIGURE | tt | extracted array | power bench |
+| power | at most 700 uW | 247 uW (124 VDDH, 123 logic estimate) | tt | extracted array | power bench |
 | settling | at most 1 mV | 0.169, 0.114, 0.231 mV | tt, slow_cold, fast_hot | extracted | settle bench |
 | settling in 1 ns (stretch) | at most 0.5 mV | 0.481, 0.480, 0.537 mV | tt, slow_cold, fast_hot | extracted | settle bench |
 | tracking | at most 1.5 mV | 0.392, 0.224, 0.864 mV | tt, slow_cold, fast_hot | extracted | track bench |
