@@ -30,9 +30,9 @@ sg13g2_stdcell at 1.2 V.
 The sample array (hold bank, bootstrapped switches and readout mux) is drawn, and every bench that holds it
 simulates the netlist extracted from its layout. The ramp, comparator and level shifters are schematics in
 transistors with estimated wire loads, and the logic runs in the loop through d_cosim. The figures below were
-printed by `signoff run signoff/housnap.toml` in CI on a clean clone, except the power row, which `signoff sim
-signoff/housnap.toml power --corner tt` printed after a fix of its deck. The power row counts the synthesised logic
-in transistors over 40 cycles, scaled to a conversion, which is an estimate.
+printed by `signoff run signoff/housnap.toml` in .ci/run on a clean clone of commit e89e092, which ended SIGNOFF
+OPEN, with SIGNOFF PASS for signoff/sample_array.toml, in 54 minutes on eight cores. The power row counts the
+synthesised logic in transistors over 40 cycles, scaled to a conversion, which is an estimate.
 
 | row | limit | figure | corner | source | run |
 | --- | --- | --- | --- | --- | --- |
@@ -84,7 +84,7 @@ make crossings   # each block's shortest bench at four crossings outside the loc
 ```
 
 `make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. The plots
-doc/capture_tt.png and doc/readout_tt.png were written by scripts/capture.py in the capture and readout benches at tt. A capture can
+doc/capture_tt.png and doc/readout_tt.png were written by scripts/capture.py in the capture and readout benches at tt, in the CI run of the results. A capture can
 be read once: reading a cell shares its charge with the bus.
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, Yosys with
