@@ -24,7 +24,7 @@ def trim(conditions, vdd=None):
 
     # centre the window with the reset level
     codes, _, levels = capture(conditions, iref, [HIGH, LOW], "trim_centre", vdd=vdd, temp=27)
-    line = measure.two_point(codes[LOW]["code"], levels[LOW], codes[HIGH]["code"], levels[HIGH])
+    line = measure.correction_line(codes, levels, LOW, HIGH)
     low, high = measure.window_ends(line)
     vrst = measure.centred_reset(decks.VRST, low, high)
     print(f"trim: window {low:.4f} to {high:.4f} V at {decks.VRST} V reset, trimmed reset level {vrst:.4f} V", flush=True)
@@ -87,7 +87,7 @@ def main():
     iref, vrst, gain = trim(conditions)
     codes, held, levels = capture(conditions, iref, cells, args.bench, vrst=vrst)
     error, volts_per_code = measure.capture_error(codes, levels, CHECKED, LOW, HIGH)
-    line = measure.two_point(codes[LOW]["code"], levels[LOW], codes[HIGH]["code"], levels[HIGH])
+    line = measure.correction_line(codes, levels, LOW, HIGH)
     report = table(codes, held, levels, line)
     print(report)
     (conditions.folder / "codes.txt").write_text(report + "\n")

@@ -67,14 +67,25 @@ def corrected(code, line):
     return offset + slope * code
 
 
-def capture_error(codes, levels, checked, low, high):
-    """Corrected error of the checked cell in nominal LSB, signed, and the volts per code."""
-    for cell in (checked, low, high):
+def in_window(codes, cells):
+    """Fail unless every cell was converted without a flag."""
+    for cell in cells:
         if cell not in codes:
             raise MeasureError(f"cell {cell} was not converted")
         if codes[cell]["over"] or codes[cell]["under"]:
             raise MeasureError(f"cell {cell} is outside the code window")
-    line = two_point(codes[low]["code"], levels[low], codes[high]["code"], levels[high])
+
+
+def correction_line(codes, levels, low, high):
+    """The two-point line through the correction cells, which must both read inside the window."""
+    in_window(codes, (low, high))
+    return two_point(codes[low]["code"], levels[low], codes[high]["code"], levels[high])
+
+
+def capture_error(codes, levels, checked, low, high):
+    """Corrected error of the checked cell in nominal LSB, signed, and the volts per code."""
+    in_window(codes, (checked,))
+    line = correction_line(codes, levels, low, high)
     return (corrected(codes[checked]["code"], line) - levels[checked]) / LSB, line[0]
 
 

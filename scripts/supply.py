@@ -24,7 +24,7 @@ def main():
 
     # correct at the nominal supply
     codes, held, levels = runs[0]
-    line = measure.two_point(codes[capture.LOW]["code"], levels[capture.LOW], codes[capture.HIGH]["code"], levels[capture.HIGH])
+    line = measure.correction_line(codes, levels, capture.LOW, capture.HIGH)
     reference = measure.corrected(codes[capture.CHECKED]["code"], line)
     print(f"at {NOMINAL} V: cell {capture.CHECKED} code {codes[capture.CHECKED]['code']}, held {held[capture.CHECKED]:.5f} V")
 

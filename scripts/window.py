@@ -28,7 +28,7 @@ def main():
     if flagged:
         print(f"window ends not located: cells {flagged} read a flag")
         return
-    line = measure.two_point(codes[CELLS[0]]["code"], levels[CELLS[0]], codes[CELLS[1]]["code"], levels[CELLS[1]])
+    line = measure.correction_line(codes, levels, *CELLS)
     low, high = measure.window_ends(line)
     print(f"window_low_v = {low:.5f}")
     print(f"window_high_v = {high:.5f}")

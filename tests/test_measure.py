@@ -143,3 +143,14 @@ def test_centred_reset_stops_at_its_floor():
 def test_centred_reset_of_swapped_ends_fails():
     with pytest.raises(MeasureError):
         measure.centred_reset(1.32, 1.296, 0.496)
+
+
+def test_correction_line_refuses_a_flagged_cell():
+    # a trim that centred the window on a code clipped at 255 would move the reset level the wrong way
+    codes = measure.read_codes(LOG)
+    codes[0]["over"] = True
+    with pytest.raises(MeasureError):
+        measure.correction_line(codes, measure.staircase(), 7, 0)
+    codes = measure.read_codes(LOG)
+    line = measure.correction_line(codes, measure.staircase(), 7, 0)
+    assert line == pytest.approx(measure.two_point(8, 0.52, 250, 1.28))
