@@ -25,7 +25,8 @@ module housnap_cosim (
     .cell_mask({mask7, mask6, mask5, mask4, mask3, mask2, mask1, mask0}),
     .comp(comp), .sel(sel), .bus_rst(bus_rst), .ramp_rst(ramp_rst),
     .code(code), .code_cell(code_cell), .code_valid(code_valid),
-    .busy(busy), .over(over), .under(under)
+    .busy(busy), .over(over), .under(under),
+    .bank_cell(3'd0), .bank_code(), .bank_over(), .bank_under(), .bank_valid()
   );
 
   assign {sel7, sel6, sel5, sel4, sel3, sel2, sel1, sel0} = sel;

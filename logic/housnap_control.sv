@@ -16,7 +16,12 @@ module housnap_control #(
   output logic       code_valid,
   output logic       busy,
   output logic       over,
-  output logic       under
+  output logic       under,
+  input  logic [2:0] bank_cell,
+  output logic [7:0] bank_code,
+  output logic       bank_over,
+  output logic       bank_under,
+  output logic       bank_valid
 );
 
   localparam int SELECT_TICK = 3;
@@ -34,6 +39,13 @@ module housnap_control #(
   logic [7:0] pending_next;
   logic [8:0] tick_next;
   logic [2:0] active_next;
+  logic [7:0] result_code;
+  logic       result_over;
+  logic       result_under;
+  logic [7:0] bank_codes [8];
+  logic [7:0] bank_overs;
+  logic [7:0] bank_unders;
+  logic [7:0] bank_valids;
 
   // synchronise the comparator
   always_ff @(posedge clk or negedge rst_n) begin
@@ -42,6 +54,12 @@ module housnap_control #(
   end
 
   assign count = tick - 9'(RAMP_TICK);
+
+  // turn the latched count into a code
+  // The lead comes off first, so a crossing before it reads over and no crossing reads under.
+  assign result_under = !seen;
+  assign result_over = seen && latched < 9'(LEAD);
+  assign result_code = result_under ? 8'd0 : result_over ? 8'd255 : 8'd255 - 8'(latched - 9'(LEAD));
 
   // pick the lowest cell still to convert
   function automatic logic [2:0] next_cell_of(input logic [7:0] cells);
@@ -107,11 +125,9 @@ module housnap_control #(
         seen <= 1'b0;
         code_valid <= 1'b1;
         code_cell <= active;
-        under <= !seen;
-        over <= seen && latched < 9'(LEAD);
-        if (!seen) code <= 8'd0;
-        else if (latched < 9'(LEAD)) code <= 8'd255;
-        else code <= 8'd255 - 8'(latched - 9'(LEAD));
+        under <= result_under;
+        over <= result_over;
+        code <= result_code;
       end
 
       // drive the analog switches from registers, so that they never glitch
@@ -121,5 +137,28 @@ module housnap_control #(
       ramp_rst <= !(busy_next && tick_next >= 9'(RAMP_TICK));
     end
   end
+
+  // keep each code for reading by cell
+  // A new readout clears every valid bit at its start, so that no code of an earlier capture reads as valid.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int index = 0; index < 8; index++) bank_codes[index] <= 8'd0;
+      bank_overs <= 8'd0;
+      bank_unders <= 8'd0;
+      bank_valids <= 8'd0;
+    end else if (!busy && start && cell_mask != 8'd0) begin
+      bank_valids <= 8'd0;
+    end else if (busy && tick == 9'(LAST_TICK)) begin
+      bank_codes[active] <= result_code;
+      bank_overs[active] <= result_over;
+      bank_unders[active] <= result_under;
+      bank_valids[active] <= 1'b1;
+    end
+  end
+
+  assign bank_code = bank_codes[bank_cell];
+  assign bank_over = bank_overs[bank_cell];
+  assign bank_under = bank_unders[bank_cell];
+  assign bank_valid = bank_valids[bank_cell];
 
 endmodule

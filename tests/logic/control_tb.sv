@@ -11,6 +11,9 @@ module control_tb;
   logic bus_rst, ramp_rst, code_valid, busy, over, under;
   logic [7:0] code;
   logic [2:0] code_cell;
+  logic [2:0] bank_cell = 0;
+  logic [7:0] bank_code;
+  logic bank_over, bank_under, bank_valid;
   int crossing [8];
   int failures = 0;
   int seen = 0;
@@ -78,6 +81,21 @@ module control_tb;
       failures++;
       $display("FAIL %0d codes, expected 5", seen);
     end
+
+    // read the code bank by cell
+    for (int k = 0; k < 8; k++) begin
+      bank_cell = 3'(k);
+      #1;
+      if (bank_valid !== (k <= 3 || k == 7)) begin
+        failures++;
+        $display("FAIL bank cell %0d valid %b", k, bank_valid);
+      end else if (bank_valid && (bank_code !== expected[k] || {bank_over, bank_under} !== flags[k])) begin
+        failures++;
+        $display("FAIL bank cell %0d code %0d flags %b%b, expected %0d flags %b", k, bank_code, bank_over, bank_under,
+                 expected[k], flags[k]);
+      end
+    end
+
     if (failures == 0) $display("LOGIC PASS");
     else $display("LOGIC FAIL %0d", failures);
     $finish;
