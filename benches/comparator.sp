@@ -1,4 +1,7 @@
 Comparator delay and recovery
+
+* Solve with KLU, whose factor time stays flat at -40 C where Sparse's grew fifteenfold
+.options klu
 .include ../analog/ramp_generator.spice
 .include ../analog/comparator.spice
 

@@ -1,4 +1,7 @@
 Level shifter delay, skew and leakage
+
+* Solve with KLU, whose factor time stays flat at -40 C where Sparse's grew fifteenfold
+.options klu
 .include ../analog/level_shifter.spice
 
 .param edge=100p t_rise=400n t_fall=600n

@@ -1,4 +1,7 @@
 Readout mux gain, settling and supply shift
+
+* Solve with KLU, whose factor time stays flat at -40 C where Sparse's grew fifteenfold
+.options klu
 .include ../analog/readout_mux.spice
 .include ../analog/level_shifter.spice
 
@@ -97,7 +100,7 @@ let at_end1 = t_end[1]
 let at_end2 = t_end[2]
 
 * Run at the corner supply
-tran 0.2n 8950n
+tran 0.2n 8950n 0 1n
 meas tran vddh_level find v(vddh) at=400n
 let half_h = vddh_level/2
 meas tran hold_low find v(hold0) at=$&at_hold0
@@ -149,7 +152,7 @@ print bus_gain bus_cap_ff sharing_nonlinearity_mv settle_ns bus_drift_mv
 * Each result is kept in a shell variable because the next run starts a new plot
 alterparam vdd=3.0
 reset
-tran 0.2n 8950n
+tran 0.2n 8950n 0 1n
 meas tran bus_low_3v0 find v(bus) at=$&at_ramp0
 meas tran bus_high_3v0 find v(bus) at=$&at_ramp1
 meas tran bus_mid_3v0 find v(bus) at=$&at_ramp2
@@ -158,7 +161,7 @@ set bus_high_3v0 = $&bus_high_3v0
 set bus_mid_3v0 = $&bus_mid_3v0
 alterparam vdd=3.6
 reset
-tran 0.2n 8950n
+tran 0.2n 8950n 0 1n
 meas tran bus_low_3v6 find v(bus) at=$&at_ramp0
 meas tran bus_high_3v6 find v(bus) at=$&at_ramp1
 meas tran bus_mid_3v6 find v(bus) at=$&at_ramp2

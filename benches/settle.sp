@@ -1,5 +1,8 @@
 Sampler settling and kick
 
+* Solve with KLU, whose factor time stays flat at -40 C where Sparse's grew fifteenfold
+.options klu
+
 * Step time, rail levels before and after it, and whether cell 5 joins
 .param tstep=304.5n before=1.1 after=1.3 join=1
 
@@ -96,7 +99,7 @@ while run < 6
     alterparam join = 0
     reset
   end
-  tran 10p 330n
+  tran 10p 330n 0 20p
   linearize v(xarray.hold3)
   let held[run] = v(xarray.hold3)[(306n + 20n) / 10p]
   let run = run + 1

@@ -1,5 +1,8 @@
 Sampler tracking linearity
 
+* Solve with KLU, whose factor time stays flat at -40 C where Sparse's grew fifteenfold
+.options klu
+
 .param period=30n width=5.5n edge=200p t0=300n
 
 * Supplies from a ramp
@@ -49,7 +52,7 @@ while run < 3
     alterparam vdd = 3.6
     reset
   end
-  tran 10p 838n
+  tran 10p 838n 0 100p
   linearize v(xarray.hold3) v(rail) v(vddh)
   let j = 0
   while j < 17

@@ -14,6 +14,11 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\
                    r"could not find a valid modelname|^\s*Undefined parameter|Too (few|many) parameters", re.M)
 
 
+# Solve transients with KLU: with Sparse the factor time of a capture grew fifteenfold at -40 C. KLU breaks .noise,
+# so a noise deck must not take this line.
+TRANSIENT_SOLVER = ".options klu\n"
+
+
 class SimulationError(Exception):
     pass
 
@@ -48,7 +53,8 @@ class Conditions:
     def deck(self, title, top, temp=None, vdd=None):
         """A deck of the listed cells and the levels above them, with the bench top below."""
         includes = "".join(f'.include "{ROOT / name}"\n' for name in HIERARCHY)
-        return f"* housnap {title} at {self.corner}\n{self.header_at(temp, vdd)}.include \"{self.netlist}\"\n{includes}{top}"
+        return (f"* housnap {title} at {self.corner}\n{self.header_at(temp, vdd)}{TRANSIENT_SOLVER}"
+                f".include \"{self.netlist}\"\n{includes}{top}")
 
 
 def definitions(text, source="deck", base=None, found=None):

@@ -16,8 +16,10 @@ def main():
     iref, vrst, _ = capture.trim(conditions, vdd=NOMINAL)
     supplies = (NOMINAL, *EDGES)
 
+    # convert only the checked cell at the supply edges, since the correction comes from the nominal run
     def run_at(vdd):
-        return capture.capture(conditions, iref, cells, "supply_" + f"{vdd:.1f}".replace(".", "v"), vdd=vdd, vrst=vrst)
+        converted = cells if vdd == NOMINAL else [capture.CHECKED]
+        return capture.capture(conditions, iref, converted, "supply_" + f"{vdd:.1f}".replace(".", "v"), vdd=vdd, vrst=vrst)
 
     with ThreadPoolExecutor(len(supplies)) as pool:
         runs = list(pool.map(run_at, supplies))
