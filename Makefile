@@ -12,7 +12,7 @@ ARRAY_EXTRACTED := build/extracted/sample_array.spice
 # The kit's KLayout folder, whose autorun macros register its PCell library SG13_dev
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build logic layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings clean
+.PHONY: all build logic layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings datasheet-runs clean
 
 all: build
 
@@ -97,6 +97,19 @@ crossing-%-settle:
 
 crossing-%-blocks:
 	$(SIGNOFF) sim $($*_CONFIG) mux ramp comparator shifter $($*_AT) --at vddl=$($*_VDDL) -j 1 --out $(CROSSINGS)/$*_blocks > $(CROSSINGS)/$*_blocks.log 2>&1 || (cat $(CROSSINGS)/$*_blocks.log; false)
+
+# The aperture delay of each cell and the settling of cell 3 at the three corners, for the datasheet.
+# doc/settling.png was made by this recipe (make datasheet-runs), from the extracted sample array.
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt slow_cold fast_hot
+
+datasheet-runs: requirements build
+	mkdir -p $(DATASHEET)
+	$(MAKE) -j3 $(foreach corner,$(DATASHEET_CORNERS),datasheet-$(corner))
+	$(PYTHON) -m scripts.datasheet_plots $(DATASHEET) --png doc/settling.png
+
+datasheet-%:
+	$(SIGNOFF) sim benches/datasheet.toml aperture --corner $* -j 1 --out $(DATASHEET)/$* > $(DATASHEET)/$*.log 2>&1 || (cat $(DATASHEET)/$*.log; false)
 
 clean:
 	rm -rf build

@@ -158,12 +158,15 @@ It fails on a missing file, subcircuit, hold node or net, and on a capacitor lin
 | start, cell_mask[7:0] | input | 1.2 V | start a readout of the masked cells |
 | code[7:0], code_cell[2:0], code_valid | output | 1.2 V | each code with its cell, valid for one clock |
 | busy, over, under | output | 1.2 V | readout under way; input above (code 255) or below (code 0) the window |
+| bank_cell[2:0] | input | 1.2 V | cell whose stored code the bank outputs show |
+| bank_code[7:0], bank_over, bank_under, bank_valid | output | 1.2 V | stored code and flags of that cell; valid once it is converted in the present readout |
 
 ## Timing
 
 Phase k is high for 5.5 ns and falls 2 ns after phase k - 1, so a joining cell turns on 0.5 ns after the previous
-cell has opened. The real sampling instant lags each phase pin by the buffer, level shifter and gate fall, 0.4 to
-0.7 ns. After the burst, `start` begins a readout of the masked cells in cell order. `start` is ignored while `busy`.
+cell has opened. Cell k holds the rail as it was one aperture delay after the falling edge of phase[k] at the pin:
+88 ps at tt, 184 ps at slow_cold and 61 ps at fast_hot on average, with a spread of 37 to 43 ps over the eight cells
+(doc/datasheet.md, from `make datasheet-runs` on the extracted array). After the burst, `start` begins a readout of the masked cells in cell order. `start` is ignored while `busy`.
 
 | clock cycles of one cell | ramp reset | bus reset | select | counter |
 | --- | --- | --- | --- | --- |
