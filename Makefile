@@ -12,7 +12,7 @@ ARRAY_EXTRACTED := build/extracted/sample_array.spice
 # The kit's KLayout folder, whose autorun macros register its PCell library SG13_dev
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build logic layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings clean
+.PHONY: all build logic layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings model-plots clean
 
 all: build
 
@@ -67,6 +67,17 @@ test: requirements build unit rules signoff
 capture: requirements build
 	$(SIGNOFF) sim $(CONFIG) capture --corner tt --samples 0
 	$(PYTHON) -m scripts.show_capture build/signoff/housnap.sim.capture/spec/capture/tt
+
+# doc/transfer.png and doc/inl.png were made by this recipe (make model-plots): the linearity bench at tt,
+# slow_cold and fast_hot, then scripts/model_plots.py on the three runs.
+MODEL_PLOTS := build/model_plots
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model-plots: requirements
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) linearity --corner $$corner --out $(MODEL_PLOTS)/$$corner -j 1 || exit 1; \
+	done
+	$(PYTHON) -m scripts.model_plots --runs $(MODEL_PLOTS) $(MODEL_CORNERS)
 
 # Each block's shortest bench at the crossings that no locked corner has, three simulations at a time.
 # The settle deck has no {vddl}, so it runs apart from the converter and interface blocks.

@@ -68,8 +68,8 @@ The project adds rows of its own from the design review and the error budget, al
 
 The rows marked open stand on the pending list with their reasons, and doc/failures.rst records the attempts. The
 crossings that no locked corner has are in doc/crossings.rst. Rows not listed here are not built yet and stand in
-`signoff/pending` (the real-number model, its linearity and agreement, the code bank, the logic bench and flow, and
-the datasheet).
+`signoff/pending` (the code bank, the logic bench and flow, and the datasheet). The real-number model's rows are given
+in its own section below.
 
 ## Use
 
@@ -81,6 +81,7 @@ make rules       # the own rule check of build/layout/sample_array.gds
 make coupling    # extracts the sample array and prints the coupling into each hold node
 make signoff-array  # DRC, LVS, extraction and the settling row of the drawn array (signoff/sample_array.toml)
 make crossings   # each block's shortest bench at four crossings outside the locked corners, about 40 minutes
+make model-plots # the linearity bench at tt, slow_cold and fast_hot; writes doc/transfer.png and doc/inl.png
 ```
 
 `make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. The plots
@@ -143,6 +144,81 @@ Each swing is taken in one direction, so the shifts are upper bounds. For every 
 shift from the cells sampled after it (their track, track_b, gate and plates, which move when they go to hold), and
 prints `coupling_residue_mv`, what remains at cell 3 after the straight line through cells 0 and 7 is taken off.
 It fails on a missing file, subcircuit, hold node or net, and on a capacitor line that it cannot read.
+
+## Real-number model
+
+model/housnap_model.sv models each analog block by its own equations, and the control logic
+(logic/housnap_control.sv) runs inside it unchanged. Each cell samples the rail on the falling edge of its phase
+with the sampler's gain, pedestal and quadratic term, adds kT/C noise from a fixed seed, and droops until it is
+read. Selecting a cell shares its charge with the bus, which starts from the reset level, and the cell keeps the
+shared level, so a capture can be read once in the model too. The ramp falls from the reset level along a line
+whose slope is IREF times a constant, plus its departure from that line, interpolated from a table over the ramp's
+range. The comparator rises when the ramp falls below the bus plus its offset, after a delay. Offset and delay are
+tables over the bus level. Between events the bus and the ramp are straight lines, so the comparator solves each
+crossing in time and the model needs no time step. A sweep of 4200 conversions takes about 40 s in Icarus.
+
+| module | instance | models |
+| --- | --- | --- |
+| housnap_hold_cell | analog.cell0 to cell7 | sampler, hold capacitor, droop, kT/C noise |
+| housnap_bus | analog.mux | readout mux, bus charge sharing and drift, bus reset |
+| housnap_ramp | analog.ramp_generator | ramp line, its departure table, ramp reset |
+| housnap_comparator | analog.comparator | offset and delay over the bus level |
+| housnap_analog_model | analog | the blocks wired as in analog/housnap_analog.spice, with its ports |
+| housnap_model | top | the analog model and the control, with the macro's ports |
+
+The model reads its parameters at time 0 from the file given by `+housnap_params=PATH` (`name = value` lines in SI
+units, `#` comments). Without it the typical values built into the model are used. A missing file, an unknown name,
+a value that is not a number or a table that does not hold exactly its count of entries stops the run. A testbench
+can call `expected_code(rail)` of housnap_model, the noiseless code of a level sampled and read at once (-1 for under,
+256 for over), and hold each code to it within `code_tolerance` (1 code). The model refuses parameters whose noise
+(4 sigma) and droop over a full readout would exceed that tolerance. The comparator output is `analog.comp_out`.
+
+| parameter | unit | meaning | block run |
+| --- | --- | --- | --- |
+| sampler_pedestal, sampler_gain, sampler_quadratic | V, 1, 1/V | held value against the rail, about 0.9 V | transient |
+| sampler_noise | V rms | kT/C of a tracking cell | .noise |
+| hold_droop, hold_droop_slope | V/s, 1/s | droop rate at 0.9 V and its change per volt | transient |
+| bus_gain, bus_offset, bus_drift | 1, V, V/s | share of the held value on the bus from the reset level, offset, drift | transient |
+| ramp_reset_drop | V | ramp below the reset level while in reset | transient |
+| ramp_line_offset, ramp_slope_per_amp | V, V/s/A | the ramp's line at release against the reset level, and its slope | transient |
+| ramp_table_step, ramp_table_points, ramp_departure_N | V, count, V | departure from the line every step of line voltage | transient |
+| comparator_points, comparator_level_N | count, V | bus levels of the comparator tables | transient |
+| comparator_offset_N, comparator_delay_N | V, s | static trip point and delay from the offset crossing | DC sweep, transient |
+| vddh, vddl | V | supplies of the corner | none |
+
+scripts/model_params.py takes the parameters at the corner that signoff gives the bench, with the trimmed IREF,
+from three short runs that it writes beside each other in the bench's folder: a transient of the analog top with the
+bench driving the controls as the logic would (a burst of eight levels from 1.34 to 0.44 V, every cell read onto the
+bus, and full ramp runs on the cells at 1.28, 0.90 and 0.44 V, the last of which crosses below the window and so
+gives the ramp table over every code), a DC sweep of the comparator's trip point at bus levels of 0.5, 0.9 and 1.3 V,
+and the integrated .noise of a tracking cell. It prints each fit's residue and writes model.params.
+
+The linearity bench trims IREF at 27 C as the capture bench does, runs the blocks at the corner, and sweeps the
+model in steps of a sixteenth of an LSB from 4 LSB below the first code edge until the over flag has held for one
+LSB. Each input is one burst and one readout of one cell through the control logic. The reset level stays at its
+nominal 1.32 V, because centring the window moves every code edge alike, which the endpoint correction removes,
+and the sweep runs past both flags wherever the window lies. The bench prints the first and last edges (under to 0
+and 255 to over), the number of codes found, the LSB of the endpoint line, and the largest INL and DNL over all 256
+codes, and writes transfer.csv and inl.csv in its folder. The agreement bench trims as the capture bench does
+(IREF and the reset level), captures the staircase into cells 0, 3 and 7 in transistors, takes the model's
+parameters from its own block runs with the same IREF and reset level, runs the same staircase through the model,
+and prints both codes of each cell and the largest difference.
+
+These figures were printed by `signoff sim signoff/housnap.toml BENCH --corner C` on this tree, not by a CI run.
+
+| row | limit | figure | corner | source | CPU time |
+| --- | --- | --- | --- | --- | --- |
+| linearity | at most 1 LSB | 0.177, 0.227, 0.127 LSB (DNL 0.065, 0.136, 0.133) | tt, slow_cold, fast_hot | model, from block runs on the extracted array and schematic converter | 2.4, 5.1, 2.3 min |
+| model agreement | at most 1 LSB | 1 LSB: cell 0 reads 249 and 250, cells 3 and 7 read 145 and 6 in both | tt | model against extracted array | 8.8 min |
+
+The model's eight cells are alike, while cell 0 holds about 0.55 mV below the line through the other cells, in the
+block run and in the capture alike. That is the cause of its one-code difference. The plots doc/transfer.png and
+doc/inl.png come from `make model-plots`.
+
+The planted fault tests/faults/ramp_cascode_short.patch ties the ramp sink's drain to the ramp, past its cascode.
+With it the model's INL reads 0.931, 1.015 and 0.720 LSB at tt, slow_cold and fast_hot, so the fault fails the
+linearity row at slow_cold only, by a small margin. The sink is 4 um long, and even without its cascode its output
+resistance keeps the ramp within 2.5 mV of a line at every corner.
 
 ## Ports
 
