@@ -91,7 +91,8 @@ run of the settle bench at fast_hot as well. Severity is what the case threatens
      - Readout shares the cell with the bus, so a second read of a cell is 12 codes off.
      - wrong codes for the user
      - A capture is read once, and the logic ignores start while busy.
-     - Icarus control bench (start while busy); the reset in mid-readout case comes with the logic bench.
+     - Logic bench around the model (logic_bench row): a start while busy, and a reset in mid-readout followed by
+       a fresh capture and readout.
    * - 13
      - An hv PMOS on VDDL with its n-well on VDDH has its threshold raised above VDDL, so every conversion reads
        under.

@@ -68,8 +68,8 @@ The project adds rows of its own from the design review and the error budget, al
 
 The rows marked open stand on the pending list with their reasons, and doc/failures.rst records the attempts. The
 crossings that no locked corner has are in doc/crossings.rst. Rows not listed here are not built yet and stand in
-`signoff/pending` (the real-number model, its linearity and agreement, the code bank, the logic bench and flow, and
-the datasheet).
+`signoff/pending` (the real-number model, its linearity and agreement, the logic bench and flow, and the
+datasheet).
 
 ## Use
 
@@ -181,6 +181,39 @@ slope of a short run. VRST then centres the code window on 0.9 V, from the codes
 7. The lead of 19 counts puts the untrimmed window low, so the trim only raises VRST above 1.32 V, which keeps the
 comparator's 20 mV of recovery above the highest input. Every command bench finds both trims as production test
 would and prints them (iref_trim_ua, vrst_trim_v).
+
+## Logic bench
+
+The control logic is checked in Icarus by two benches, which the `logic` bench of signoff/housnap.toml compiles and
+runs through `python3 -m scripts.logic_bench`. Run them alone with `signoff sim signoff/housnap.toml logic --corner tt`.
+
+tests/logic/housnap_tb.sv drives the real-number model, with the control inside it, from a fixed seed. Each readout
+follows a fresh capture of eight rail levels 2 ns apart.
+
+| readouts | inputs |
+| --- | --- |
+| 1 | both ends of the model's code window, 20 mV beyond each end, and 1.40 V and 0.40 V, all eight cells |
+| 10 | random levels inside the window and random cell masks, with a start while busy in every other readout |
+| 2 | a reset at a random cycle of a full readout, then a fresh capture and a full readout |
+
+Every code is checked twice. It must lie within the model's `code_tolerance` of `expected_code` for its level, with
+over read as 256 and under as -1, and a level 20 mV beyond the window must carry its flag. It must also equal the
+code that the comparator output gives. The bench counts clock edges from the ramp release to the first edge at which
+`analog.comp_out` is high, adds the synchroniser's two cycles and the lead, and compares. Both neighbouring counts are
+accepted only where the comparator changed in the same time step as a clock edge, and the bench prints how often
+that happened. After each readout the code bank is read by cell. A cell outside the mask must read invalid, and a
+cell inside it must hold the reported code and flags. A reset in mid-readout must drop busy and the selects, close
+both resets and clear every valid bit at once. A missing code, a code for a cell that is not due, and a readout that
+does not end in time count as failures. Each failure is printed on its own line, and the bench closes with the count.
+
+tests/logic/reset_tb.sv runs the control alone for 20,000 cycles of random inputs, with a second reset halfway, and
+counts every output bit that is X or Z as reset is released and at every clock edge after it.
+
+The script prints `failures` and `reset_unknowns`. It exits non-zero when a compile or a run fails, when the
+simulator reports an error, and when a closing line is missing, garbled or at odds with the failures listed above
+it. The planted fault tests/faults/counter_wrong_edge.patch clocks the synchroniser on the falling edge, so a
+crossing in the first half of a cycle reads one code high. That is within the model's tolerance, and only the
+comparator-edge check catches it.
 
 ## How the sign-off is checked here
 
