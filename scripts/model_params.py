@@ -310,8 +310,8 @@ def run_blocks(conditions, iref, vrst, name="blocks"):
         f"{name}_noise": noise_top(conditions.vdd),
     }
     with ThreadPoolExecutor(len(tops)) as pool:
-        logs = dict(zip(tops, pool.map(lambda item: spice.run(conditions.folder, item[0], conditions.deck(*item)),
-                                       tops.items())))
+        logs = dict(zip(tops, pool.map(lambda item: spice.run(conditions.folder, item[0], conditions.deck(
+            *item, noise=item[0].endswith("_noise"))), tops.items())))
     values, residues = extract(*logs.values(), iref, vrst)
     values = {"vddh": conditions.vdd, "vddl": conditions.vddl, **values}
     print(f"blocks: sampler gain {values['sampler_gain']:.5f}, pedestal {values['sampler_pedestal'] * 1e3:.3f} mV, "

@@ -15,7 +15,7 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|simulation\
 
 
 # Solve transients with KLU: with Sparse the factor time of a capture grew fifteenfold at -40 C. KLU breaks .noise,
-# so a noise deck must not take this line.
+# so a noise deck is built without this line.
 TRANSIENT_SOLVER = ".options klu\n"
 
 
@@ -50,10 +50,11 @@ class Conditions:
         return text
 
 
-    def deck(self, title, top, temp=None, vdd=None):
+    def deck(self, title, top, temp=None, vdd=None, noise=False):
         """A deck of the listed cells and the levels above them, with the bench top below."""
         includes = "".join(f'.include "{ROOT / name}"\n' for name in HIERARCHY)
-        return (f"* housnap {title} at {self.corner}\n{self.header_at(temp, vdd)}{TRANSIENT_SOLVER}"
+        solver = "" if noise else TRANSIENT_SOLVER
+        return (f"* housnap {title} at {self.corner}\n{self.header_at(temp, vdd)}{solver}"
                 f".include \"{self.netlist}\"\n{includes}{top}")
 
 
