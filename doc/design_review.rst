@@ -125,7 +125,8 @@ run of the settle bench at fast_hot as well. Severity is what the case threatens
      - A linearity sweep over 0.5 to 1.3 V misses the end transitions where the window lies outside the range.
      - risks the linearity row
      - The model's sweep runs until both flags appear, with the IREF of its own trim at 27 C.
-     - the linearity bench, which comes with the model.
+     - the linearity bench at every corner, which prints first_transition_v, last_transition_v and codes_found
+       (256 at each corner, the first transition at 0.492 V at fast_hot).
    * - 18
      - Device stress was held at exactly the supply, and a run at fast_hot showed 4.33 V for about 45 ps across
        the boost capacitor's top plate and the switch gate at each track start.
@@ -147,8 +148,10 @@ run of the settle bench at fast_hot as well. Severity is what the case threatens
    * - 21
      - The plan gave 2.78 us a cell from a lead of 10 counts, and the logic uses 18.
      - clarity
-     - The timing figures are taken from the logic, 2.87 us a cell and 23 us a readout.
-     - tests/test_decks.py derives the cell time from the logic source; the datasheet's timing table comes with it.
+     - The timing figures are taken from the logic: 288 cycles, 2.88 us a cell and 23.0 us a readout with the lead
+       of 19 counts that the window trim settled on.
+     - tests/test_decks.py derives the cell time from the logic source, and every capture bench sizes its run by
+       it; doc/datasheet.md gives the same figures in its conversion table.
    * - 22
      - The droop bench loaded each hold node with 5 fF, without the mux gate, its leakage or the swinging bus.
      - the droop row judged on less than the circuit
