@@ -58,9 +58,19 @@ coupling: requirements layout
 signoff-array: layout
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 
-# Every configuration in signoff/, the whole macro last
-signoff: build signoff-array
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration in signoff/, side by side, each into its own log, printed whole when both have ended.
+# The drawn array's run is short, so it overlaps the tail of the macro's instead of waiting ahead of it.
+SIGNOFF_LOGS := build/signoff-logs
+
+signoff: build
+	mkdir -p $(SIGNOFF_LOGS)
+	( $(SIGNOFF) run $(ARRAY_CONFIG) > $(SIGNOFF_LOGS)/sample_array.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/sample_array.rc ) & \
+	( $(SIGNOFF) run $(CONFIG) > $(SIGNOFF_LOGS)/housnap.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/housnap.rc ) & \
+	wait
+	status=0; for name in sample_array housnap; do \
+	  echo "== signoff run signoff/$$name.toml"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.rc)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: requirements build unit rules signoff
 
