@@ -1,7 +1,6 @@
 Hold droop over a readout
 
-* Solve with KLU, whose factor time stays flat at -40 C where Sparse's grew fifteenfold
-.options klu
+* Keep the Sparse solver: with KLU this run stopped at 211 ns with a timestep too small on a track wire
 
 * Level held by cell 3 and the rail level beside it
 .param held=0.5 other=1.3

@@ -1,7 +1,6 @@
 Sampler tracking linearity
 
-* Solve with KLU, whose factor time stays flat at -40 C where Sparse's grew fifteenfold
-.options klu
+* Keep the Sparse solver: with KLU the planted boost-plate fault stopped this run at slow_cold
 
 .param period=30n width=5.5n edge=200p t0=300n
 

@@ -190,3 +190,19 @@ Stress counted in the first half of an edge
 Print step capped the time step
    A transistor run of the synthesised logic took 5 minutes for 100 ns, because a 20 ps print step also became the
    largest time step. With a 1 ns print and maximum step the same run takes under 2 minutes.
+
+KLU stalled the droop run
+   With every transient deck moved to KLU, the droop deck at fast_hot stopped at 211 ns with a timestep too small on
+   a track wire in the CI run on a clean clone, so the droop rows were not measured. The droop deck keeps the Sparse
+   solver, which it had met the rows with (it is one run of 1.6 minutes).
+
+Logic power run behind the code bank
+   The code bank added the ports bank_cell, bank_code, bank_over, bank_under and bank_valid to the control, and the
+   power bench still instantiated the synthesised netlist with the old ports, so ngspice refused it and the power
+   row was not measured in the same CI run. The bench now ties bank_cell low and loads the bank outputs like the
+   others.
+
+KLU stalled the planted boost-plate fault
+   In the same CI run the planted fault boot_cap_to_vss, which the tracking row must catch, gave no value at
+   slow_cold: with KLU the faulted track deck stopped with a timestep too small, and the fault went uncaught. The
+   track deck keeps the Sparse solver and only its larger maximum step.

@@ -27,7 +27,8 @@ def logic_power(conditions):
         raise spice.SimulationError(f"{netlist} is missing: run make build")
     vddl = conditions.vddl
     outputs = ("sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 bus_rst ramp_rst code_0 code_1 code_2 code_3 code_4 code_5 "
-               "code_6 code_7 code_cell_0 code_cell_1 code_cell_2 code_valid busy over under").split()
+               "code_6 code_7 code_cell_0 code_cell_1 code_cell_2 code_valid busy over under bank_code_0 bank_code_1 "
+               "bank_code_2 bank_code_3 bank_code_4 bank_code_5 bank_code_6 bank_code_7 bank_over bank_under bank_valid").split()
     begin = 60e-9
     end = begin + LOGIC_CYCLES * 10e-9
     lines = [f"* housnap control power at {conditions.corner}", conditions.header_at(),
@@ -40,8 +41,11 @@ def logic_power(conditions):
              f"vstart start 0 {decks.pwl(decks.pulse_points(vddl, [43e-9, 53e-9]))}",
              f"vcomp comp 0 {decks.pwl(decks.pulse_points(vddl, [begin + 300e-9]))}"]
     lines += [f"vmask{k} cell_mask_{k} 0 {vddl if k == capture.CHECKED else 0}" for k in range(8)]
+    lines += [f"vbank_cell{k} bank_cell_{k} 0 0" for k in range(3)]
     lines += [f"xload_{name} {name} 0 cparasitic c=5f" for name in outputs]
-    lines += ["xcontrol clk rst_n start " + " ".join(f"cell_mask_{k}" for k in range(8)) + " comp " + " ".join(outputs)
+    # the bank's cell select sits between the flags and the bank outputs in the port order
+    ports = outputs[:outputs.index("under") + 1] + [f"bank_cell_{k}" for k in range(3)] + outputs[outputs.index("under") + 1:]
+    lines += ["xcontrol clk rst_n start " + " ".join(f"cell_mask_{k}" for k in range(8)) + " comp " + " ".join(ports)
               + " vdd 0 housnap_control",
               f".meas tran logic_uw avg par('-1e6*v(vdd)*i(vvdd)') from={begin:.6g} to={end:.6g}",
               f".tran 1n {end + 10e-9:.6g} 0 1n", ".end", ""]
