@@ -12,24 +12,33 @@ ARRAY_EXTRACTED := build/extracted/sample_array.spice
 # The kit's KLayout folder, whose autorun macros register its PCell library SG13_dev
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build logic layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings model-plots datasheet-runs clean
+.PHONY: all build logic flow layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings model-plots datasheet-runs clean
 
 all: build
 
-build: logic layout
+build: logic layout flow
 
 logic: build/logic/housnap_cosim.vvp build/logic/housnap_control.spice
 
-build/logic/housnap_cosim.vvp: logic/housnap_control.sv benches/housnap_cosim.sv
+build/logic/housnap_cosim.vvp: logic/housnap_clock_gate.sv logic/housnap_control.sv benches/housnap_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-build/logic/housnap_control.json: logic/housnap_control.sv scripts/synth.tcl
+build/logic/housnap_control.json: logic/housnap_clock_gate.sv logic/housnap_control.sv scripts/synth.tcl
 	mkdir -p $(@D)
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c scripts/synth.tcl
 
 build/logic/housnap_control.spice: build/logic/housnap_control.json scripts/netlist_spice.py
 	$(PYTHON) -m scripts.netlist_spice $< $(STDCELL_SPICE) housnap_control $@
+
+# The control through the stock flow, routed at the kit's slow and fast stdcell corners
+FLOW_DONE := build/flow/flow.done
+FLOW_CORES ?= $(shell nproc)
+
+flow: $(FLOW_DONE)
+
+$(FLOW_DONE): logic/housnap_control.sv $(wildcard flow/*)
+	NUM_CORES=$(FLOW_CORES) bash flow/run.sh build/flow
 
 # The drawn sample array. The script takes seconds, so it runs every time.
 layout:

@@ -42,6 +42,13 @@ module housnap_control #(
   logic [7:0] result_code;
   logic       result_over;
   logic       result_under;
+  logic       accepting;
+  logic       ending;
+  logic       crossing;
+  logic       sequence_clock;
+  logic       count_clock;
+  logic       result_clock;
+  logic [7:0] bank_clocks;
   logic [7:0] bank_codes [8];
   logic [7:0] bank_overs;
   logic [7:0] bank_unders;
@@ -91,44 +98,33 @@ module housnap_control #(
     end
   end
 
+  assign accepting = !busy && start && cell_mask != 8'd0;
+  assign ending = busy && tick == 9'(LAST_TICK);
+  assign crossing = busy && tick >= 9'(RAMP_TICK) && !seen && comp_sync[1];
+
+  // gate the clock of every register that loads only now and then
+  // Most registers change once a conversion or once a readout, and their clock pins drew most of the logic's power.
+  housnap_clock_gate sequence_gate (.clk, .enable(accepting || ending), .gated(sequence_clock));
+  housnap_clock_gate count_gate (.clk, .enable(crossing), .gated(count_clock));
+  housnap_clock_gate result_gate (.clk, .enable(ending), .gated(result_clock));
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy <= 1'b0;
-      pending <= 8'd0;
-      active <= 3'd0;
       tick <= 9'd0;
       seen <= 1'b0;
-      latched <= 9'd0;
-      code <= 8'd0;
-      code_cell <= 3'd0;
       code_valid <= 1'b0;
-      over <= 1'b0;
-      under <= 1'b0;
       sel <= 8'd0;
       bus_rst <= 1'b1;
       ramp_rst <= 1'b1;
     end else begin
       busy <= busy_next;
-      pending <= pending_next;
-      active <= active_next;
       tick <= tick_next;
-      code_valid <= 1'b0;
+      code_valid <= ending;
 
-      // latch the first crossing after release
-      if (busy && tick >= 9'(RAMP_TICK) && !seen && comp_sync[1]) begin
-        seen <= 1'b1;
-        latched <= count;
-      end
-
-      // report the code
-      if (busy && tick == 9'(LAST_TICK)) begin
-        seen <= 1'b0;
-        code_valid <= 1'b1;
-        code_cell <= active;
-        under <= result_under;
-        over <= result_over;
-        code <= result_code;
-      end
+      // note the first crossing after release
+      if (crossing) seen <= 1'b1;
+      if (ending) seen <= 1'b0;
 
       // drive the analog switches from registers, so that they never glitch
       sel <= 8'd0;
@@ -138,21 +134,56 @@ module housnap_control #(
     end
   end
 
+  always_ff @(posedge sequence_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      pending <= 8'd0;
+      active <= 3'd0;
+    end else begin
+      pending <= pending_next;
+      active <= active_next;
+    end
+  end
+
+  // latch the count at the crossing
+  always_ff @(posedge count_clock or negedge rst_n) begin
+    if (!rst_n) latched <= 9'd0;
+    else latched <= count;
+  end
+
+  // report the code
+  always_ff @(posedge result_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      code <= 8'd0;
+      code_cell <= 3'd0;
+      over <= 1'b0;
+      under <= 1'b0;
+    end else begin
+      code_cell <= active;
+      under <= result_under;
+      over <= result_over;
+      code <= result_code;
+    end
+  end
+
   // keep each code for reading by cell
   // A new readout clears every valid bit at its start, so that no code of an earlier capture reads as valid.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int index = 0; index < 8; index++) bank_codes[index] <= 8'd0;
-      bank_overs <= 8'd0;
-      bank_unders <= 8'd0;
-      bank_valids <= 8'd0;
-    end else if (!busy && start && cell_mask != 8'd0) begin
-      bank_valids <= 8'd0;
-    end else if (busy && tick == 9'(LAST_TICK)) begin
-      bank_codes[active] <= result_code;
-      bank_overs[active] <= result_over;
-      bank_unders[active] <= result_under;
-      bank_valids[active] <= 1'b1;
+  for (genvar index = 0; index < 8; index++) begin : bank
+    housnap_clock_gate gate (.clk, .enable(accepting || (ending && active == 3'(index))), .gated(bank_clocks[index]));
+
+    always_ff @(posedge bank_clocks[index] or negedge rst_n) begin
+      if (!rst_n) begin
+        bank_codes[index] <= 8'd0;
+        bank_overs[index] <= 1'b0;
+        bank_unders[index] <= 1'b0;
+        bank_valids[index] <= 1'b0;
+      end else if (accepting) begin
+        bank_valids[index] <= 1'b0;
+      end else begin
+        bank_codes[index] <= result_code;
+        bank_overs[index] <= result_over;
+        bank_unders[index] <= result_under;
+        bank_valids[index] <= 1'b1;
+      end
     end
   end
 

@@ -7,10 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONTROL = "logic/housnap_control.sv"
+CONTROL = ["logic/housnap_clock_gate.sv", "logic/housnap_control.sv"]
 SOURCES = {
-    "housnap_tb": [CONTROL, "model/housnap_model.sv", "tests/logic/housnap_tb.sv"],
-    "reset_tb": [CONTROL, "tests/logic/reset_tb.sv"],
+    "housnap_tb": [*CONTROL, "model/housnap_model.sv", "tests/logic/housnap_tb.sv"],
+    "reset_tb": [*CONTROL, "tests/logic/reset_tb.sv"],
 }
 MINUTES = 10
 BENCH_DONE = re.compile(r"housnap_tb done: (\d+) failures in (\d+) checks")

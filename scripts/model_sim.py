@@ -7,7 +7,7 @@ from . import transfer
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model/housnap_model.sv", ROOT / "logic/housnap_control.sv", ROOT / "benches/model_bench.sv"]
+SOURCES = [ROOT / "model/housnap_model.sv", ROOT / "logic/housnap_clock_gate.sv", ROOT / "logic/housnap_control.sv", ROOT / "benches/model_bench.sv"]
 MINUTES = 5
 
 

@@ -1,8 +1,8 @@
 """Power while converting"""
 
-from . import capture, decks, measure, spice
+from pathlib import Path
 
-LOGIC_CYCLES = 40
+from . import capture, decks, flow, liberty, measure, spice
 
 
 def analog_power(conditions, iref, vrst):
@@ -21,36 +21,21 @@ def analog_power(conditions, iref, vrst):
 
 
 def logic_power(conditions):
-    """The synthesised control in transistors over the first cycles of a conversion."""
-    netlist = spice.ROOT / "build" / "logic" / "housnap_control.spice"
-    if not netlist.exists():
-        raise spice.SimulationError(f"{netlist} is missing: run make build")
-    vddl = conditions.vddl
-    outputs = ("sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 bus_rst ramp_rst code_0 code_1 code_2 code_3 code_4 code_5 "
-               "code_6 code_7 code_cell_0 code_cell_1 code_cell_2 code_valid busy over under bank_code_0 bank_code_1 "
-               "bank_code_2 bank_code_3 bank_code_4 bank_code_5 bank_code_6 bank_code_7 bank_over bank_under bank_valid").split()
-    begin = 60e-9
-    end = begin + LOGIC_CYCLES * 10e-9
-    lines = [f"* housnap control power at {conditions.corner}", conditions.header_at(),
-             f'.include "{spice.STDCELLS}"', f'.include "{netlist}"',
-             f"vvdd vdd 0 {decks.pwl([(0, 0), (5e-9, 0), (25e-9, vddl)])}",
-             f"vclk clk_source 0 pulse(0 {vddl} 30n {decks.EDGE} {decks.EDGE} {5e-9 - decks.EDGE} 10n)", "rclk clk_source clk 50",
-             "* Load the clock net with its wire; on the bare 50 ohm source ngspice stalled at a clock edge.",
-             "xclk_wire clk 0 cparasitic c=20f",
-             f"vrst_n rst_n 0 {decks.pwl(decks.pulse_points(vddl, [30e-9]))}",
-             f"vstart start 0 {decks.pwl(decks.pulse_points(vddl, [43e-9, 53e-9]))}",
-             f"vcomp comp 0 {decks.pwl(decks.pulse_points(vddl, [begin + 300e-9]))}"]
-    lines += [f"vmask{k} cell_mask_{k} 0 {vddl if k == capture.CHECKED else 0}" for k in range(8)]
-    lines += [f"vbank_cell{k} bank_cell_{k} 0 0" for k in range(3)]
-    lines += [f"xload_{name} {name} 0 cparasitic c=5f" for name in outputs]
-    # the bank's cell select sits between the flags and the bank outputs in the port order
-    ports = outputs[:outputs.index("under") + 1] + [f"bank_cell_{k}" for k in range(3)] + outputs[outputs.index("under") + 1:]
-    lines += ["xcontrol clk rst_n start " + " ".join(f"cell_mask_{k}" for k in range(8)) + " comp " + " ".join(ports)
-              + " vdd 0 housnap_control",
-              f".meas tran logic_uw avg par('-1e6*v(vdd)*i(vvdd)') from={begin:.6g} to={end:.6g}",
-              f".tran 1n {end + 10e-9:.6g} 0 1n", ".end", ""]
-    log = spice.run(conditions.folder, "logic", "\n".join(lines))
-    return measure.read_figures(log, ["logic_uw"])["logic_uw"]
+    """The routed control over one conversion, from OpenSTA with the extracted loads, in uW.
+
+    The toggles come from a gate-level run of the routed netlist through the whole conversion and the loads from the
+    flow's SPEF, so the clock tree and the wires are counted. The earlier estimate ran the synthesised netlist in
+    transistors for 40 cycles, which took 10 CPU minutes and had neither. This one takes seconds. The Liberty is the
+    kit's at the corner's VDDL.
+    """
+    names = {1.08: "sg13g2_stdcell_slow_1p08V_125C.lib", 1.2: flow.TYPICAL, 1.32: "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+    name = names.get(round(conditions.vddl, 2))
+    if name is None:
+        raise spice.SimulationError(f"no stdcell Liberty at VDDL {conditions.vddl} V")
+    try:
+        return 1e6 * flow.activity_power(flow.Routed(), Path(conditions.folder) / "logic", name)
+    except (flow.FlowError, liberty.LibertyError) as error:
+        raise spice.SimulationError(f"logic power: {error}") from None
 
 
 def main():

@@ -1,5 +1,5 @@
 # housnap control synthesis
-yosys read_slang logic/housnap_control.sv
+yosys read_slang logic/housnap_clock_gate.sv logic/housnap_control.sv
 yosys synth -top housnap_control -flatten
 yosys dfflibmap -liberty $::env(LIBERTY)
 yosys abc -liberty $::env(LIBERTY)

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_control_bench_passes(tmp_path):
     built = tmp_path / "control_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", built, ROOT / "logic/housnap_control.sv", ROOT / "tests/logic/control_tb.sv"], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", built, ROOT / "logic/housnap_clock_gate.sv", ROOT / "logic/housnap_control.sv", ROOT / "tests/logic/control_tb.sv"], check=True)
     done = subprocess.run(["vvp", "-n", built], capture_output=True, text=True, timeout=120)
     print(done.stdout)
     assert "LOGIC PASS" in done.stdout.splitlines()

@@ -86,7 +86,7 @@ def test_failed_run_fails(log, code):
 
 def control_copy(folder, patch=None):
     """A copy of the control and its reset test, with a planted bug where asked."""
-    for name in ("logic/housnap_control.sv", "tests/logic/reset_tb.sv"):
+    for name in ("logic/housnap_clock_gate.sv", "logic/housnap_control.sv", "tests/logic/reset_tb.sv"):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, folder / name)
     if patch:

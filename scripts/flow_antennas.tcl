@@ -1,0 +1,3 @@
+# housnap control antenna check
+read_db $env(ANTENNA_ODB)
+check_antennas
