@@ -12,7 +12,7 @@ ARRAY_EXTRACTED := build/extracted/sample_array.spice
 # The kit's KLayout folder, whose autorun macros register its PCell library SG13_dev
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build logic flow layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings model-plots datasheet-runs clean
+.PHONY: all build logic flow layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings model-plots datasheet-runs datasheet-tables clean
 
 all: build
 
@@ -137,6 +137,13 @@ datasheet-runs: requirements build
 	mkdir -p $(DATASHEET)
 	$(MAKE) -j3 $(foreach corner,$(DATASHEET_CORNERS),datasheet-$(corner))
 	$(PYTHON) -m scripts.datasheet_plots $(DATASHEET) --png doc/settling.png
+
+# The characteristics table of doc/datasheet.md was written by this recipe (make datasheet-tables RUN_NAME=...),
+# from the values of the last signoff run of signoff/housnap.toml.
+SIGNOFF_VALUES := build/signoff/housnap/spec/values.csv
+
+datasheet-tables: requirements
+	$(PYTHON) -m scripts.datasheet_tables $(SIGNOFF_VALUES) --run "$(RUN_NAME)"
 
 datasheet-%:
 	$(SIGNOFF) sim benches/datasheet.toml aperture --corner $* -j 1 --out $(DATASHEET)/$* > $(DATASHEET)/$*.log 2>&1 || (cat $(DATASHEET)/$*.log; false)

@@ -146,6 +146,16 @@ Window end at slow_cold on the extracted array
    reads 0.5003 to 1.2997 V at tt (VRST 1.3216 V), 0.5035 to 1.2966 V at slow_cold (1.3200 V) and 0.4939 to
    1.3029 V at fast_hot (1.3216 V).
 
+Logic power missed the clock network
+   The first power estimate ran the synthesised control in transistors from an ideal 50 ohm clock source, which
+   charged every flip-flop's clock pin from outside the measured supply, and there was no clock tree. It read 291 uW.
+   Timed from the routed netlist with its extracted loads and the toggles of a gate-level run, the same control drew
+   577 uW, of which 330 uW went into the 145 flip-flops and 229 uW into the clock tree and its wires, which with
+   VDDH would have left the power row at its 700 uW limit. Most registers load once a conversion or once a readout,
+   so the code bank, the result, the latched count and the sequence registers now take clocks gated by the kit's
+   integrated clock gate (11 gates). Only 24 flip-flops see every edge, and the routed control draws 189 uW (OpenSTA
+   at typical, flow bench's routed netlist, one conversion of cell 3).
+
 Bench and tool faults
 ---------------------
 

@@ -23,8 +23,10 @@ export HOLD_SLACK_MARGIN = 0.1
 # Floorplan and placement
 # The chip's logic meets the bottom edge and the analog blocks the top edge.
 export IO_CONSTRAINTS = $(HOUSNAP_ROOT)/flow/pins.tcl
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+# The die comes out as wide as the sample array (274.5 um), so the control can sit along its long edge.
+export CORE_UTILIZATION = 55
+export CORE_ASPECT_RATIO = 0.4
+export PLACE_DENSITY = 0.7
 
 # The decap cells are left out of the fill, which otherwise breaks the routing check.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,4 +1,4 @@
-"""Routed control: slack at both stdcell corners, routing violations, cells and area"""
+"""Routed control: slack at both stdcell corners, routing violations, cells, cell area and die"""
 
 import os
 import re
@@ -34,7 +34,7 @@ class Routed:
         if not done.exists():
             raise FlowError(f"{self.work} holds no finished flow run: run make flow")
         sources = sources if sources is not None else [ROOT / "logic" / "housnap_control.sv", *(ROOT / "flow").iterdir()]
-        if newer := sorted(str(path.relative_to(ROOT)) for path in sources if path.stat().st_mtime > done.stat().st_mtime):
+        if newer := sorted(os.path.relpath(path, ROOT) for path in sources if path.stat().st_mtime > done.stat().st_mtime):
             raise FlowError(f"the routed result is older than {', '.join(newer)}: run make flow")
 
     def file(self, kind, name):
@@ -61,11 +61,16 @@ def run_tool(command, log, env, minutes=10):
     return text
 
 
-def read_timing(text):
-    """Worst setup and hold slack in ns, and the count of electrical violators, from one OpenSTA session."""
+def refuse_messages(text):
+    """Fail on any warning or error of the timer, which can leave its exit code at 0."""
     for line in text.splitlines():
         if re.match(r"\s*(Warning|Error)\b", line):
             raise FlowError(f"timer: {line.strip()}")
+
+
+def read_timing(text):
+    """Worst setup and hold slack in ns, and the count of electrical violators, from one OpenSTA session."""
+    refuse_messages(text)
     slacks = {}
     for match in re.finditer(r"(?m)^worst slack (max|min) (\S+)\s*$", text):
         if match[1] in slacks:
@@ -88,7 +93,7 @@ def read_route_drc(report, log):
     for line in report.splitlines():
         if line.startswith("violation type:"):
             count += 1
-        elif line.strip() and not re.match(r"\s+(srcs:|bbox\s*=)", line):
+        elif line.strip() and not re.match(r"\s+(srcs:|bbox\s*=|comment:)", line):
             raise FlowError(f"unreadable line in the routing report: {line.strip()}")
     iterations = re.findall(r"Number of violations = (\d+)\.", log)
     if not iterations:
@@ -122,8 +127,18 @@ def netlist_cells(text, areas):
     return count, area
 
 
+def read_die(text):
+    """Width and height of the die in um, from the DEF."""
+    units = re.findall(r"(?m)^UNITS DISTANCE MICRONS (\d+) ;", text)
+    dies = re.findall(r"(?m)^DIEAREA \( 0 0 \) \( (\d+) (\d+) \) ;", text)
+    if len(units) != 1 or len(dies) != 1:
+        raise FlowError(f"the DEF gives {len(units)} unit lines and {len(dies)} rectangular die areas from the origin, not one each")
+    return int(dies[0][0]) / int(units[0]), int(dies[0][1]) / int(units[0])
+
+
 def read_power(text):
     """Total power in watts from report_power, after checking that the run annotated every pin."""
+    refuse_messages(text)
     annotated = re.search(r"(?m)^vcd\s+(\d+)\s*$", text)
     missing = re.search(r"(?m)^unannotated\s+(\d+)\s*$", text)
     if not annotated or not missing:
@@ -199,6 +214,7 @@ def main():
     # Count the cells
     areas = liberty.areas((KIT_LIBERTY / TYPICAL).read_text())
     cells, area = netlist_cells(routed.file("results", "6_final.v").read_text(), areas)
+    width, height = read_die(routed.file("results", "6_final.def").read_text())
 
     print(f"slack_slow_ns = {slacks['slow']:.4f}")
     print(f"slack_fast_ns = {slacks['fast']:.4f}")
@@ -206,6 +222,8 @@ def main():
     print(f"electrical_violations = {violators}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.1f}")
+    print(f"die_width_um = {width:.2f}")
+    print(f"die_height_um = {height:.2f}")
 
 
 if __name__ == "__main__":

@@ -20,10 +20,14 @@ sg13g2_stdcell at 1.2 V.
                                                                                  v
  iref --> [ramp generator: cascoded sink, 8 pF, reset to vrst] --> ramp --> [comparator] --> comp
                                                                                  |
- clk, rst_n, start, cell_mask --> [control: synchroniser, sequencer, counter] <--+
+ clk, rst_n, start, cell_mask --> [control: synchroniser, sequencer, counter, code bank] <--+
                                         |
                                         +--> code[7:0], code_cell, code_valid, busy, over, under
+                                        +--> bank_code[7:0], bank_over, bank_under, bank_valid (by bank_cell)
 ```
+
+doc/datasheet.md is the user guide for an integrator: pins, timing, the electrical characteristics over the corners,
+the trim, power and area, code correction and the limits of use.
 
 ## Results
 
@@ -82,6 +86,9 @@ make coupling    # extracts the sample array and prints the coupling into each h
 make signoff-array  # DRC, LVS, extraction and the settling row of the drawn array (signoff/sample_array.toml)
 make crossings   # each block's shortest bench at four crossings outside the locked corners, about 40 minutes
 make model-plots # the linearity bench at tt, slow_cold and fast_hot; writes doc/transfer.png and doc/inl.png
+make flow        # the control through the stock OpenROAD flow into build/flow (part of make build)
+make datasheet-runs    # aperture delay and settling of each cell at three corners; writes doc/settling.png
+make datasheet-tables RUN_NAME="..."  # the datasheet's characteristics from the last signoff run
 ```
 
 `make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. The plots
@@ -89,8 +96,9 @@ doc/capture_tt.png and doc/readout_tt.png were written by scripts/capture.py in 
 be read once: reading a cell shares its charge with the bus.
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, Yosys with
-read_slang, KLayout (the layout script runs headless with the kit's PCells), and `signoff`, the sign-off command that judges the benches against the locked limits. The PDK is found
-under `$PDK_ROOT` (ihp-sg13g2). `.ci/run` installs the Python and system packages that it uses and checks that the
+read_slang, KLayout (the layout script runs headless with the kit's PCells), OpenROAD with OpenSTA (`openroad`,
+`sta`) and OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the sign-off command that judges the benches
+against the locked limits. The PDK is found under `$PDK_ROOT` (ihp-sg13g2). `.ci/run` installs the Python and system packages that it uses and checks that the
 others are present. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -293,6 +301,27 @@ simulator reports an error, and when a closing line is missing, garbled or at od
 it. The planted fault tests/faults/counter_wrong_edge.patch clocks the synchroniser on the falling edge, so a
 crossing in the first half of a cycle reads one code high. That is within the model's tolerance, and only the
 comparator-edge check catches it.
+
+## Routed control
+
+`make flow` (part of `make build`) takes logic/housnap_control.sv through the kit's stock OpenROAD-flow-scripts on
+ihp-sg13g2 with flow/run.sh and flow/config.mk, from synthesis to the routed and filled block in build/flow. The flow
+repairs timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) stdcell corners, and flow/constraint.sdc
+derates every cell and wire by 5 % either way on the 10 ns clock. The clock of every register that loads only once a
+conversion or once a readout (the code bank, the result, the latched count and the cell sequence) is gated through
+the kit's integrated clock gate sg13g2_lgcp_1. logic/housnap_clock_gate.sv is the same gate in behavioural form for
+Icarus and d_cosim, and flow/clock_gate.v puts the kit's cell in its place for the flow.
+
+The `flow` bench of signoff/housnap.toml (`python3 -m scripts.flow`) reads the routed netlist with its extracted
+parasitics into OpenSTA once for each corner with that corner's Liberty alone, and prints the worst setup or hold
+slack of each (`slack_slow_ns`, `slack_fast_ns`), the routing and antenna violations (`violations`), the cells of
+the routed netlist and their area, and the die. It exits non-zero when the routed run is missing or older than its
+sources, when a report is missing or cannot be read, and on any warning or error of the timer.
+
+The power bench takes the logic's share from the same routed netlist. Yosys rebuilds it from the kit's Liberty
+functions for Icarus, benches/logic_activity.sv converts one cell through it, and OpenSTA weighs every net's toggles
+with the extracted loads against the typical Liberty. This is an estimate: the Liberty's internal power tables stand
+in for the transistors.
 
 ## How the sign-off is checked here
 
