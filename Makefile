@@ -68,20 +68,24 @@ signoff-array: layout
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 
 # Every configuration in signoff/, side by side, each into its own log, printed whole when both have ended.
-# The drawn array's run is short, so it overlaps the tail of the macro's instead of waiting ahead of it.
+# The drawn array's run needs no routed control, so it overlaps the flow, and takes three cores for its three
+# corners. signoff shares its cores among the planted faults, and nine give each of the macro's three faults its
+# three corners at once.
 SIGNOFF_LOGS := build/signoff-logs
+ARRAY_JOBS := 3
+MACRO_JOBS := 9
 
-signoff: build
+signoff: logic layout
 	mkdir -p $(SIGNOFF_LOGS)
-	( $(SIGNOFF) run $(ARRAY_CONFIG) > $(SIGNOFF_LOGS)/sample_array.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/sample_array.rc ) & \
-	( $(SIGNOFF) run $(CONFIG) > $(SIGNOFF_LOGS)/housnap.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/housnap.rc ) & \
+	( $(SIGNOFF) run -j $(ARRAY_JOBS) $(ARRAY_CONFIG) > $(SIGNOFF_LOGS)/sample_array.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/sample_array.rc ) & \
+	( { make --no-print-directory flow && $(SIGNOFF) run -j $(MACRO_JOBS) $(CONFIG); } > $(SIGNOFF_LOGS)/housnap.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/housnap.rc ) & \
 	wait
 	status=0; for name in sample_array housnap; do \
 	  echo "== signoff run signoff/$$name.toml"; cat $(SIGNOFF_LOGS)/$$name.log; \
 	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.rc)" = 0 ] || status=1; \
 	done; exit $$status
 
-test: requirements build unit rules signoff
+test: requirements logic layout unit rules signoff
 
 capture: requirements build
 	$(SIGNOFF) sim $(CONFIG) capture --corner tt --samples 0

@@ -34,33 +34,40 @@ the trim, power and area, code correction and the limits of use.
 The sample array (hold bank, bootstrapped switches and readout mux) is drawn, and every bench that holds it
 simulates the netlist extracted from its layout. The ramp, comparator and level shifters are schematics in
 transistors with estimated wire loads, and the logic runs in the loop through d_cosim. The figures below were
-printed by `signoff run signoff/housnap.toml` in .ci/run on a clean clone of commit e89e092, which ended SIGNOFF
-OPEN, with SIGNOFF PASS for signoff/sample_array.toml, in 54 minutes on eight cores. The power row counts the
-synthesised logic in transistors over 40 cycles, scaled to a conversion, which is an estimate.
+printed by `signoff run signoff/housnap.toml` in .ci/run on a clean clone of commit 076cd6a, which ended SIGNOFF
+OPEN with the three open rows below, beside SIGNOFF PASS for signoff/sample_array.toml, in 32 minutes on eight
+cores. The same run caught all three planted faults of the macro and the one of the drawn array.
 
-| row | limit | figure | corner | source | run |
+| row | limit | figure | corner | source | bench |
 | --- | --- | --- | --- | --- | --- |
-| whole circuit | at most 2 LSB | 0.143, 0.993, 0.288 LSB | tt, slow_cold, fast_hot | extracted array | capture bench, cells 0, 3, 7 |
-| whole circuit, mismatch | at most 2 LSB | 0.570 LSB worst of 5 samples | tt | extracted array | capture bench, fixed seeds |
-| full readout | at most 2 LSB | 0.715 LSB worst of cells 1 to 6 | tt | extracted array | readout bench |
-| supply | at most 2 LSB | 0, 0, 0 LSB | tt at -40, 27, 125 C | extracted array | supply bench, 3.0 to 3.6 V |
-| power | at most 700 uW | 247 uW (124 VDDH, 123 logic estimate) | tt | extracted array | power bench |
-| settling | at most 1 mV | 0.169, 0.114, 0.231 mV | tt, slow_cold, fast_hot | extracted | settle bench |
-| settling in 1 ns (stretch) | at most 0.5 mV | 0.481, 0.480, 0.537 mV | tt, slow_cold, fast_hot | extracted | settle bench |
-| tracking | at most 1.5 mV | 0.392, 0.224, 0.864 mV | tt, slow_cold, fast_hot | extracted | track bench |
-| droop | at most 3 mV | 0.358 mV | fast_hot | extracted | droop bench, other cells read |
-| droop (stretch) | at most 1 mV | 0.358 mV | fast_hot | extracted | droop bench, other cells read |
+| settling | at most 1 mV | 0.170, 0.114, 0.234 mV | tt, slow_cold, fast_hot | extracted | settle |
+| settling in 1 ns (stretch) | at most 0.5 mV | 0.476, 0.473, 0.534 mV | tt, slow_cold, fast_hot | extracted | settle |
+| tracking | at most 1.5 mV | 0.396, 0.201, 0.873 mV | tt, slow_cold, fast_hot | extracted | track |
+| droop, and its 1 mV stretch | at most 3 mV | 0.358 mV | fast_hot | extracted | droop |
+| whole circuit | at most 2 LSB | 0.143, 0.993, 0.288 LSB | tt, slow_cold, fast_hot | extracted array | capture, cells 0, 3, 7 |
+| whole circuit, mismatch | at most 2 LSB | 0.570 LSB worst of 5 samples | tt | extracted array | capture, fixed seeds |
+| full readout | at most 2 LSB | 0.715 LSB worst of cells 1 to 6 | tt | extracted array | readout |
+| supply | at most 2 LSB | 0, 0, 0 LSB | tt at -40, 27, 125 C | extracted array | supply, 3.0 to 3.6 V |
+| power | at most 700 uW | 310.8 uW (124.0 VDDH, 186.7 logic estimate) | tt | extracted array, routed logic | power |
+| linearity | at most 1 LSB | 0.177, 0.227, 0.127 LSB | tt, slow_cold, fast_hot | model | linearity |
+| model agreement | at most 1 LSB | 1 LSB | tt | model against extracted array | agreement |
+| logic bench | no failure | 0 failures | none | RTL and model in Icarus | logic |
+| reset test | no unknown output | 0 | none | RTL in Icarus | logic |
+| slack at the slow stdcell corner | at least 0 ns | 0.267 ns | 1.08 V, 125 C, 5 % derate | routed logic | flow |
+| slack at the fast stdcell corner | at least 0 ns | 0.104 ns | 1.32 V, -40 C, 5 % derate | routed logic | flow |
+| routing | no violation | 0 routing, 0 antenna | none | routed logic | flow |
 
 signoff/sample_array.toml signs the drawn array off on its own: DRC and LVS clean, extraction done, and settling
-0.169, 0.114 and 0.231 mV at tt, slow_cold and fast_hot on the extracted netlist (SIGNOFF PASS in the same CI run).
+0.170, 0.114 and 0.234 mV at tt, slow_cold and fast_hot on the extracted netlist (SIGNOFF PASS in the same CI run).
 
 The project adds rows of its own from the design review and the error budget, all judged in the same run:
 
 | row | limit | figure | corner | source |
 | --- | --- | --- | --- | --- |
-| joining kick | at most 0.7 mV | 0.604, 0.614, 0.555 mV | tt, slow_cold, fast_hot | extracted |
-| joining kick at its worst crossing | at most 0.7 mV | 0.844 mV, open | slow_cold at VDDH 3.6 V | extracted |
-| cell-to-cell mismatch at cell 3 | at most 0.2 mV | 0.258 mV worst of 5 samples, open | tt | extracted |
+| joining kick | at most 0.7 mV | 0.608, 0.615, 0.558 mV | tt, slow_cold, fast_hot | extracted |
+| joining kick at its worst crossing | at most 0.7 mV | 0.848 mV, open | slow_cold at VDDH 3.6 V | extracted |
+| settling in 1 ns at its worst crossing (stretch) | at most 0.5 mV | 0.724 mV | fast_hot at VDDH 3.0 V | extracted |
+| cell-to-cell mismatch at cell 3 | at most 0.2 mV | 0.266 mV worst of 5 samples, open | tt | extracted |
 | window ends, 0.505 and 1.295 V without a flag | no flagged cell | 0 | tt, slow_cold, fast_hot | extracted array |
 | device stress in steady state | at most 3.6 V | 3.602 V, open | slow_cold, fast_hot at VDDH 3.6 V | extracted array |
 | device stress at edges | at most 3.96 V | 3.914, 3.944 V | slow_cold, fast_hot at VDDH 3.6 V | extracted array |
@@ -68,12 +75,10 @@ The project adds rows of its own from the design review and the error budget, al
 | kT/C noise from .noise | 0.9 to 1.1 of kT/C | 0.96 to 1.05 | every corner | schematic |
 | level shifter at its weakest crossing | at most 1 ns | 0.655 ns | slow_cold at 3.6 V and 1.08 V | schematic |
 | ramp linearity | at most 0.5 mV | 0.09 to 0.17 mV | every corner | schematic |
-| mux supply shift | within 1 mV | 0.12 to 0.47 mV | every corner | schematic |
+| mux supply shift | within 1 mV | 0.12 to 0.46 mV | every corner | schematic |
 
 The rows marked open stand on the pending list with their reasons, and doc/failures.rst records the attempts. The
-crossings that no locked corner has are in doc/crossings.rst. Rows not listed here are not built yet and stand in
-`signoff/pending` (the logic's flow and the datasheet). The real-number model's rows are given in its own section
-below.
+crossings that no locked corner has are in doc/crossings.rst.
 
 ## Use
 
@@ -212,7 +217,8 @@ codes, and writes transfer.csv and inl.csv in its folder. The agreement bench tr
 parameters from its own block runs with the same IREF and reset level, runs the same staircase through the model,
 and prints both codes of each cell and the largest difference.
 
-These figures were printed by `signoff sim signoff/housnap.toml BENCH --corner C` on this tree, not by a CI run.
+These figures were printed by `signoff sim signoff/housnap.toml BENCH --corner C` on the tree before the clock gating of
+the control, which the model's codes do not depend on. The CI run of the results table gave the same INL and agreement.
 
 | row | limit | figure | corner | source | CPU time |
 | --- | --- | --- | --- | --- | --- |

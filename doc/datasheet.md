@@ -1,0 +1,236 @@
+# housnap datasheet
+
+housnap captures a supply droop as it happens. You place it beside an output rail of a power-management chip, and
+during a load transient it takes eight samples of the rail, 2 ns apart, into eight bootstrapped hold cells. It then
+converts the held samples one at a time to 8-bit codes with a single-slope converter, so you can read the shape of
+the droop after the event at your own pace. The input range is 0.5 to 1.3 V with an LSB of 3.125 mV. The codes are
+mapped to volts by a straight line through the lowest and highest cells of the same capture (two-point correction),
+which removes the offsets and gain errors of the whole chain.
+
+The analog core runs from 3.0 to 3.6 V on sg13_hv devices of IHP SG13G2, from -40 to 125 C. The control logic runs
+from 1.2 V on sg13g2_stdcell.
+
+## Block diagram
+
+```
+            phase[7:0]        sel[7:0], bus_rst               ramp_rst
+                |                    |                           |
+         [level shifters]     [level shifters]            [level shifter]
+                |                    |                           |
+ rail --------> [8 bootstrapped switches + 1 pF cells] --> [readout mux] --> bus --+
+                                                             vrst --+            |
+                                                                                 v
+ iref --> [ramp generator: cascoded sink, 8 pF, reset to vrst] --> ramp --> [comparator] --> comp
+                                                                                 |
+ clk, rst_n, start, cell_mask --> [control: synchroniser, sequencer, counter, code bank] <--+
+                                        |
+                                        +--> code[7:0], code_cell, code_valid, busy, over, under
+                                        +--> bank_code[7:0], bank_over, bank_under, bank_valid (by bank_cell)
+```
+
+Each cell is an hv NMOS switch whose gate is bootstrapped to VDDH above the rail while it tracks, with a 1 pF MIM
+hold capacitor. A transmission-gate mux connects one cell at a time to the comparator bus, which is first reset to
+VRST. The ramp capacitor is also reset to VRST and then discharged by a cascoded current sink mirrored from IREF. The
+comparator flips when the ramp falls below the bus, and the control counts 100 MHz clocks until it does.
+
+## Pins
+
+| pin | direction | domain | function |
+| --- | --- | --- | --- |
+| rail | input | analog | monitored rail, 0.5 to 1.3 V |
+| vddh, vss | supply | 3.3 V | analog supply (3.0 to 3.6 V) and ground |
+| vddl | supply | 1.2 V | logic supply and the level shifters' inputs |
+| iref | input | analog | bias current sunk by the macro, about 5 uA, trimmed in production |
+| vrst | input | analog | ramp and bus reset level, 1.32 V before trim |
+| phase[7:0] | input | 1.2 V | track phases, high to track; cell k samples on the falling edge of phase[k] |
+| clk | input | 1.2 V | 100 MHz conversion clock |
+| rst_n | input | 1.2 V | active-low asynchronous reset |
+| start | input | 1.2 V | starts a readout of the cells set in cell_mask; ignored while busy |
+| cell_mask[7:0] | input | 1.2 V | cells to convert, sampled with start |
+| code[7:0], code_cell[2:0] | output | 1.2 V | each code with its cell, valid while code_valid is high |
+| code_valid | output | 1.2 V | high for one clock when a code is ready |
+| over, under | output | 1.2 V | flags of the code on code[7:0] (see Flags) |
+| busy | output | 1.2 V | high from start until the last masked cell is converted |
+| bank_cell[2:0] | input | 1.2 V | cell whose stored code appears on the bank outputs |
+| bank_code[7:0], bank_over, bank_under | output | 1.2 V | stored code and flags of cell bank_cell |
+| bank_valid | output | 1.2 V | the stored code belongs to the present capture |
+
+The bank outputs are combinational reads of registers. A start clears every bank_valid bit, and each cell's bit is
+set when its code is stored. A reset clears the whole bank.
+
+## Operation
+
+### Burst
+
+Before a burst every cell holds, which charges its bootstrap capacitor. Raise the eight phases in turn, each for 5.5
+ns, with their falling edges 2 ns apart. Up to three cells then track at once, and a cell joins 0.5 ns after the
+previous one has opened. Cell k holds the rail as it was at the falling edge of phase[k] plus the aperture delay
+below.
+
+```
+phase[0]  __/‾‾‾‾‾‾‾‾‾‾‾\_________________________
+phase[1]  ______/‾‾‾‾‾‾‾‾‾‾‾\_____________________
+phase[2]  __________/‾‾‾‾‾‾‾‾‾‾‾\_________________
+            ...
+                   ^ cell 0   ^ cell 1   ^ cell 2  ...   samples 2 ns apart
+```
+
+### Aperture delay
+
+The aperture delay is the time from the falling edge of phase[k] at the macro's pin (50 % of VDDL) to the instant
+whose rail level cell k holds. It counts the level shifter, the fall of the bootstrapped gate, and the lag of the
+tracking cell behind a moving rail. You align the samples to a load event by it: with the rail slewing at 45 mV/ns,
+10 ps of misalignment is 0.45 mV.
+
+| corner | mean | spread over the eight cells | cell 0 | cell 3 | cell 7 |
+| --- | --- | --- | --- | --- | --- |
+| tt | 88 ps | 38 ps | 112 ps | 79 ps | 108 ps |
+| slow_cold | 184 ps | 37 ps | 204 ps | 175 ps | 207 ps |
+| fast_hot | 61 ps | 43 ps | 88 ps | 52 ps | 76 ps |
+
+These come from the extracted sample array with the level shifters and stdcell drivers as schematics, from
+`make datasheet-runs` (scripts/aperture.py). Each cell's delay is found from its held values on a rail that rises and
+one that falls at 45 mV/ns through the burst, mapped back to a rail level by the cell's gain and offset from two
+static runs at 0.6 and 1.2 V. The end cells lag the middle ones by 20 to 35 ps.
+
+### Conversion
+
+After the burst, pulse start with cell_mask set. The control converts the masked cells in cell order. Each cell takes
+288 clock cycles, 2.88 us at 100 MHz, so a readout of all eight cells takes 23.0 us.
+
+| clock cycles of one cell | ramp reset | bus reset | select | counter |
+| --- | --- | --- | --- | --- |
+| 0 to 1 | on | on | off | held |
+| 2 | on | off | off | held |
+| 3 to 11 | on | off | on | held, the comparator settles |
+| 12 to 287 | off | off | on | counts from the ramp release |
+
+The count latched at the first synchronised comparator edge includes a lead of 19 counts (the sampler's pedestal
+below VRST, the two synchroniser cycles and the comparator delay). The code is 255 - (count - 19), so that every code
+from 0 to 255 is reachable. The code appears on code[7:0] with code_cell and a one-cycle code_valid at the end of the
+cell's 288 cycles, and stays in the bank.
+
+## Electrical characteristics
+
+Figures are over the three corners of the sign-off: tt (typical, 27 C, VDDH 3.3 V, VDDL 1.2 V), slow_cold (ss,
+-40 C, 3.0 V, 1.08 V, resistors and capacitors wcs) and fast_hot (ff, 125 C, 3.6 V, 1.32 V, bcs). Errors after
+two-point correction are in the nominal LSB of 3.125 mV. The source says whether the figure comes from the
+real-number model, from schematics or from the extracted sample array (the converter blocks are schematics in every
+run). Min and Max run over the three corners, or over the five fixed-seed mismatch samples at tt, and Typ is the
+figure at tt. The limits are those of the specification and of the project's error budget.
+
+<!-- characteristics begin -->
+<!-- written by scripts/datasheet_tables.py from the CI run (.ci/run) on a clean clone of commit 076cd6a -->
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| Settling error, 200 mV step held 1.5 ns later | 0.114 | 0.17 | 0.234 | mV | at most 1 | extracted |
+| Settling error, the same step held 1 ns later | 0.473 | 0.476 | 0.534 | mV | at most 0.5 | extracted |
+| Held value against its best-fit line, 0.5 to 1.3 V | 0.201 | 0.396 | 0.873 | mV | at most 1.5 | extracted |
+| Held value drift over 25 us, fast_hot only | 0.357 |  | 0.357 | mV | at most 3 | extracted |
+| Move of a sample as the next cell joins | 0.558 | 0.608 | 0.615 | mV | at most 0.7 | extracted |
+| Cell-to-cell error, five mismatch samples at tt | 0.0199 |  | 0.266 | mV | at most 0.2 | extracted |
+| Tracking cell noise against kT/C (.noise estimate) | 0.958 | 1 | 1.05 |  | at least 0.9, at most 1.1 | schematic |
+| Ramp departure from its line | 0.0898 | 0.122 | 0.174 | mV | at most 0.5 | schematic |
+| Bus value move, VDDH 3.0 to 3.6 V | 0.122 | 0.263 | 0.462 | mV | at least -1, at most 1 | schematic |
+| Comparator recovery at reset | 5.02 | 5.02 | 5.11 | ns | at most 90 | schematic |
+| Corrected error of the middle cell | 0.143 | 0.143 | 0.993 | LSB | at most 2 | extracted array, schematic converter |
+| Corrected error, five mismatch samples at tt | 0.143 |  | 0.57 | LSB | at most 2 | extracted array, schematic converter |
+| Corrected error of six cells, full readout, tt only | 0.715 | 0.715 | 0.715 | LSB | at most 2 | extracted array, schematic converter |
+| Corrected code move, VDDH 3.0 to 3.6 V, tt at -40, 27, 125 C | 0 | 0 | 0 | LSB | at most 2 | extracted array, schematic converter |
+| INL after endpoint correction, all 256 codes | 0.127 | 0.177 | 0.227 | LSB | at most 1 | model |
+| Model against transistor codes, tt only | 1 | 1 | 1 | LSB | at most 1 | model and transistors |
+| Power while converting, tt only (logic part an estimate) | 311 | 311 | 311 | uW | at most 700 | extracted array, routed logic |
+
+<!-- characteristics end -->
+
+## Trim
+
+Production test trims two pins at 27 C, and every bench of the sign-off finds the same trims as production test
+would. IREF makes one code 3.125 mV at the rail, from the bus gain and the ramp slope of a short run. VRST then centres
+the code window on 0.9 V, from the codes of two known inputs on cells 0 and 7. The lead of 19 counts puts the
+untrimmed window low, so the trim only raises VRST, and never below 1.32 V, which keeps 20 mV above the highest input
+for the comparator to recover.
+
+Each bench trims at 27 C on its own corner's process and supplies, and then runs at the corner's temperature. The
+untrimmed window is the code window at IREF trimmed and VRST at 1.32 V. The window's ends at the corner are the
+levels of codes 0 and 255 on the correction line of the window bench, after both trims.
+
+| corner | trimmed IREF | untrimmed window | trimmed VRST | window at the corner |
+| --- | --- | --- | --- | --- |
+| tt | 5.097 uA | 0.4998 to 1.2971 V | 1.3216 V | 0.5003 to 1.2997 V |
+| slow_cold | 5.638 uA | 0.4997 to 1.3003 V | 1.3200 V | 0.5035 to 1.2966 V |
+| fast_hot | 4.555 uA | 0.4998 to 1.2971 V | 1.3216 V | 0.4939 to 1.3029 V |
+
+These figures were printed by the window bench (extracted sample array, schematic converter) in the CI run on a clean clone of commit 076cd6a. At
+slow_cold the window is 793 mV wide, so a level within 3.5 mV of either end of the 0.5 to 1.3 V range can read
+with a flag there.
+
+## Power and area
+
+| supply | typical | source |
+| --- | --- | --- |
+| VDDH, 3.3 V | 124.0 uW | extracted array, schematic converter |
+| VDDL, level shifters and stdcell drivers of the analog pins | 0.11 uW | schematic |
+| VDDL, control logic (estimate) | 186.7 uW | routed netlist, OpenSTA |
+| total while converting | 310.8 uW | |
+
+The figures are averaged over one conversion at tt (power bench, the CI run on a clean clone of commit 076cd6a). The logic's share is an estimate: a
+gate-level run of the routed netlist through one conversion gives every net's toggles, and OpenSTA weighs them with
+the extracted wire loads against the kit's typical Liberty. The IREF and VRST pins draw another 19.3 uW from
+the bench's sources, which are not counted.
+
+The drawn core is the sample array (eight hold cells with their bootstrapped switches, the readout mux and the end
+dummies): 274.5 x 48.2 um, 13,232 um2. The routed control is a die of 272.9 x 130.2 um with 773 cells of
+13,849 um2, as wide as the array so that it can sit along the array's long edge (flow bench, the CI run on a clean clone of commit 076cd6a). The ramp
+generator, the comparator and the level shifters are schematics only, and their area is not included.
+
+## Correcting codes
+
+Put two known levels on the rail during the burst for the first and last cells, or use the levels that your system
+knows at those instants, and convert them with the rest. With codes c_low and c_high for levels v_low and v_high, the
+rail level of a cell that read code c is
+
+    v = v_low + (c - c_low) * (v_high - v_low) / (c_high - c_low)
+
+Take the two correction cells from the same capture as the cells that you correct, because the line moves with
+temperature, supply and the trim. The correction cells must read without a flag. The capture bench uses cells 0 and
+7 at 1.28 and 0.52 V and checks cell 3.
+
+## Flags
+
+| flag | code | meaning |
+| --- | --- | --- |
+| over | 255 | the comparator had flipped before the lead had passed, so the held level lies above the code window |
+| under | 0 | the comparator never flipped, so the held level lies below the code window |
+
+A flagged code carries no level. Code 255 or 0 without a flag is an ordinary code at the end of the window.
+
+## Limits of use
+
+- A capture can be read once. Reading a cell shares its charge with the bus, which was reset to VRST, so a second
+  read of the same cell gives another code. Capture again before you read again.
+- start is ignored while busy. To read other cells of the same capture, set them all in cell_mask at the first start.
+- A reset during a readout stops it: busy falls, the switches return to their reset state and every bank_valid bit
+  clears. The capture is lost.
+- The held values droop slowly. Over a 25 us readout at 125 C a held value moves by 0.36 mV (droop bench, extracted array, fast_hot, the CI run on a clean clone of commit 076cd6a), so read the cells soon
+  after the burst.
+- The rail must stay within 0.5 to 1.3 V while any cell tracks. The code window covers 800 mV, and its ends at each
+  corner are given under Trim.
+
+## Curves
+
+| plot | what it shows | source |
+| --- | --- | --- |
+| transfer.png | code against rail level at the three corners | model, `make model-plots` |
+| inl.png | INL after endpoint correction at the three corners | model, `make model-plots` |
+| capture_tt.png | a captured staircase with its corrected codes, cells 0, 3 and 7 | extracted array, the CI run on a clean clone of commit 076cd6a |
+| readout_tt.png | the same staircase with all eight cells read | extracted array, the CI run on a clean clone of commit 076cd6a |
+| settling.png | the held node of cell 3 after a 200 mV rail step 1.5 ns before its sample | extracted array, `make datasheet-runs` |
+| sample_array_layout.png | the drawn sample array, 274.5 x 48.2 um | `make layout-png` |
+
+![transfer](transfer.png)
+![INL](inl.png)
+![capture](capture_tt.png)
+![settling](settling.png)
+![layout](sample_array_layout.png)
