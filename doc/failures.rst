@@ -56,6 +56,22 @@ Cell-to-cell mismatch over its budget line (open)
    square root of the gate area, so a larger switch or dummy makes it worse, and only a larger hold capacitor would
    divide it.
 
+   Three attempts were run on the schematic array with the mismatch bench at tt (five fixed seeds) and the settle
+   bench at tt, against the schematic's own 0.39 mV worst residue and 0.15 to 0.22 mV cell sigma (the settle bench
+   gives a 0.52 mV joining kick and 0.51 mV in 1 ns at tt with VDDH 3.0 V, where it converges).
+
+   1. Without the dummy the worst residue read 0.40 mV and the cell sigma 0.14 to 0.21 mV, no better.
+   2. A 1.5 pF hold capacitor (31.6 um square) divided the cell sigma to 0.09 to 0.14 mV and the worst residue to
+      0.25 mV, which scales the extracted 0.27 mV to about 0.17 mV. The joining cell then draws more charge from the
+      rail, and the joining kick rose to 1.01 mV at tt and 1.21 mV at VDDH 3.0 V, with 1.9 mV of settling in 1 ns.
+      The joining kick row (0.7 mV, met at 0.56 to 0.62 mV) would fail at every corner.
+   3. A 1.5 pF capacitor with a 30 um switch and a 10.5 um dummy, which keep the track time constant, read a worst
+      residue of 0.20 mV, but its cell sigma of 0.13 to 0.23 mV was no smaller than the baseline's, so that figure
+      was a kind draw of the seeds. The joining kick read 1.04 mV at tt.
+
+   The residue falls only with the hold capacitance, and the joining kick grows with it, so the row stays open at
+   0.27 mV (extracted array, mismatch bench) and the design keeps 1 pF.
+
 Gate oxide at switching edges
    The level shifter raises track about 250 ps before it lowers track_b. In that overlap pgate_low emptied pgate
    into the boost capacitor's lower plate while gate_off still held the gate at VSS, so the top plate rose 4.05 V
@@ -73,8 +89,17 @@ Steady-state stress just above VDDH (open)
    row at VDDH (3.5999 V at the supply node). While the ramp recharges, its reset NMOS couples the ramp's rise into
    its gate, and the ramp-reset shifter's output PMOS holds it 2.1 mV above VDDH for about 10 ns. Leakage leaves the
    boost capacitors' plates up to 0.6 mV beyond the rails as well. A wider output PMOS would only divide the 2.1 mV,
-   and the leakage term stays, so no sizing holds a limit that lies 0.1 mV above the settled supply. The row stays
-   on the list of open items with its figure.
+   and the leakage term stays, so no sizing holds a limit that lies 0.1 mV above the settled supply. Three attempts
+   were run with the stress bench at fast_hot and VDDH 3.6 V (extracted array, schematic shifters and ramp).
+
+   1. Output PMOS of every level shifter at 6 um in place of 3 um: 3.6011 V, the ramp-reset shifter's overshoot
+      halved.
+   2. Ramp reset NMOS at 2 um in place of 4 um, which halves its gate coupling: 3.6006 V, set now by drain-source
+      pairs in the sample array.
+   3. Both together: 3.6005 V. The array's devices stay 0.6 mV beyond the rails from leakage at 125 C.
+
+   None of them brings the figure to the settled supply, and each costs drive or reset speed, so the design is
+   unchanged and the row stays open at 3.602 V.
 
 Converter
 ---------
