@@ -21,7 +21,7 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOM
   echo "flow: the stock flow failed, see $work/flow.log"
   exit 1
 fi
-grep -A 30 "^Log .*Elapsed" flow.log || true
+sed -n '/^Log .*Elapsed/,/^Total /p' flow.log | grep -v '^/' || true
 
 # Mark the run complete, for the benches that read it
 touch flow.done

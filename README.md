@@ -34,9 +34,10 @@ the trim, power and area, code correction and the limits of use.
 The sample array (hold bank, bootstrapped switches and readout mux) is drawn, and every bench that holds it
 simulates the netlist extracted from its layout. The ramp, comparator and level shifters are schematics in
 transistors with estimated wire loads, and the logic runs in the loop through d_cosim. The figures below were
-printed by `signoff run signoff/housnap.toml` in .ci/run on a clean clone of commit 076cd6a, which ended SIGNOFF
-OPEN with the three open rows below, beside SIGNOFF PASS for signoff/sample_array.toml, in 32 minutes on eight
-cores. The same run caught all three planted faults of the macro and the one of the drawn array.
+printed by `signoff run signoff/housnap.toml` in .ci/run on a clean clone of commit ee0dbac, which ended SIGNOFF
+OPEN with the three open rows below, beside SIGNOFF PASS for signoff/sample_array.toml, in 27 minutes on eight
+cores. The same run caught all three planted faults of the macro and the one of the drawn array. The run of commit
+076cd6a, before the last change to the scheduling of the two runs, printed the same figures.
 
 | row | limit | figure | corner | source | bench |
 | --- | --- | --- | --- | --- | --- |

@@ -120,7 +120,7 @@ run). Min and Max run over the three corners, or over the five fixed-seed mismat
 figure at tt. The limits are those of the specification and of the project's error budget.
 
 <!-- characteristics begin -->
-<!-- written by scripts/datasheet_tables.py from the CI run (.ci/run) on a clean clone of commit 076cd6a -->
+<!-- written by scripts/datasheet_tables.py from the CI run (.ci/run) on a clean clone of commit ee0dbac -->
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -147,10 +147,10 @@ figure at tt. The limits are those of the specification and of the project's err
 ## Trim
 
 Production test trims two pins at 27 C, and every bench of the sign-off finds the same trims as production test
-would. IREF makes one code 3.125 mV at the rail, from the bus gain and the ramp slope of a short run. VRST then centres
-the code window on 0.9 V, from the codes of two known inputs on cells 0 and 7. The lead of 19 counts puts the
-untrimmed window low, so the trim only raises VRST, and never below 1.32 V, which keeps 20 mV above the highest input
-for the comparator to recover.
+would. IREF makes one code 3.125 mV at the rail, from the bus gain and the ramp slope of a short run. VRST then
+centres the code window on 0.9 V, from the codes of two known inputs on cells 0 and 7. The lead of 19 counts puts
+the untrimmed window low, so the trim only raises VRST, and never below 1.32 V, which keeps 20 mV above the highest
+input for the comparator to recover.
 
 Each bench trims at 27 C on its own corner's process and supplies, and then runs at the corner's temperature. The
 untrimmed window is the code window at IREF trimmed and VRST at 1.32 V. The window's ends at the corner are the
@@ -162,9 +162,9 @@ levels of codes 0 and 255 on the correction line of the window bench, after both
 | slow_cold | 5.638 uA | 0.4997 to 1.3003 V | 1.3200 V | 0.5035 to 1.2966 V |
 | fast_hot | 4.555 uA | 0.4998 to 1.2971 V | 1.3216 V | 0.4939 to 1.3029 V |
 
-These figures were printed by the window bench (extracted sample array, schematic converter) in the CI run on a clean clone of commit 076cd6a. At
-slow_cold the window is 793 mV wide, so a level within 3.5 mV of either end of the 0.5 to 1.3 V range can read
-with a flag there.
+These figures were printed by the window bench (extracted sample array, schematic converter) in the CI run on a
+clean clone of commit ee0dbac. At slow_cold the window is 793 mV wide, so a level within 3.5 mV of either end of the
+0.5 to 1.3 V range can read with a flag there.
 
 ## Power and area
 
@@ -175,15 +175,16 @@ with a flag there.
 | VDDL, control logic (estimate) | 186.7 uW | routed netlist, OpenSTA |
 | total while converting | 310.8 uW | |
 
-The figures are averaged over one conversion at tt (power bench, the CI run on a clean clone of commit 076cd6a). The logic's share is an estimate: a
-gate-level run of the routed netlist through one conversion gives every net's toggles, and OpenSTA weighs them with
-the extracted wire loads against the kit's typical Liberty. The IREF and VRST pins draw another 19.3 uW from
-the bench's sources, which are not counted.
+The figures are averaged over one conversion at tt (power bench, the CI run on a clean clone of commit ee0dbac). The
+logic's share is an estimate: a gate-level run of the routed netlist through one conversion gives every net's
+toggles, and OpenSTA weighs them with the extracted wire loads against the kit's typical Liberty. The IREF and VRST
+pins draw another 19.3 uW from the bench's sources, which are not counted.
 
 The drawn core is the sample array (eight hold cells with their bootstrapped switches, the readout mux and the end
-dummies): 274.5 x 48.2 um, 13,232 um2. The routed control is a die of 272.9 x 130.2 um with 773 cells of
-13,849 um2, as wide as the array so that it can sit along the array's long edge (flow bench, the CI run on a clean clone of commit 076cd6a). The ramp
-generator, the comparator and the level shifters are schematics only, and their area is not included.
+dummies): 274.5 x 48.2 um, 13,232 um2. The routed control is a die of 272.9 x 130.2 um with 773 cells of 13,849 um2,
+as wide as the array so that it can sit along the array's long edge (flow bench, the CI run on a clean clone of
+commit ee0dbac). The ramp generator, the comparator and the level shifters are schematics only, and their area is
+not included.
 
 ## Correcting codes
 
@@ -210,11 +211,12 @@ A flagged code carries no level. Code 255 or 0 without a flag is an ordinary cod
 
 - A capture can be read once. Reading a cell shares its charge with the bus, which was reset to VRST, so a second
   read of the same cell gives another code. Capture again before you read again.
-- start is ignored while busy. To read other cells of the same capture, set them all in cell_mask at the first start.
+- start is ignored while busy. To read other cells of the same capture, set them all in cell_mask at the first
+  start.
 - A reset during a readout stops it: busy falls, the switches return to their reset state and every bank_valid bit
   clears. The capture is lost.
-- The held values droop slowly. Over a 25 us readout at 125 C a held value moves by 0.36 mV (droop bench, extracted array, fast_hot, the CI run on a clean clone of commit 076cd6a), so read the cells soon
-  after the burst.
+- The held values droop slowly. Over a 25 us readout at 125 C a held value moves by 0.36 mV (droop bench, extracted
+  array, fast_hot, the CI run on a clean clone of commit ee0dbac), so read the cells soon after the burst.
 - The rail must stay within 0.5 to 1.3 V while any cell tracks. The code window covers 800 mV, and its ends at each
   corner are given under Trim.
 
@@ -224,8 +226,8 @@ A flagged code carries no level. Code 255 or 0 without a flag is an ordinary cod
 | --- | --- | --- |
 | transfer.png | code against rail level at the three corners | model, `make model-plots` |
 | inl.png | INL after endpoint correction at the three corners | model, `make model-plots` |
-| capture_tt.png | a captured staircase with its corrected codes, cells 0, 3 and 7 | extracted array, the CI run on a clean clone of commit 076cd6a |
-| readout_tt.png | the same staircase with all eight cells read | extracted array, the CI run on a clean clone of commit 076cd6a |
+| capture_tt.png | a captured staircase with its corrected codes, cells 0, 3 and 7 | extracted array, the CI run on a clean clone of commit ee0dbac |
+| readout_tt.png | the same staircase with all eight cells read | extracted array, the CI run on a clean clone of commit ee0dbac |
 | settling.png | the held node of cell 3 after a 200 mV rail step 1.5 ns before its sample | extracted array, `make datasheet-runs` |
 | sample_array_layout.png | the drawn sample array, 274.5 x 48.2 um | `make layout-png` |
 
