@@ -21,7 +21,9 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOM
   echo "flow: the stock flow failed, see $work/flow.log"
   exit 1
 fi
-sed -n '/^Log .*Elapsed/,/^Total /p' flow.log | grep -v '^/' || true
+
+# Print the step table that the flow writes last
+awk '/^Log .*Elapsed/ { table = ""; keep = 1 } keep { table = table $0 "\n" } /^Total / { keep = 0 } END { printf "%s", table }' flow.log
 
 # Mark the run complete, for the benches that read it
 touch flow.done
