@@ -5,8 +5,6 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 CONFIG := signoff/housnap.toml
 ARRAY_CONFIG := signoff/sample_array.toml
-LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 ARRAY_GDS := build/layout/sample_array.gds
 ARRAY_EXTRACTED := build/extracted/sample_array.spice
 # The kit's KLayout folder, whose autorun macros register its PCell library SG13_dev
@@ -18,18 +16,11 @@ all: build
 
 build: logic layout flow
 
-logic: build/logic/housnap_cosim.vvp build/logic/housnap_control.spice
+logic: build/logic/housnap_cosim.vvp
 
 build/logic/housnap_cosim.vvp: logic/housnap_clock_gate.sv logic/housnap_control.sv benches/housnap_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
-
-build/logic/housnap_control.json: logic/housnap_clock_gate.sv logic/housnap_control.sv scripts/synth.tcl
-	mkdir -p $(@D)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c scripts/synth.tcl
-
-build/logic/housnap_control.spice: build/logic/housnap_control.json scripts/netlist_spice.py
-	$(PYTHON) -m scripts.netlist_spice $< $(STDCELL_SPICE) housnap_control $@
 
 # The control through the stock flow, routed at the kit's slow and fast stdcell corners
 FLOW_DONE := build/flow/flow.done
@@ -70,7 +61,7 @@ signoff-array: layout
 # Every configuration in signoff/, side by side, each into its own log, printed whole when both have ended.
 # The drawn array's run needs no routed control, so it overlaps the flow, and takes three cores for its three
 # corners. signoff shares its cores among the planted faults, and nine give each of the macro's three faults its
-# three corners at once.
+# three corners at once. The flow is made by a plain make, so that make -n does not start the sign-off.
 SIGNOFF_LOGS := build/signoff-logs
 ARRAY_JOBS := 3
 MACRO_JOBS := 9

@@ -84,8 +84,8 @@ run of the settle bench at fast_hot as well. Severity is what the case threatens
    * - 11
      - The logic in transistors over a whole conversion takes 30 to 45 CPU minutes.
      - cost
-     - Analog supplies from the d_cosim conversion, the logic's VDDL from its synthesised netlist in transistors over
-       40 cycles, scaled and labelled an estimate.
+     - Analog supplies from the d_cosim conversion, the logic's VDDL from the routed netlist with its extracted loads
+       and the toggles of a gate-level run through one conversion (OpenSTA), labelled an estimate.
      - power bench.
    * - 12
      - Readout shares the cell with the bus, so a second read of a cell is 12 codes off.

@@ -24,11 +24,10 @@ def logic_power(conditions):
     """The routed control over one conversion, from OpenSTA with the extracted loads, in uW.
 
     The toggles come from a gate-level run of the routed netlist through the whole conversion and the loads from the
-    flow's SPEF, so the clock tree and the wires are counted. The earlier estimate ran the synthesised netlist in
-    transistors for 40 cycles, which took 10 CPU minutes and had neither. This one takes seconds. The Liberty is the
-    kit's at the corner's VDDL.
+    flow's SPEF, so the clock tree and the wires are counted. The Liberty is the kit's at the corner's VDDL, whose
+    temperature need not be the corner's.
     """
-    names = {1.08: "sg13g2_stdcell_slow_1p08V_125C.lib", 1.2: flow.TYPICAL, 1.32: "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+    names = {1.08: flow.CORNERS["slow"], 1.2: flow.TYPICAL, 1.32: flow.CORNERS["fast"]}
     name = names.get(round(conditions.vddl, 2))
     if name is None:
         raise spice.SimulationError(f"no stdcell Liberty at VDDL {conditions.vddl} V")
