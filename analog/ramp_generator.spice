@@ -26,7 +26,7 @@ xcap2 ramp vss cap_cmim w=51.6u l=51.6u ; 4 pF each, 8 pF in all
 * Reset gate
 * The sink keeps running through the gate during reset, so the mirror never restarts.
 xresetn ramp ramp_rst vrst vss sg13_hv_nmos w=4u l=0.45u ng=1 ; about 0.7 kohm with the PMOS, 1.6 mV drop at 2.4 uA
-xresetp ramp ramp_rst_b vrst vddh sg13_hv_pmos w=8u l=0.45u ng=2 ; twice the NMOS width for equal conductance
+xresetp ramp ramp_rst_b vrst vddh sg13_hv_pmos w=8u l=0.45u ng=2 ; cancels over half of the NMOS's release kick, and carries under 5 % of the reset at VRST
 
 * Wire loads
 xwire_ramp ramp vss cparasitic c=20f

@@ -75,5 +75,47 @@ echo "delay_high_ns = $&delay_high_ns"
 echo "delay_low_ns = $&delay_low_ns"
 echo "delay_change_ns = $&delay_change_ns"
 echo "supply_ua = $&supply_ua"
+
+* Take the trip point at each supply
+* The trip is the ramp at the output edge against the bus held before release, so it holds the offset
+* and the delay at the ramp's slope. The corner's own run serves its supply, and the others rerun.
+* Their measures are kept out of the log, because every printed name is a figure.
+set half_level = $&half
+meas tran vddh_level find v(vddh) at=590n > /dev/null
+meas tran bus_high find v(bus) at=689n > /dev/null
+meas tran ramp_high find v(ramp) at=$&t_out_high > /dev/null
+meas tran bus_low find v(bus) at=1589n > /dev/null
+meas tran ramp_low find v(ramp) at=$&t_out_low > /dev/null
+let trip_high_mv = (ramp_high - bus_high)*1e3
+let trip_low_mv = (ramp_low - bus_low)*1e3
+echo "comparator_supply $&vddh_level $&bus_high $&trip_high_mv"
+echo "comparator_supply $&vddh_level $&bus_low $&trip_low_mv"
+set corner_vddh = $&vddh_level
+foreach supply 3.0 3.3 3.6
+  if abs($corner_vddh - $supply) > 0.01
+    alterparam vdd = $supply
+    reset
+    tran 0.2n 5200n 0 1n
+    meas tran vddh_level find v(vddh) at=590n > /dev/null
+    meas tran bus_high find v(bus) at=689n > /dev/null
+    meas tran out_before_high find v(out) at=689n > /dev/null
+    meas tran t_out_high when v(out)=$half_level rise=1 from=690n > /dev/null
+    meas tran ramp_high find v(ramp) at=$&t_out_high > /dev/null
+    meas tran bus_low find v(bus) at=1589n > /dev/null
+    meas tran out_before_low find v(out) at=1589n > /dev/null
+    meas tran t_out_low when v(out)=$half_level rise=1 from=1590n > /dev/null
+    meas tran ramp_low find v(ramp) at=$&t_out_low > /dev/null
+    let trip_high_mv = (ramp_high - bus_high)*1e3
+    let trip_low_mv = (ramp_low - bus_low)*1e3
+
+    * Leave a case out unless the comparator was uncrossed at its release, so the post fails
+    if out_before_high < $half_level
+      echo "comparator_supply $&vddh_level $&bus_high $&trip_high_mv"
+    end
+    if out_before_low < $half_level
+      echo "comparator_supply $&vddh_level $&bus_low $&trip_low_mv"
+    end
+  end
+end
 .endc
 .end

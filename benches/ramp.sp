@@ -63,5 +63,23 @@ echo "slope_v_per_us = $&slope_v_per_us"
 echo "mv_per_count = $&mv_per_count"
 echo "inl_mv = $&inl_mv"
 echo "lowest_linear_v = $&linear_floor_v"
+
+* Take the ramp 128 counts after release at each supply
+* The corner's own run serves its supply, and the others rerun with the same step.
+* Their measures are kept out of the log, because every printed name is a figure.
+meas tran vddh_level find v(vddh) at=990n > /dev/null
+meas tran ramp_level find v(ramp) at=2280n > /dev/null
+echo "ramp_supply $&vddh_level $&ramp_level"
+set corner_vddh = $&vddh_level
+foreach supply 3.0 3.3 3.6
+  if abs($corner_vddh - $supply) > 0.01
+    alterparam vdd = $supply
+    reset
+    tran 1n 6000n 0 2n
+    meas tran vddh_level find v(vddh) at=990n > /dev/null
+    meas tran ramp_level find v(ramp) at=2280n > /dev/null
+    echo "ramp_supply $&vddh_level $&ramp_level"
+  end
+end
 .endc
 .end
