@@ -11,9 +11,14 @@ Xcell5 rail hold5 track5 track_b5 vddh vss hold_cell
 Xcell6 rail hold6 track6 track_b6 vddh vss hold_cell
 Xcell7 rail hold7 track7 track_b7 vddh vss hold_cell
 
-* End dummies on the rail
-* The hold capacitors at each end match the outer cells' surroundings. On the rail they add 2 pF of local charge,
-* so the charge that a switch returns to the rail at turn-off no longer depends on how many neighbours track.
-Xend_low rail vss cap_cmim w=25.82u l=25.82u
-Xend_high rail vss cap_cmim w=25.82u l=25.82u
+* Rail charge
+* Local charge on the rail, so that the charge a switch returns to the rail at turn-off no longer depends on how
+* many neighbours track. One cap_cmim at each end, at the hold capacitor's 25.82 um height and 1.5 fF/um2.
+* rail_charge is the capacitance on each side and must equal RAIL_CHARGE_PF in layout/sample_array.py.
+.param rail_charge=1p
+Xend_low rail vss cap_cmim w={rail_charge/(1.5m*25.82u)} l=25.82u
+Xend_high rail vss cap_cmim w={rail_charge/(1.5m*25.82u)} l=25.82u
+
+* The layout's dummies next to cells 0 and 7 (a hold capacitor on each side, a boost capacitor east of cell 7)
+* have both plates on VSS. They hold no charge and LVS drops them as shorted, so they are not listed here.
 .ends hold_bank

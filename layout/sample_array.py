@@ -4,10 +4,15 @@
 #   strap row   y 0.7-6.4   the rail strap (Metal2, 3 and 4) over the main switch, bottom_switch and bottom_early,
 #                           with track and track_b coming in from the bottom edge on Metal1 under it
 #   switch row  y 6.4-18.7  the boost capacitor (west) with the dummy under it, the other switch devices (east)
-#   cap row     y 20.6-47.6 the hold capacitors on one VSS Metal5 plate, an end dummy beyond each end on the rail;
-#                           under the plate the hold wires run on Metal3, with VSS shields, to the mux under cells
-#                           3 and 4, whose selects come down from the top edge
-# The array is 274.52 x 48.20 um (13,232 um2 with the end columns; the eight cells' columns are 220 x 48.2 um).
+#   cap row     y 20.6-47.6 the hold capacitors on one VSS Metal5 plate; under the plate the hold wires run on
+#                           Metal3, with VSS shields, to the mux under cells 3 and 4, whose selects come down from
+#                           the top edge
+# Columns -1 and 8 give cells 0 and 7 what a middle cell has beside it within the extraction's 8 um reach, all on
+# VSS: a dummy hold capacitor with its top plate on the plate, and in the switch row the nearest wires of a previous
+# cell (west) or the boost capacitor of a next one (east). Columns -2 and 9 hold the rail charge, RAIL_CHARGE_PF
+# each, at the hold capacitor's height, so they widen with it. The strap runs on through the dummy columns to them.
+# VDDH reaches the mux up column -1 and under the plate, away from every switch.
+# With 1 pF a side the array is 329.52 x 48.20 um (15,883 um2; the eight cells' columns are 220 x 48.2 um).
 # Each hold node leaves its switch by its own stack, between its boost and hold capacitors, and then runs under the
 # VSS plate, where it meets no other cell's track, track_b, select wire, gate or boost capacitor.
 
@@ -19,6 +24,7 @@
 #   Via1 onto the main switch's rail strips, 2 x 11 on the outer strips and 11 on the middle one: 20 / 55   0.36 ohm
 #   pin to the switch's source metal: 1.15 ohm at most (0.76 ohm typical)
 #   the rail strips' 3 x 14 contacts inside the device add 0.52 ohm at most (0.40 typical): 1.67 ohm in all.
+# The strap's runs beyond cells 0 and 7 feed only the rail charge and lie outside this path.
 # Run headless as `make layout` does, with KLAYOUT_PATH on the kit's KLayout folder so that SG13_dev is registered.
 
 import os
@@ -50,6 +56,12 @@ SIZES = {
 
 P = 27.5          # cell pitch
 CELLS = 8
+
+# Rail charge on each side, in pF: one cap_cmim at the hold capacitor's height in each outboard column, so a larger
+# charge makes that column wider. It must equal rail_charge in analog/hold_bank.spice.
+RAIL_CHARGE_PF = 1.0
+CMIM_FF_PER_UM2 = 1.5
+SIZES["Xend"] = ("cmim", f"{RAIL_CHARGE_PF * 1e3 / (CMIM_FF_PER_UM2 * 25.82):.2f}u", "25.82u", 1)
 
 # GDS layers
 ACT, POLY, CONT, M1, V1, M2, V2, M3, V3, M4, V4, M5, TV1, TM1 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), \
@@ -180,7 +192,7 @@ HOLD_STACK = (8.5, 20.05)    # hold node: Metal5 island and TopVia1 between the 
 PLATE = (20.6, 47.62)        # VSS Metal5 plate of the hold capacitors
 HOLD_Y = 21.2                # hold MIM bottom
 TOP_EDGE = 48.2
-END_RAIL_Y = (3.0, 4.0)       # Metal3 from the end dummies to the rail strap
+MIM_GAP = P - 25.82          # between the MIMs of neighbouring columns
 TRACKS = [25.7, 26.9, 28.1, 29.3]   # hold wires under the plate, south to north, with VSS shields between
 
 
@@ -365,8 +377,7 @@ def switch(k):
     return hx
 
 
-def rail_strap():
-    x1, x2 = 0.3, CELLS * P - 0.3
+def rail_strap(x1, x2):
     for m in (M3, M4):
         rect(m, x1, STRAP[0], x2, STRAP[1])
     # Metal2 stays off the main switches' hold strips, which would otherwise couple the rail into the held values.
@@ -384,28 +395,89 @@ def rail_strap():
     label(M2, "rail", CELLS * P / 2, STRAP[0] + 0.3, 0.6, 0.4)
 
 
-def cap_row(holds):
-    rect(M5, -P + 0.24, PLATE[0], (CELLS + 1) * P - 0.24, PLATE[1])
+def plate_stack(hx):
+    """TopVia1 from a MIM's top plate onto a Metal5 island under the cap row, as a hold node leaves its capacitor."""
+    rect(TV1, hx - 0.21, HOLD_STACK[1] - 0.21, hx + 0.21, HOLD_STACK[1] + 0.21)
+    rect(M5, hx - 0.31, HOLD_STACK[1] - 0.31, hx + 0.31, HOLD_STACK[1] + 0.31)
+    rect(TM1, hx - 0.82, HOLD_STACK[1] - 0.82, hx + 0.82, HOLD_Y + 0.6)
+
+
+def cap_row():
+    """Hold capacitors in columns 0 to 7, VSS-plate dummies in -1 and 8, the rail charge beyond; returns the rail stacks."""
+    width = um(SIZES["Xend"][1])
+    low = -P + 0.84 - MIM_GAP - width
+    high = (CELLS + 1) * P + 0.84
+    rect(M5, low - 0.6, PLATE[0], high + width + 0.6, PLATE[1])
     for k in range(-1, CELLS + 1):
         pcell("Xhold", k * P + 0.84, HOLD_Y)
-        if k in (-1, CELLS):   # end dummy: its top plate down a stack and along Metal3 to the rail strap
-            hx = k * P + HOLD_STACK[0]
-            rect(TV1, hx - 0.21, HOLD_STACK[1] - 0.21, hx + 0.21, HOLD_STACK[1] + 0.21)
-            rect(M5, hx - 0.31, HOLD_STACK[1] - 0.31, hx + 0.31, HOLD_STACK[1] + 0.31)
-            rect(TM1, hx - 0.82, HOLD_STACK[1] - 0.82, hx + 0.82, HOLD_Y + 0.6)
-            via(3, 5, hx, HOLD_STACK[1])
-            rect(M3, hx - 0.5, END_RAIL_Y[0], hx + 0.5, HOLD_STACK[1] + 0.19)
-            strap_end = 0.3 if k < 0 else CELLS * P - 0.3
-            rect(M3, min(hx, strap_end) - 0.5, END_RAIL_Y[0], max(hx, strap_end) + 0.5, END_RAIL_Y[1])
+
+    # Tie the dummies' top plates to the plate under them, so that the outer cells face a still plate as cell 3 does.
+    for k in (-1, CELLS):
+        hx = k * P + HOLD_STACK[0]
+        plate_stack(hx)
+        rect(M5, hx - 0.31, HOLD_STACK[1], hx + 0.31, PLATE[0] + 0.1)
+
+    # Rail charge: each top plate down a stack and Metal3 onto the rail strap, which runs out to it. The stacks sit
+    # where a hold capacitor's would, counted from the inner edge, so they stay put when the width changes.
+    offset = HOLD_STACK[0] - 0.84
+    stacks = (low + width - 25.82 + offset, high + offset)
+    for x, hx in zip((low, high), stacks):
+        pcell("Xend", x, HOLD_Y)
+        plate_stack(hx)
+        via(3, 5, hx, HOLD_STACK[1])
+        rect(M3, hx - 0.5, STRAP[1] - 0.5, hx + 0.5, HOLD_STACK[1] + 0.19)
     label(M5, "vss", -P + 1.0, sum(PLATE) / 2, 0.8, 0.8)
+    return stacks
+
+
+def neighbour_dummies():
+    """What a cell's neighbours put within reach of its switch, drawn on VSS beside cells 0 and 7."""
+    # West of cell 0: the previous cell's gate riser with its Metal3 feeds, its VSS riser and tie, top bar and track_b
+    o = -P
+    gate_x, vss_x, gy = o + 27.15, o + 26.55, MAIN_Y + 5.0 + 0.34
+    rect(M2, gate_x - 0.15, gy - 0.15, gate_x + 0.15, 16.15)
+    for y, x in ((gy, o + 19.5), (12.3, o + 25.62), (16.0, o + 20.13)):
+        rect(M3, x, y - 0.15, gate_x + 0.15, y + 0.15)
+        rect(V2, gate_x - 0.095, y - 0.095, gate_x + 0.095, y + 0.095)
+    rect(V2, vss_x - 0.095, 12.3 - 0.095, vss_x + 0.095, 12.3 + 0.095)
+    rect(M1, o + 22.2, PMOS_Y - 0.495, gate_x + 0.15, PMOS_Y - 0.185)
+    rect(V1, gate_x - 0.095, PMOS_Y - 0.34 - 0.095, gate_x + 0.095, PMOS_Y - 0.34 + 0.095)
+    tie("ptap1", o + 26.13, 9.0)
+    rect(M2, vss_x - 0.15, 9.5, vss_x + 0.15, PLATE[0] + 0.3)
+    for y in (9.5, 13.55, 18.05):
+        via(1, 2, vss_x, y)
+    via(2, 5, vss_x, PLATE[0] + 0.3)
+    rect(M1, o + 22.23, 13.4, vss_x + 0.15, 13.7)
+    rect(M1, o + 17.93, 17.895, vss_x, 18.205)
+    rect(M1, o + 25.48, 15.5, o + 26.32, 18.2)
+    tbx = o + 22.3
+    rect(M1, tbx - 0.15, 0, tbx + 0.15, NMOS_Y - 0.185)
+    rect(M1, tbx - 0.15, NMOS_Y - 0.495, o + 26.45, NMOS_Y - 0.185)
+    rect(M1, o + 26.15, NMOS_Y - 0.495, o + 26.45, 9.5)
+
+    # East of cell 7: the next cell's boost capacitor, both plates on VSS, with its tie and VSS riser
+    o = CELLS * P
+    pcell("Xboost", o + 0.6, BOOST_Y)
+    tpx, ty = o + 18.08, 16.5
+    rect(TV1, tpx - 0.21, ty - 0.21, tpx + 0.21, ty + 0.21)
+    rect(M5, o + 17.4, ty - 0.31, tpx + 0.31, ty + 0.31)
+    rect(TM1, o + 16.6, ty - 0.82, tpx + 0.84, ty + 0.82)
+    rect(M5, o + 10.0, 18.0, o + 14.0, PLATE[0] + 0.1)
+    tie("ptap1", o + 2.5, 9.0)
+    via(1, 2, o + 3.0, 9.5)
+    rect(M2, o + 2.85, 9.5, o + 3.15, PLATE[0] + 0.3)
+    via(2, 5, o + 3.0, PLATE[0] + 0.3)
 
 
 def mux(holds):
     """Nine transmission gates under cells 3 and 4; the hold wires come in from below, the controls from the top edge."""
     sp = 2.8
     mid = CELLS * P / 2
-    # west edges: 0 1 2 3 R 4 5 6 7, the reset slot R wider for the bus riser
-    slots = [mid - 1.9 - (4 - i) * sp for i in range(4)] + [mid - 1.9] + [mid + 1.9 + i * sp for i in range(4)]
+    # west edges: 0 1 2 3 R 4 5 6 7, the reset slot R wider for the bus riser and its shield
+    reset_width = 4.4
+    slots = [mid - 1.9 - (4 - i) * sp for i in range(4)] + [mid - 1.9] + \
+        [mid - 1.9 + reset_width + i * sp for i in range(4)]
+    bx = slots[4] + 2.75
     order = [0, 1, 2, 3, "R", 4, 5, 6, 7]
     yp, yn = 40.5, 44.5
     bus_y = 43.2
@@ -443,15 +515,16 @@ def mux(holds):
         label(M2, sel_b, sbx, TOP_EDGE - 0.25, 0.3, 0.5)
         if name != "R":
             holds[name] = (hs, holds[name])
-        if name not in (7, "R"):   # VSS shield on Metal2 between this slot's hold and bus and the next slot's sel_b
-            shx = sx + 2.0
-            rect(M2, shx - 0.1, yp - 1.5, shx + 0.1, yn + 0.5)
+        # VSS shield on Metal2 between this slot's hold and bus and the next slot's sel_b; the reset slot's runs
+        # beside the bus riser to the top edge
+        if name != 7:
+            shx = sx + 2.0 if name != "R" else (bx + slots[5] - 0.2) / 2
+            rect(M2, shx - 0.1, yp - 1.5, shx + 0.1, yn + 0.5 if name != "R" else TOP_EDGE)
             for v, m in ((V2, M3), (V3, M4), (V4, None)):
                 rect(v, shx - 0.095, yn - 0.5 - 0.095, shx + 0.095, yn - 0.5 + 0.095)
                 if m:
                     rect(m, shx - 0.1, yn - 0.9, shx + 0.1, yn - 0.1)
     rect(M3, slots[0] + 1.3, bus_y - 0.15, slots[-1] + 1.8, bus_y + 0.15)
-    bx = slots[4] + 2.75
     via(2, 3, bx, bus_y)
     rect(M2, bx - 0.15, bus_y, bx + 0.15, TOP_EDGE)
     label(M2, "bus", bx, TOP_EDGE - 0.25, 0.3, 0.5)
@@ -470,8 +543,9 @@ def main():
     holds = {}
     for k in range(CELLS):
         holds[k] = switch(k)
-    rail_strap()
-    cap_row(holds)
+    stacks = cap_row()
+    rail_strap(stacks[0] - 1.0, stacks[1] + 1.0)
+    neighbour_dummies()
     # VDDH line across the array
     rect(M4, -P + 0.3, VDDH_Y[0], (CELLS + 1) * P - 0.3, VDDH_Y[1])
     label(M4, "vddh", -P + 1.0, sum(VDDH_Y) / 2, 0.6, 0.4)
@@ -494,10 +568,11 @@ def main():
                 rect(V3, xv - 0.095, ys - 0.095, xv + 0.095, ys + 0.095)
                 rect(M4, xv - 0.19, ys - 0.19, xv + 0.19, ys + 0.19)
                 rect(V4, xv - 0.095, ys - 0.095, xv + 0.095, ys + 0.095)
-    # mux supplies: VDDH up the middle on Metal4 to the n-well taps, VSS from the plate to the ptaps
-    mid = CELLS * P / 2
-    rect(M4, mid - 0.15, VDDH_Y[0], mid + 0.15, yp - 1.3)
-    rect(M4, x1 + 0.5, yp - 1.45, x2 - 0.5, yp - 1.15)
+    # Mux supplies: VSS from the plate to the ptaps, and VDDH up the west dummy column and under the plate to the
+    # n-well taps. A riser between two cells would load only their switches.
+    vx = -P / 2
+    rect(M4, vx - 0.15, VDDH_Y[0], vx + 0.15, yp - 1.3)
+    rect(M4, vx - 0.15, yp - 1.45, x2 - 0.5, yp - 1.15)
     for tx in (x1 + 0.5, x2 - 1.5):
         tie("ntap1", tx, yp + 0.25)
         via(1, 4, tx + 0.5, yp + 0.75)

@@ -12,18 +12,29 @@ HOLD_CAPACITOR_F = 1e-12
 CONTROL_SWING_V = 3.3
 BOOSTED_SWING_V = 3.9
 BOTTOM_SWING_V = 1.3
+RAIL_SWING_V = 0.8
+JOINING_SWING_V = 1.3
 
-# Class, net of cell j, swing, and whether it moves when cell j goes to hold. Every class is taken
-# at its full swing in one direction, so the totals are an upper bound on the shift.
+# When a class moves after cell k has sampled
+LATER = "later"   # the net of cell j, for every j > k
+EVERY = "every"   # one net shared by all cells, after every cell's sample, cell 7's too
+NEVER = "never"
+
+# Class, net of cell j (or the one shared net), swing, and when it moves. Every class is taken at its full swing in
+# one direction, so the totals are an upper bound on the shift. A later hold node is taken as joining from 0 V after
+# power-up and tracking to the top of the range, and the rail as moving over the whole window.
 CLASSES = (
-    ("track", "track{j}", CONTROL_SWING_V, True),
-    ("track_b", "track_b{j}", CONTROL_SWING_V, True),
-    ("sel", "sel{j}", CONTROL_SWING_V, False),
-    ("sel_b", "sel_b{j}", CONTROL_SWING_V, False),
-    ("gate", "xbank_xcell{j}_xswitch_gate", BOOSTED_SWING_V, True),
-    ("top", "xbank_xcell{j}_xswitch_top", BOOSTED_SWING_V, True),
-    ("bottom", "xbank_xcell{j}_xswitch_bottom", BOTTOM_SWING_V, True),
+    ("track", "track{j}", CONTROL_SWING_V, LATER),
+    ("track_b", "track_b{j}", CONTROL_SWING_V, LATER),
+    ("sel", "sel{j}", CONTROL_SWING_V, NEVER),
+    ("sel_b", "sel_b{j}", CONTROL_SWING_V, NEVER),
+    ("gate", "xbank_xcell{j}_xswitch_gate", BOOSTED_SWING_V, LATER),
+    ("top", "xbank_xcell{j}_xswitch_top", BOOSTED_SWING_V, LATER),
+    ("bottom", "xbank_xcell{j}_xswitch_bottom", BOTTOM_SWING_V, LATER),
+    ("hold", "hold{j}", JOINING_SWING_V, LATER),
+    ("rail", "rail", RAIL_SWING_V, EVERY),
 )
+SHARES = ("rail", "hold")   # classes whose own share of the residue is printed
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -104,15 +115,19 @@ def read_netlist(text, cell="sample_array"):
     return nets, capacitors
 
 
+def shared(pattern):
+    return "{j}" not in pattern
+
+
 def couplings(nets, capacitors):
-    """Return per hold node its total capacitance and {class: [farads to cell j]}."""
+    """Return per hold node its total capacitance and {class: [farads to cell j]}, one entry for a shared net."""
     wanted = {}
     for name, pattern, _, _ in CLASSES:
-        for j in range(CELLS):
+        for j in range(1 if shared(pattern) else CELLS):
             net = pattern.format(j=j)
             if net not in nets:
                 raise CouplingError(f"net {net} not in the netlist")
-            wanted[net] = (name, j)
+            wanted[net] = (name, None if shared(pattern) else j)
 
     table = []
     for k in range(CELLS):
@@ -120,7 +135,7 @@ def couplings(nets, capacitors):
         if hold not in nets:
             raise CouplingError(f"hold node {hold} not in the netlist")
         total = HOLD_CAPACITOR_F
-        classes = {name: [0.0] * CELLS for name, _, _, _ in CLASSES}
+        classes = {name: [0.0] * (1 if shared(pattern) else CELLS) for name, pattern, _, _ in CLASSES}
         for first, second, farads in capacitors:
             if hold not in (first, second) or first == second:
                 continue
@@ -128,22 +143,34 @@ def couplings(nets, capacitors):
             other = second if first == hold else first
             if other in wanted:
                 name, j = wanted[other]
-                if j != k:
+                if j is None:
+                    classes[name][0] += farads
+                elif j != k:
                     classes[name][j] += farads
         table.append((total, classes))
     return table
 
 
+def later_volt_farads(classes, name, swing, moves, k):
+    if moves == EVERY:
+        return sum(classes[name]) * swing
+    if moves == LATER:
+        return sum(classes[name][j] for j in range(k + 1, CELLS)) * swing
+    return 0.0
+
+
 def shifts(table):
-    """Return each class's shift for its swing and the shift from later cells' edges, in mV."""
+    """Return each class's shift for its swing, and per cell the shift after its sample in all and by class, in mV."""
     class_mv = []
     later_mv = []
+    later_class_mv = []
     for k, (total, classes) in enumerate(table):
         class_mv.append({name: 1e3 * sum(classes[name]) * swing / total for name, _, swing, _ in CLASSES})
-        later = sum(classes[name][j] * swing for name, _, swing, moves in CLASSES if moves
-                    for j in range(k + 1, CELLS))
-        later_mv.append(1e3 * later / total)
-    return class_mv, later_mv
+        by_class = {name: 1e3 * later_volt_farads(classes, name, swing, moves, k) / total
+                    for name, _, swing, moves in CLASSES}
+        later_class_mv.append(by_class)
+        later_mv.append(sum(by_class.values()))
+    return class_mv, later_mv, later_class_mv
 
 
 def residue_mv(later_mv, cell=CHECKED_CELL):
@@ -152,15 +179,17 @@ def residue_mv(later_mv, cell=CHECKED_CELL):
 
 
 def evaluate(text, cell="sample_array"):
+    """Return the table, the class shifts, the later shift of each cell, its residue and each share's residue."""
     nets, capacitors = read_netlist(text, cell)
     if not capacitors:
         raise CouplingError(f"subcircuit {cell} holds no capacitor")
     table = couplings(nets, capacitors)
-    class_mv, later_mv = shifts(table)
-    return table, class_mv, later_mv, residue_mv(later_mv)
+    class_mv, later_mv, later_class_mv = shifts(table)
+    share_mv = {name: residue_mv([values[name] for values in later_class_mv]) for name in SHARES}
+    return table, class_mv, later_mv, residue_mv(later_mv), share_mv
 
 
-def report(table, class_mv, later_mv, residue):
+def report(table, class_mv, later_mv, residue, share_mv):
     names = [name for name, _, _, _ in CLASSES]
     header = "cell " + "".join(f"{name:>10s}" for name in names)
 
@@ -177,10 +206,12 @@ def report(table, class_mv, later_mv, residue):
     for k, values in enumerate(class_mv):
         print(f"{k:4d} " + "".join(f"{values[name]:10.4f}" for name in names))
 
-    print("shift from the falling edges of the cells sampled later (mV)")
+    print("shift after each sample from the cells sampled later and from the rail (mV)")
     for k, value in enumerate(later_mv):
         print(f"later_edges_mv_cell{k} = {value:.5f}")
     print(f"coupling_residue_mv = {residue:.5f}")
+    for name in SHARES:
+        print(f"{name}_residue_mv = {share_mv[name]:.5f}")
 
 
 def main(argv=None):

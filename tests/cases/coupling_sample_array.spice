@@ -41,4 +41,9 @@ Cw12 hold7 vss 5f
 Cw13 track4 vss 1e-15
 Cw14 hold3 track_b5
 + 1e-17
+Cw15 hold3 hold5 3e-17
+Cw16 hold1 hold3 7e-17
+Cw17 hold0 rail 1.2f
+Cw18 hold3 rail 1.5f
+Cw19 rail hold7 2.1f
 .ends sample_array

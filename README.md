@@ -144,20 +144,25 @@ measured without shielding. Note that the kit's deck shields, and in a run of it
 lines 0.21 um apart over 5 um it reported no M1.e error, which this check does report.
 
 `scripts/coupling.py NETLIST` reads the extracted sample array and sums, for each hold node, the capacitance to the
-other cells' track, track_b, select and sel_b wires, boosted gates and boost capacitor plates. It prints each class
-in aF and as a held-value shift for its swing over the hold capacitance (1 pF plus the extracted capacitance on the
-node).
+other cells' track, track_b, select and sel_b wires, boosted gates, boost capacitor plates and hold nodes, and to the
+rail. It prints each class in aF and as a held-value shift for its swing over the hold capacitance (1 pF plus the
+extracted capacitance on the node).
 
-| class | nets of cell j | swing |
-| --- | --- | --- |
-| control wires | trackj, track_bj, selj, sel_bj | 3.3 V |
-| boosted gate, boost capacitor top plate | xbank_xcellj_xswitch_gate, _top | 3.9 V |
-| boost capacitor bottom plate | xbank_xcellj_xswitch_bottom | 1.3 V |
+| class | nets | swing | moves after cell k has sampled |
+| --- | --- | --- | --- |
+| control wires | trackj, track_bj | 3.3 V | for j > k |
+| select wires | selj, sel_bj | 3.3 V | never |
+| boosted gate, boost capacitor top plate | xbank_xcellj_xswitch_gate, _top | 3.9 V | for j > k |
+| boost capacitor bottom plate | xbank_xcellj_xswitch_bottom | 1.3 V | for j > k |
+| hold nodes | holdj | 1.3 V | for j > k |
+| rail | rail, one net for all cells | 0.8 V | always, cell 7's sample too |
 
-Each swing is taken in one direction, so the shifts are upper bounds. For every cell the script then adds up the
-shift from the cells sampled after it (their track, track_b, gate and plates, which move when they go to hold), and
-prints `coupling_residue_mv`, what remains at cell 3 after the straight line through cells 0 and 7 is taken off.
-It fails on a missing file, subcircuit, hold node or net, and on a capacitor line that it cannot read.
+Each swing is taken in one direction, so the shifts are upper bounds. A later hold node is taken as joining from 0 V
+after power-up and tracking to the top of the range, and the rail as moving over the whole 0.5 to 1.3 V window. For
+every cell the script then adds up the shift from what moves after its sample, and prints `coupling_residue_mv`, what
+remains at cell 3 after the straight line through cells 0 and 7 is taken off. The rail's and the hold nodes' own
+shares of that residue follow as `rail_residue_mv` and `hold_residue_mv`. It fails on a missing file, subcircuit,
+hold node or net (the rail included), and on a capacitor line that it cannot read.
 
 ## Real-number model
 
