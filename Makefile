@@ -10,7 +10,7 @@ ARRAY_EXTRACTED := build/extracted/sample_array.spice
 # The kit's KLayout folder, whose autorun macros register its PCell library SG13_dev
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build logic flow layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings model-plots datasheet-runs datasheet-tables clean
+.PHONY: all build logic flow layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings mismatch-seeds model-plots datasheet-runs datasheet-tables clean
 
 all: build
 
@@ -101,7 +101,7 @@ model-plots: requirements
 	$(PYTHON) -m scripts.model_plots --runs $(MODEL_PLOTS) $(MODEL_CORNERS)
 
 # Each block's shortest bench at the crossings that no locked corner has, three simulations at a time.
-# The settle deck has no {vddl}, so it runs apart from the converter and interface blocks.
+# The settle deck runs apart from the converter and interface blocks, since it takes a whole core for longer.
 CROSSINGS := build/crossings
 CROSSING_SETS := x1 x2 x3 x4
 x1_CONFIG := $(CONFIG)
@@ -125,10 +125,18 @@ crossings:
 	done; done; exit $$status
 
 crossing-%-settle:
-	$(SIGNOFF) sim $($*_CONFIG) settle $($*_AT) -j 1 --out $(CROSSINGS)/$*_settle > $(CROSSINGS)/$*_settle.log 2>&1 || (cat $(CROSSINGS)/$*_settle.log; false)
+	$(SIGNOFF) sim $($*_CONFIG) settle $($*_AT) --at vddl=$($*_VDDL) -j 1 --out $(CROSSINGS)/$*_settle > $(CROSSINGS)/$*_settle.log 2>&1 || (cat $(CROSSINGS)/$*_settle.log; false)
 
 crossing-%-blocks:
 	$(SIGNOFF) sim $($*_CONFIG) mux ramp comparator shifter $($*_AT) --at vddl=$($*_VDDL) -j 1 --out $(CROSSINGS)/$*_blocks > $(CROSSINGS)/$*_blocks.log 2>&1 || (cat $(CROSSINGS)/$*_blocks.log; false)
+
+# cell_mismatch over twenty fixed seeds at tt on the extracted array (make mismatch-seeds), beside the five that
+# CI runs; not in CI, since it takes about 20 minutes on four cores.
+MISMATCH_SEEDS := 20
+MISMATCH_JOBS := 4
+
+mismatch-seeds: requirements layout
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples $(MISMATCH_SEEDS) -j $(MISMATCH_JOBS) --out build/mismatch_seeds
 
 # The aperture delay of each cell and the settling of cell 3 at the three corners, for the datasheet.
 # doc/settling.png was made by this recipe (make datasheet-runs), from the extracted sample array.

@@ -41,6 +41,8 @@ meas tran delay_rise trig v(in) val=$&half_l rise=1 td=390n targ v(out) val=$&ha
 meas tran delay_fall trig v(in) val=$&half_l fall=1 td=590n targ v(out) val=$&half_h fall=1 td=590n
 meas tran skew_rise trig v(out) val=$&half_h rise=1 td=390n targ v(out_b) val=$&half_h fall=1 td=390n
 meas tran skew_fall trig v(out) val=$&half_h fall=1 td=590n targ v(out_b) val=$&half_h rise=1 td=590n
+meas tran delay_b_fall trig v(in) val=$&half_l rise=1 td=390n targ v(out_b) val=$&half_h fall=1 td=390n
+meas tran delay_b_rise trig v(in) val=$&half_l fall=1 td=590n targ v(out_b) val=$&half_h rise=1 td=590n
 
 * Check full swing in both states
 meas tran out_high find v(out) at=590n
@@ -54,8 +56,22 @@ meas tran idle_high avg i(vvddh) from=500n to=590n
 meas tran charge_cycle integ i(vvddh) from=390n to=690n
 
 * Convert units and keep the worse state
+* delay_fall_ns is the slowest of the four output edges: the fall of out and the rise of out_b after the input
+* falls are the slow ones, since out_b waits for out.
 let delay_rise_ns = delay_rise*1e9
-let delay_fall_ns = delay_fall*1e9
+let delay_out_fall_ns = delay_fall*1e9
+let delay_out_b_fall_ns = delay_b_fall*1e9
+let delay_out_b_rise_ns = delay_b_rise*1e9
+let delay_fall_ns = delay_out_fall_ns
+if delay_out_b_rise_ns > delay_fall_ns
+  let delay_fall_ns = delay_out_b_rise_ns
+end
+if delay_out_b_fall_ns > delay_fall_ns
+  let delay_fall_ns = delay_out_b_fall_ns
+end
+if delay_rise_ns > delay_fall_ns
+  let delay_fall_ns = delay_rise_ns
+end
 let skew_rise_ns = skew_rise*1e9
 let skew_fall_ns = skew_fall*1e9
 let swing_low = (out_high - out_b_low)/vddh_level
@@ -71,6 +87,6 @@ end
 
 * Remove leakage from the energy of one full cycle
 let energy_pj = -(charge_cycle - 150n*(idle_low + idle_high))*vddh_level*1e12
-print start_out_v start_out_b_v delay_rise_ns delay_fall_ns skew_rise_ns skew_fall_ns swing_fraction leak_na energy_pj
+print delay_rise_ns delay_out_fall_ns delay_out_b_fall_ns delay_out_b_rise_ns delay_fall_ns skew_rise_ns skew_fall_ns swing_fraction leak_na energy_pj
 .endc
 .end

@@ -2,11 +2,12 @@ Hold cell kT/C noise
 .include ../analog/bootstrap_switch.spice
 .include ../analog/hold_cell.spice
 
-* Supplies and a tracking phase held at DC
+* Supplies, and a tracking phase: held at DC for the noise analysis, and raised after a hold phase in the
+* transient that finds the boosted gate's level. The transient starts from the hold phase's operating point.
 Vvddh vddh 0 {vdd}
 Vvss vss 0 0
-Vtrack track_drive 0 {vdd}
-Vtrack_b track_b_drive 0 0
+Vtrack track_drive 0 DC 0 PWL(0 0 20n 0 20.1n {vdd})
+Vtrack_b track_b_drive 0 DC {vdd} PWL(0 {vdd} 20n {vdd} 20.1n 0)
 Rtrack track_drive track 300
 Rtrack_b track_b_drive track_b 300
 
@@ -19,6 +20,15 @@ Xrail_wire rail vss cparasitic c=100f
 Xcell rail hold track track_b vddh vss hold_cell
 Xmux_load hold vss cparasitic c=5f
 
+* Boosted state while tracking
+* The boost capacitor's top plate and the switch gate hold their level by charge alone: in DC only the charge
+* PMOS's leakage to VDDH (tens of Gohm at tt) sets them, at VDDH instead of about the rail plus 0.8 VDDH. This
+* keeper gives them the level that a hold phase leaves, as found by the transient below. 100 Mohm on the 0.5 pF
+* plate puts its pole near 3 kHz, where the switch holds the hold node on the rail, and overrides the leakage;
+* the deck prints how far the kept gate lies from the tracking one (0.05 mV at tt).
+Vkeep keep 0 {vdd}
+Rkeep keep xcell.xswitch.top 100Meg
+
 * Reference network with a known kT/C
 Vref ref_drive 0 0 ac 1
 Rref ref_drive ref 1k
@@ -27,6 +37,23 @@ Cref ref 0 1p
 .control
 * Keep the sparse solver because KLU breaks noise analysis
 option sparse
+
+* Find the gate level that a hold phase leaves for tracking, and keep the plate there
+let gate_level = vector(2)
+tran 10p 60n
+meas tran gate_tracking find v(xcell.xswitch.gate) at=59n
+meas tran top_tracking find v(xcell.xswitch.top) at=59n
+let gate_level[0] = gate_tracking
+let track_high = @vvddh[dc]
+alter vtrack dc = $&track_high
+alter vtrack_b dc = 0
+alter vkeep dc = $&top_tracking
+op
+let gate_level[1] = v(xcell.xswitch.gate)
+let gate_state_mv = 1e3 * (gate_level[1] - gate_level[0])
+echo "gate levels while tracking, transient and kept operating point: $&gate_level"
+echo "gate_state_mv = $&gate_state_mv"
+
 set boltzmann = 1.380649e-23
 set kelvin = "$temp + 273.15"
 

@@ -2,119 +2,146 @@ Sampler settling and kick
 
 * Solve with KLU, whose factor time stays flat at -40 C where Sparse's grew fifteenfold
 .options klu
+.include ../analog/level_shifter.spice
+.include array_drivers.inc
 
-* Step time, rail levels before and after it, and whether cell 5 joins
-.param tstep=304.5n before=1.1 after=1.3 join=1
+* Rail move: its start, length and the levels before and after it; whether cell 5 joins
+.param tstep=310n rise=100p before=1.3 after=1.3 join=1
 
-* Supplies from a ramp
+* Supplies and levels from a ramp
+* Every source starts at 0 V, so the operating point at t = 0 is the unpowered circuit.
 Vvddh vddh 0 PWL(0 0 200n {vdd})
+Vvddl vddl 0 PWL(0 0 200n {vddl})
 Vvss vss 0 0
 
-* Burst phases through the level shifter's output impedance
+* Burst phases at the logic level
 * Phase k falls at 300 ns plus 2k ns after 5.5 ns high, so cell 5 joins 1.5 ns before cell 3 opens.
-Vtrack0 track_drive0 0 PWL(0 0 294.5n 0 294.65n {vdd} 300n {vdd} 300.15n 0)
-Vtrack_b0 track_b_drive0 0 PWL(0 0 200n {vdd} 294.5n {vdd} 294.65n 0 300n 0 300.15n {vdd})
-Vtrack1 track_drive1 0 PWL(0 0 296.5n 0 296.65n {vdd} 302n {vdd} 302.15n 0)
-Vtrack_b1 track_b_drive1 0 PWL(0 0 200n {vdd} 296.5n {vdd} 296.65n 0 302n 0 302.15n {vdd})
-Vtrack2 track_drive2 0 PWL(0 0 298.5n 0 298.65n {vdd} 304n {vdd} 304.15n 0)
-Vtrack_b2 track_b_drive2 0 PWL(0 0 200n {vdd} 298.5n {vdd} 298.65n 0 304n 0 304.15n {vdd})
-Vtrack3 track_drive3 0 PWL(0 0 300.5n 0 300.65n {vdd} 306n {vdd} 306.15n 0)
-Vtrack_b3 track_b_drive3 0 PWL(0 0 200n {vdd} 300.5n {vdd} 300.65n 0 306n 0 306.15n {vdd})
-Vtrack4 track_drive4 0 PWL(0 0 302.5n 0 302.65n {vdd} 308n {vdd} 308.15n 0)
-Vtrack_b4 track_b_drive4 0 PWL(0 0 200n {vdd} 302.5n {vdd} 302.65n 0 308n 0 308.15n {vdd})
-Vtrack5 track_drive5 0 PWL(0 0 304.5n 0 304.65n {vdd*join} 310n {vdd*join} 310.15n 0)
-Vtrack_b5 track_b_drive5 0 PWL(0 0 200n {vdd} 304.5n {vdd} 304.65n {vdd-vdd*join} 310n {vdd-vdd*join} 310.15n {vdd})
-Vtrack6 track_drive6 0 PWL(0 0 306.5n 0 306.65n {vdd} 312n {vdd} 312.15n 0)
-Vtrack_b6 track_b_drive6 0 PWL(0 0 200n {vdd} 306.5n {vdd} 306.65n 0 312n 0 312.15n {vdd})
-Vtrack7 track_drive7 0 PWL(0 0 308.5n 0 308.65n {vdd} 314n {vdd} 314.15n 0)
-Vtrack_b7 track_b_drive7 0 PWL(0 0 200n {vdd} 308.5n {vdd} 308.65n 0 314n 0 314.15n {vdd})
-Rtrack0 track_drive0 track0 300
-Rtrack_b0 track_b_drive0 track_b0 300
-Rtrack1 track_drive1 track1 300
-Rtrack_b1 track_b_drive1 track_b1 300
-Rtrack2 track_drive2 track2 300
-Rtrack_b2 track_b_drive2 track_b2 300
-Rtrack3 track_drive3 track3 300
-Rtrack_b3 track_b_drive3 track_b3 300
-Rtrack4 track_drive4 track4 300
-Rtrack_b4 track_b_drive4 track_b4 300
-Rtrack5 track_drive5 track5 300
-Rtrack_b5 track_b_drive5 track_b5 300
-Rtrack6 track_drive6 track6 300
-Rtrack_b6 track_b_drive6 track_b6 300
-Rtrack7 track_drive7 track7 300
-Rtrack_b7 track_b_drive7 track_b7 300
+Vphase0 phase0_source 0 PWL(0 0 294.5n 0 294.6n {vddl} 300n {vddl} 300.1n 0)
+Vphase1 phase1_source 0 PWL(0 0 296.5n 0 296.6n {vddl} 302n {vddl} 302.1n 0)
+Vphase2 phase2_source 0 PWL(0 0 298.5n 0 298.6n {vddl} 304n {vddl} 304.1n 0)
+Vphase3 phase3_source 0 PWL(0 0 300.5n 0 300.6n {vddl} 306n {vddl} 306.1n 0)
+Vphase4 phase4_source 0 PWL(0 0 302.5n 0 302.6n {vddl} 308n {vddl} 308.1n 0)
+Vphase5 phase5_source 0 PWL(0 0 304.5n 0 304.6n {vddl*join} 310n {vddl*join} 310.1n 0)
+Vphase6 phase6_source 0 PWL(0 0 306.5n 0 306.6n {vddl} 312n {vddl} 312.1n 0)
+Vphase7 phase7_source 0 PWL(0 0 308.5n 0 308.6n {vddl} 314n {vddl} 314.1n 0)
 
-* Rail step through the source resistance
-Vrail rail_drive 0 PWL(0 {before} {tstep-50p} {before} {tstep+50p} {after})
+* Rail step or ramp through the source resistance
+Vrail rail_drive 0 PWL(0 0 200n {before} {tstep} {before} {tstep+rise} {after})
 Rrail rail_drive rail 20
 Xrail_wire rail vss cparasitic c=100f
 
 * Mux idle as between readouts: selects off, bus held at the reset level
-Vvrst vrst_drive 0 1.32
+Vvrst vrst_drive 0 PWL(0 0 200n 1.32)
 Rvrst vrst_drive vrst 100
-Vsel sel_drive 0 0
-Vsel_b sel_b_drive 0 PWL(0 0 200n {vdd})
-Rsel sel_drive sel 300
-Rsel_b sel_b_drive sel_b 300
-Vbus_rst bus_rst_drive 0 PWL(0 0 200n {vdd})
-Vbus_rst_b bus_rst_b_drive 0 0
-Rbus_rst bus_rst_drive bus_rst 300
-Rbus_rst_b bus_rst_b_drive bus_rst_b 300
+Vsel0 sel0_source 0 0
+Vsel1 sel1_source 0 0
+Vsel2 sel2_source 0 0
+Vsel3 sel3_source 0 0
+Vsel4 sel4_source 0 0
+Vsel5 sel5_source 0 0
+Vsel6 sel6_source 0 0
+Vsel7 sel7_source 0 0
+Vbus_rst bus_rst_source 0 PWL(0 0 200n {vddl})
 * Comparator input pair gate and its wire
 Xbus_load bus vss cparasitic c=10f
 
 * Sample array
 Xarray rail bus vrst track0 track1 track2 track3 track4 track5 track6 track7
 + track_b0 track_b1 track_b2 track_b3 track_b4 track_b5 track_b6 track_b7
-+ sel sel sel sel sel sel sel sel sel_b sel_b sel_b sel_b sel_b sel_b sel_b sel_b bus_rst bus_rst_b vddh vss sample_array
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 bus_rst bus_rst_b vddh vss sample_array
 
 .control
-save v(xarray.hold3)
+save v(xarray.hold3) v(phase3) v(vddl)
 
-* Run each case from power-up so every cell joins from 0 V
-* Runs: step 1.5 ns and 1 ns before the sample, settled at 1.3 V with and without the join, then the same at 0.5 V
-let run = 0
+* Results outlive each run's plot only in vectors made before the first run
 let held = vector(6)
-while run < 6
-  if run = 1
-    alterparam tstep = 305n
-    reset
-  end
-  if run = 2
-    alterparam tstep = 100n
-    reset
-  end
-  if run = 3
-    alterparam join = 0
-    reset
-  end
-  if run = 4
-    alterparam join = 1
-    alterparam before = 0.7
-    alterparam after = 0.5
-    reset
-  end
-  if run = 5
-    alterparam join = 0
-    reset
-  end
-  tran 10p 330n 0 20p
-  linearize v(xarray.hold3)
-  let held[run] = v(xarray.hold3)[(306n + 20n) / 10p]
-  let run = run + 1
-end
+let ramped = vector(2)
+let instant = vector(2)
+
+* Find cell 3's sampling instant as scripts/aperture.py does: the rail slews through 1.2 V at 45 mV/ns, rising
+* and then falling, and the difference of the two held values over twice the slope places the instant against
+* the slew's centre. The pedestal, the joining cell's dip and the cell's gain error cancel in the difference.
+* At tt on the extracted array this gives cell 3's instant within 10 ps of scripts/aperture.py's (doc/failures.rst).
+alterparam rise = 6n
+alterparam tstep = 303.2n
+alterparam before = 1.065
+alterparam after = 1.335
+reset
+tran 10p 310n 0 20p
+meas tran held_now find v(xarray.hold3) at=309.5n
+let ramped[0] = held_now
+meas tran vddl_level find v(vddl) at=290n
+let half_logic = vddl_level / 2
+meas tran phase_fall when v(phase3)=$&half_logic fall=1 td=305n
+let instant[1] = phase_fall
+alterparam before = 1.335
+alterparam after = 1.065
+reset
+tran 10p 310n 0 20p
+meas tran held_now find v(xarray.hold3) at=309.5n
+let ramped[1] = held_now
+let instant[0] = 306.2n + (ramped[0] - ramped[1]) / (2 * 45e6)
+let instant[1] = instant[0] - instant[1]
+
+* The settled sample at 1.3 V
+alterparam rise = 100p
+alterparam before = 1.3
+alterparam after = 1.3
+reset
+tran 10p 330n 0 20p
+meas tran held_now find v(xarray.hold3) at=326n
+let held[0] = held_now
+
+* Step 1.5 ns and 1 ns before that instant
+let step_at = instant[0] - 1.5n - 50p
+alterparam before = 1.1
+alterparam tstep = $&step_at
+reset
+tran 10p 330n 0 20p
+meas tran held_now find v(xarray.hold3) at=326n
+let held[1] = held_now
+let step_at = instant[0] - 1n - 50p
+alterparam tstep = $&step_at
+reset
+tran 10p 330n 0 20p
+meas tran held_now find v(xarray.hold3) at=326n
+let held[2] = held_now
+
+* Kick of the joining cell at 1.3 V and at 0.5 V
+alterparam before = 1.3
+alterparam join = 0
+reset
+tran 10p 330n 0 20p
+meas tran held_now find v(xarray.hold3) at=326n
+let held[3] = held_now
+alterparam before = 0.5
+alterparam after = 0.5
+alterparam join = 1
+reset
+tran 10p 330n 0 20p
+meas tran held_now find v(xarray.hold3) at=326n
+let held[4] = held_now
+alterparam join = 0
+reset
+tran 10p 330n 0 20p
+meas tran held_now find v(xarray.hold3) at=326n
+let held[5] = held_now
 
 * Report each error against the settled sample
-let error = 1e3 * abs(held[0] - held[2])
-let error_1ns = 1e3 * abs(held[1] - held[2])
-let kick_high = 1e3 * abs(held[2] - held[3])
+let sample_ns = instant[0] * 1e9
+let aperture_ps = instant[1] * 1e12
+let error = 1e3 * abs(held[1] - held[0])
+let error_1ns = 1e3 * abs(held[2] - held[0])
+let kick_high = 1e3 * abs(held[0] - held[3])
 let kick_low = 1e3 * abs(held[4] - held[5])
 let kick = kick_high
 if kick_low > kick_high
   let kick = kick_low
 end
 echo "held values $&held"
+echo "held on the rising and falling slew $&ramped"
+echo "sample_time_ns = $&sample_ns"
+echo "aperture_ps = $&aperture_ps"
 echo "error_mv = $&error"
 echo "error_1ns_mv = $&error_1ns"
 echo "kick_high_mv = $&kick_high"

@@ -1,22 +1,30 @@
 Sampler tracking linearity
 
 * Keep the Sparse solver: with KLU the planted boost-plate fault stopped this run at slow_cold
+.include ../analog/level_shifter.spice
+.include array_drivers.inc
 
-.param period=30n width=5.5n edge=200p t0=300n
+.param period=30n width=5.5n edge=100p t0=300n
 
 * Supplies from a ramp
+* Every source starts at 0 V, so the operating point at t = 0 is the unpowered circuit.
 Vvddh vddh 0 PWL(0 0 200n {vdd})
+Vvddl vddl 0 PWL(0 0 200n {vddl})
 Vvss vss 0 0
 
-* Track phases through the level shifter's output impedance
-Vtrack track_drive 0 PWL(0 0 {t0} 0 {t0+edge} {vdd} {t0+width} {vdd} {t0+width+edge} 0 {t0+period} 0) r={t0}
-Vtrack_b track_b_drive 0 PWL(0 0 200n {vdd} {t0} {vdd} {t0+edge} 0 {t0+width} 0 {t0+width+edge} {vdd} {t0+period} {vdd}) r={t0}
-Rtrack track_drive track 300
-Rtrack_b track_b_drive track_b 300
+* Track phase of cell 3 at the logic level, the other cells held
+Vphase3 phase3_source 0 PWL(0 0 {t0} 0 {t0+edge} {vddl} {t0+width} {vddl} {t0+width+edge} 0 {t0+period} 0) r={t0}
+Vphase0 phase0_source 0 0
+Vphase1 phase1_source 0 0
+Vphase2 phase2_source 0 0
+Vphase4 phase4_source 0 0
+Vphase5 phase5_source 0 0
+Vphase6 phase6_source 0 0
+Vphase7 phase7_source 0 0
 
 * Rail staircase
 * Each level moves 21 ns after a sample and is taken by the next phase, the first level twice.
-Vrail rail_drive 0 PWL(0n 0.5 356.5n 0.5 356.6n 0.55 386.5n 0.55 386.6n 0.6 416.5n 0.6 416.6n 0.65 446.5n 0.65
+Vrail rail_drive 0 PWL(0 0 200n 0.5 356.5n 0.5 356.6n 0.55 386.5n 0.55 386.6n 0.6 416.5n 0.6 416.6n 0.65 446.5n 0.65
 + 446.6n 0.7 476.5n 0.7 476.6n 0.75 506.5n 0.75 506.6n 0.8 536.5n 0.8 536.6n 0.85 566.5n 0.85
 + 566.6n 0.9 596.5n 0.9 596.6n 0.95 626.5n 0.95 626.6n 1 656.5n 1 656.6n 1.05 686.5n 1.05
 + 686.6n 1.1 716.5n 1.1 716.6n 1.15 746.5n 1.15 746.6n 1.2 776.5n 1.2 776.6n 1.25 806.5n 1.25
@@ -24,18 +32,24 @@ Vrail rail_drive 0 PWL(0n 0.5 356.5n 0.5 356.6n 0.55 386.5n 0.55 386.6n 0.6 416.
 Rrail rail_drive rail 20
 Xrail_wire rail vss cparasitic c=100f
 
-* Other cells held, mux idle as between readouts
-Vidle idle_drive 0 0
-Vidle_b idle_b_drive 0 PWL(0 0 200n {vdd})
-Ridle idle_drive idle 300
-Ridle_b idle_b_drive idle_b 300
-Vvrst vrst_drive 0 1.32
+* Mux idle as between readouts: selects off, bus held at the reset level
+Vvrst vrst_drive 0 PWL(0 0 200n 1.32)
 Rvrst vrst_drive vrst 100
+Vsel0 sel0_source 0 0
+Vsel1 sel1_source 0 0
+Vsel2 sel2_source 0 0
+Vsel3 sel3_source 0 0
+Vsel4 sel4_source 0 0
+Vsel5 sel5_source 0 0
+Vsel6 sel6_source 0 0
+Vsel7 sel7_source 0 0
+Vbus_rst bus_rst_source 0 PWL(0 0 200n {vddl})
 Xbus_load bus vss cparasitic c=10f
 
 * Sample array with cell 3 tracking the staircase
-Xarray rail bus vrst idle idle idle track idle idle idle idle idle_b idle_b idle_b track_b idle_b idle_b idle_b idle_b
-+ idle idle idle idle idle idle idle idle idle_b idle_b idle_b idle_b idle_b idle_b idle_b idle_b idle_b idle vddh vss sample_array
+Xarray rail bus vrst track0 track1 track2 track3 track4 track5 track6 track7
++ track_b0 track_b1 track_b2 track_b3 track_b4 track_b5 track_b6 track_b7
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 bus_rst bus_rst_b vddh vss sample_array
 
 .control
 save v(xarray.hold3) v(rail) v(vddh)
