@@ -15,7 +15,7 @@ Xcell7 rail hold7 track7 track_b7 vddh vss hold_cell
 * Local charge on the rail, so that the charge a switch returns to the rail at turn-off no longer depends on how
 * many neighbours track. One cap_cmim at each end, at the hold capacitor's 25.82 um height and 1.5 fF/um2.
 * rail_charge is the capacitance on each side and must equal RAIL_CHARGE_PF in layout/sample_array.py.
-.param rail_charge=1p
+.param rail_charge=1.5p
 Xend_low rail vss cap_cmim w={rail_charge/(1.5m*25.82u)} l=25.82u
 Xend_high rail vss cap_cmim w={rail_charge/(1.5m*25.82u)} l=25.82u
 

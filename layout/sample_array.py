@@ -59,7 +59,7 @@ CELLS = 8
 
 # Rail charge on each side, in pF: one cap_cmim at the hold capacitor's height in each outboard column, so a larger
 # charge makes that column wider. It must equal rail_charge in analog/hold_bank.spice.
-RAIL_CHARGE_PF = 1.0
+RAIL_CHARGE_PF = 1.5
 CMIM_FF_PER_UM2 = 1.5
 SIZES["Xend"] = ("cmim", f"{RAIL_CHARGE_PF * 1e3 / (CMIM_FF_PER_UM2 * 25.82):.2f}u", "25.82u", 1)
 
