@@ -77,9 +77,10 @@ Xmux hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7 sel0 sel1 sel2 vss vss vss 
 * Comparator input
 Xcomparator_input bus vss cparasitic c=10f
 
-.control
-save v(bus) v(hold0) v(hold1) v(hold2) v(sel0) v(sel1) v(sel2) v(vddh)
+* Save only what is measured, as a card, which outlives each reset where a save command does not
+.save v(bus) v(hold0) v(hold1) v(hold2) v(sel0) v(sel1) v(sel2) v(vddh)
 
+.control
 * Set the read windows
 let t_read = 2800e-9
 let t_start = vector(3)

@@ -50,9 +50,10 @@ Xarray rail bus vrst track0 track1 track2 track3 track4 track5 track6 track7
 + track_b0 track_b1 track_b2 track_b3 track_b4 track_b5 track_b6 track_b7
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 bus_rst bus_rst_b vddh vss sample_array
 
-.control
-save v(xarray.hold3) v(phase3) v(vddl)
+* Save only what is measured, as a card, which outlives each reset where a save command does not
+.save v(xarray.hold3) v(phase3) v(vddl)
 
+.control
 * Results outlive each run's plot only in vectors made before the first run
 let held = vector(6)
 let ramped = vector(2)
