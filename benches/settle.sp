@@ -61,15 +61,15 @@ let instant = vector(2)
 
 * Find cell 3's sampling instant as scripts/aperture.py does: the rail slews through 1.2 V at 45 mV/ns, rising
 * and then falling, and the difference of the two held values over twice the slope places the instant against
-* the slew's centre. The pedestal, the joining cell's dip and the cell's gain error cancel in the difference.
-* At tt on the extracted array this gives cell 3's instant within 10 ps of scripts/aperture.py's (doc/failures.rst).
+* the slew's centre. The pedestal and the joining cell's dip cancel in the difference. The slew is centred near the
+* instant so that the cell's gain hardly counts, and each value is read 1.2 ns after the phase edge, as there.
 alterparam rise = 6n
-alterparam tstep = 303.2n
+alterparam tstep = 303.45n
 alterparam before = 1.065
 alterparam after = 1.335
 reset
 tran 10p 310n 0 20p
-meas tran held_now find v(xarray.hold3) at=309.5n
+meas tran held_now find v(xarray.hold3) at=307.2n
 let ramped[0] = held_now
 meas tran vddl_level find v(vddl) at=290n
 let half_logic = vddl_level / 2
@@ -79,9 +79,9 @@ alterparam before = 1.335
 alterparam after = 1.065
 reset
 tran 10p 310n 0 20p
-meas tran held_now find v(xarray.hold3) at=309.5n
+meas tran held_now find v(xarray.hold3) at=307.2n
 let ramped[1] = held_now
-let instant[0] = 306.2n + (ramped[0] - ramped[1]) / (2 * 45e6)
+let instant[0] = 306.45n + (ramped[0] - ramped[1]) / (2 * 45e6)
 let instant[1] = instant[0] - instant[1]
 
 * The settled sample at 1.3 V

@@ -14,6 +14,9 @@ FIRST_SAMPLE = 400e-9
 STEP = (1.1, 1.3)
 STEP_BEFORE = 1.5e-9
 SETTLED_CELL = 3
+# Read each held value soon after its own phase edge. A held node keeps 0.15 % of the rail's later swing and 0.17 %
+# of its tracking neighbour's, so read at the burst's end each earlier cell came out 3 ps later.
+HELD_AFTER = 1.2e-9
 
 
 def samples():
@@ -33,7 +36,8 @@ def top(conditions, rail, extra=()):
         resting = vddl if name in ("bus_rst", "ramp_rst") else 0.0
         lines.append(decks.drivers(name, decks.pwl([(0, 0), (decks.SUPPLY_RAMP[1], resting)])))
     lines += ["", decks.dut()]
-    lines += [f".meas tran held{k} find v(xdut.xarray.hold{k}) at={end:.6g}" for k in range(8)]
+    lines += [f".meas tran held{k} find v(xdut.xarray.hold{k}) at={time + HELD_AFTER:.6g}"
+              for k, time in enumerate(times)]
     lines += [f".meas tran fall{k} when v(phase{k})={vddl / 2} fall=1 td={time - 1e-9:.6g}" for k, time in enumerate(times)]
     lines += [*extra, f".tran 10p {end:.6g} 0 20p", ".end", ""]
     return "\n".join(lines)

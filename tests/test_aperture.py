@@ -53,3 +53,20 @@ def test_spread_in_both_orders():
         aperture.spread([])
     with pytest.raises(measure.MeasureError):
         aperture.spread([1e-12, float("nan")])
+
+
+class Corner:
+    vdd = 3.3
+    vddl = 1.2
+
+
+def test_each_cell_is_read_soon_after_its_own_edge():
+    deck = aperture.top(Corner(), aperture.static(0.9))
+    reads = {}
+    for line in deck.splitlines():
+        if line.startswith(".meas tran held"):
+            name, at = line.split()[2], line.split("at=")[1]
+            reads[name] = float(at)
+    assert len(reads) == 8
+    for k, time in enumerate(aperture.samples()):
+        assert reads[f"held{k}"] == pytest.approx(time + 1.2e-9, abs=1e-12)
