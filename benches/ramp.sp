@@ -56,13 +56,17 @@ end
 
 * Find where the slope has fallen by 1 %
 let relative_slope = -deriv(v(ramp))/(slope_v_per_us*1e6)
+* A ramp whose slope never comes back within 1 % below 0.5 V has no floor to print
+let t_floor = 0
 meas tran t_floor when relative_slope=0.99 fall=last from=$&t_bottom
-meas tran linear_floor_v find v(ramp) at=$&t_floor
 
 echo "slope_v_per_us = $&slope_v_per_us"
 echo "mv_per_count = $&mv_per_count"
 echo "inl_mv = $&inl_mv"
-echo "lowest_linear_v = $&linear_floor_v"
+if t_floor > 0
+  meas tran linear_floor_v find v(ramp) at=$&t_floor
+  echo "lowest_linear_v = $&linear_floor_v"
+end
 
 * Take the ramp 128 counts after release at each supply
 * The corner's own run serves its supply, and the others rerun with the same step.

@@ -11,9 +11,9 @@ VRST = 1.32
 RAIL_IMPEDANCE = 20
 PHASE_WIDTH = 5.5e-9
 SPACING = 2e-9
-# Step the rail 1.1 ns after a nominal phase edge: the real sampling instant lags the phase pin by the
-# buffer, level shifter and gate fall (0.4 to 0.7 ns), so an earlier step corrupts the cell still opening.
-STEP_LEAD = 0.9e-9
+# Step the rail 1.4 ns after a nominal phase edge, about midway between two sampling instants, which lag the
+# phase pin by 0.4 to 0.6 ns. A step 1.1 ns after the edge still reached the cell that had just sampled at ss.
+STEP_LEAD = 0.6e-9
 CONTROLS = [f"sel{k}" for k in range(8)] + ["bus_rst", "ramp_rst"]
 READOUT_START = 700e-9
 RAMP_HIGH, RAMP_LOW = 1.2, 0.6
