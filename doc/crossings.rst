@@ -49,19 +49,19 @@ signoff/housnap.toml and the locked limits. settling_1ns is a stretch row and ga
      - X4
    * - Sampler (settle)
      - settling, at most 1 mV
-     - 0.054
+     - 0.040
      - 0.179
-     - 0.206
+     - 0.207
      - 0.105
    * -
      - settling_1ns, at most 0.5 mV (stretch)
-     - 0.463
-     - **0.719 missed**
-     - **1.268 missed**
-     - 0.277
+     - 0.457
+     - **0.721 missed**
+     - **1.274 missed**
+     - 0.283
    * -
      - joining_kick, at most 0.7 mV
-     - 0.554
+     - 0.543
      - 0.203
      - 0.548
      - 0.345
@@ -95,14 +95,16 @@ between 18 and 21 fF. The shifter is slowest with the weak pull-down of ss and -
 1 ns row, since out_b's rise now follows out's fall (Joining cell slowed by the level shifter's overlap, in
 doc/failures.rst).
 
-The joining kick meets its row at every crossing. X1, where it is largest, is kept as the row joining_kick_crossing
-(slow_cold with VDDH 3.6 V); the attempts that brought it under 0.7 mV are in doc/failures.rst.
+The joining kick meets its row at every crossing. It is largest at X1 and X3, 0.543 and 0.548 mV. X1 is kept as the
+row joining_kick_crossing (slow_cold with VDDH 3.6 V), and the attempts that brought it under 0.7 mV are in
+doc/failures.rst.
 
 The 1 ns settling misses its stretch line where the boost is least (VDDH 3.0 V at 125 C). X2 is kept as the stretch
-row settling_1ns_crossing (fast_hot with VDDH 3.0 V). X3 adds the slow passives and reads 1.27 mV in 1 ns; a stretch
+row settling_1ns_crossing (fast_hot with VDDH 3.0 V). X3 adds the slow passives and reads 1.274 mV in 1 ns; a stretch
 line gates nothing, and the 1.5 ns settling row holds there with 0.21 mV.
 
-The sampler's figures come from ``make crossing-x1-settle`` to ``make crossing-x4-settle``, and the other blocks' from
-``make crossing-x1-blocks`` to ``make crossing-x4-blocks``, each run once: the X1 and X2 settle runs on commit
-3835b84, the rest with the decks of commit db34953, which save only what they measure and give the same figures at
-tt.
+The sampler's figures at X3 and X4 come from ``make crossing-x3-settle`` and ``make crossing-x4-settle`` on commit
+4ccbfed, and those at X1 and X2 from the rows joining_kick_crossing and settling_1ns_crossing, with the settle bench
+at slow_cold and fast_hot, in the CI run of commit 4f0d326. The other blocks' figures come from
+``make crossing-x1-blocks`` to ``make crossing-x4-blocks`` on commit db34953. Of their decks, later commits change
+only the ramp bench, where a ramp with no floor no longer voids the run.

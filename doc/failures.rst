@@ -45,16 +45,97 @@ Joining kick was the neighbours' share of the turn-off charge
    At the crossing of slow_cold with VDDH 3.6 V (the project's row joining_kick_crossing) it reads 0.84 mV, and at
    ff and 125 C with VDDH 3.0 V and wcs passives 0.97 mV. Attempt 3 was more rail charge: 3 pF in all gave 0.51 mV
    at tt at both ends, but 0.59 mV of settling in 1 ns at tt against the 0.5 mV stretch line, where 2 pF gives
-   0.48 mV, so it was not taken. The crossing row stays open with 0.84 mV.
+   0.48 mV, so it was not taken. That attempt was run at tt, not at the row's own corner.
+
+   Once the benches drove the cells through their level shifters and the shifter's out_b became the NOR of latch
+   and out (Sampler judged through ideal drivers, and Joining cell slowed by the level shifter's overlap, below),
+   the 2 pF design read 0.727 mV at slow_cold with VDDH 3.6 V (0.555 mV at 1.3 V). Two more attempts were run at
+   that corner on the extracted array, each in the schematic and the layout alike, with the outboard rail-charge
+   columns widened: ``signoff sim signoff/housnap.toml settle --corner slow_cold --at vdd=3.6`` on copies of commit
+   1c5f37a patched with tests/attempts/rail_charge_3pf.patch and tests/attempts/rail_charge_4pf.patch, and the same
+   command at tt.
+
+   4. 3 pF in all: 0.554 mV (0.346 mV at 1.3 V) and 0.463 mV in 1 ns at slow_cold with VDDH 3.6 V; 0.374 mV and
+      0.499 mV in 1 ns at tt.
+   5. 4 pF in all: 0.428 mV and 0.629 mV in 1 ns at slow_cold with VDDH 3.6 V; 0.288 mV and 0.643 mV in 1 ns at tt.
+
+   The 1 ns row is a stretch row and gates nothing, so the design takes 3 pF, the least charge that meets the row.
+   On commit 3835b84 the settle bench reads 0.554 mV at slow_cold with VDDH 3.6 V, and joining_kick_crossing is met
+   (0.543 mV in the CI run of commit 4f0d326, whose settle deck powers up in 100 ns).
+
+Sampler judged through ideal drivers
+   The settle, track, mismatch and droop decks drove the array's track and track_b pins from ideal sources through
+   300 ohm, with both edges at one instant, while the real level shifter raised track about 250 ps before it
+   lowered track_b. The settle deck also placed its step 1.5 ns and 1 ns before the phase pin's edge, not before the
+   cell's sampling instant, which flattered both windows by the aperture delay. The decks now feed each cell through
+   its level shifter, driven by the kit's buffer and inverter from a 1.2 V source through 50 ohm
+   (benches/array_drivers.inc), and the settle deck finds cell 3's sampling instant in a first run and moves the step
+   there with alterparam (Settle step timed from the sampling instant, under Bench and tool faults). The rows on the
+   extracted array, before in the CI run of commit ee0dbac and after in the CI run of commit 4f0d326:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - Row (bench)
+        - Corner
+        - Before
+        - After
+      * - settling (settle), at most 1 mV
+        - tt, slow_cold, fast_hot
+        - 0.170, 0.114, 0.234
+        - 0.131, 0.096, 0.185
+      * - settling_1ns (settle), stretch, at most 0.5 mV
+        - tt, slow_cold, fast_hot
+        - 0.476, 0.473, 0.534
+        - 0.490, 0.540, 0.553
+      * - tracking (track), at most 1.5 mV
+        - tt, slow_cold, fast_hot
+        - 0.396, 0.201, 0.873
+        - 0.372, 0.207, 0.859
+      * - droop (droop), at most 3 mV
+        - fast_hot
+        - 0.358
+        - 0.361
+      * - joining_kick (settle), at most 0.7 mV
+        - tt, slow_cold, fast_hot
+        - 0.608, 0.615, 0.558
+        - 0.364, 0.299, 0.389
+      * - joining_kick_crossing (settle), at most 0.7 mV
+        - slow_cold, VDDH 3.6 V
+        - 0.848
+        - 0.543
+      * - cell_mismatch (mismatch), at most 0.2 mV, worst of five samples
+        - tt
+        - 0.266
+        - 0.149
+
+   The first runs through the real drivers, with the level shifter as it was and 2 pF of rail charge, missed
+   joining_kick at slow_cold with 1.30 mV (Joining cell slowed by the level shifter's overlap). The after column is
+   the final circuit: out_b of the level shifter is the NOR of latch and out, and the rail carries 3 pF.
+
+Joining cell slowed by the level shifter's overlap
+   Driven through its real level shifters, the settle bench on the extracted array read a joining kick of 1.30 mV at
+   slow_cold and 1.13 mV at tt with VDDH 3.0 V, against 0.7 mV. out_b was an inverter from the latch node, whose
+   rise waits for the weak cross-coupled load, so track_b fell about 250 ps after track rose. Meanwhile the joining
+   cell's gate_off still held its boosted gate down while the boost path lifted it, so its gate rose late and
+   slowly. out_b is now the NOR of latch and out. It falls one gate after out rises (117 ps at slow_cold with VDDH
+   3.6 V and VDDL 1.08 V, shifter bench, skew_rise_ns) and rises only after out falls, so a cell opens only once its
+   track phase has ended. The kick then read 0.433 mV at slow_cold and 0.359 mV at tt with VDDH 3.0 V with 2 pF of
+   rail charge. The cost is delay: out_b's rise now follows out's fall through two series PMOS, and the aperture
+   delay of cell 3 from the phase pin grew from 79 ps to 433 ps at tt (``make datasheet-runs``, commit 4ccbfed). With
+   6 um series PMOS and a 1.5 um NMOS from out, shifter_delay read 1.0006 ns at slow_cold against 1 ns. With 8 um
+   and 3 um it reads 0.991 ns there in the CI run of commit 4f0d326, and shifter_crossing 0.927 ns
+   (``make crossing-x1-blocks``, commit db34953).
 
 Cell-to-cell mismatch over its budget line (open)
-   Eight cells taking one 0.9 V rail in turn, over five fixed-seed samples at tt, spread by 0.45 to 0.65 mV, and cell 3
-   departs from the line through cells 0 and 7 by up to 0.39 mV (mismatch bench, schematic), against the budget's
-   0.2 mV. On the extracted array the same bench reads up to 0.26 mV, one sample of five over the line. Hand-run copies of the worst sample with mismatch left on one group of devices at a time gave a
-   cell-to-cell sigma of 0.13 mV from the sampling switch alone, 0.12 mV from the dummy, 0.03 mV from the rest of
-   the bootstrap circuit and 0.006 mV from the capacitors. The charge that a threshold mismatch moves grows with the
-   square root of the gate area, so a larger switch or dummy makes it worse, and only a larger hold capacitor would
-   divide it.
+   Eight cells taking one 0.9 V rail in turn, over five fixed-seed samples at tt, spread by 0.45 to 0.65 mV, and cell
+   3 departs from the line through cells 0 and 7 by up to 0.39 mV (mismatch bench, schematic), against the budget's
+   0.2 mV. On the extracted array the same bench reads up to 0.26 mV, one sample of five over the line. Hand-run
+   copies of the worst sample with mismatch left on one group of devices at a time gave a cell-to-cell sigma of 0.13
+   mV from the sampling switch alone, 0.12 mV from the dummy, 0.03 mV from the rest of the bootstrap circuit and 0.006
+   mV from the capacitors. The charge that a threshold mismatch moves grows with the square root of the gate area, so
+   a larger switch or dummy makes it worse, and only a larger hold capacitor would divide it.
 
    Three attempts were run on the schematic array with the mismatch bench at tt (five fixed seeds) and the settle
    bench at tt, against the schematic's own 0.39 mV worst residue and 0.15 to 0.22 mV cell sigma (the settle bench
@@ -69,8 +150,42 @@ Cell-to-cell mismatch over its budget line (open)
       residue of 0.20 mV, but its cell sigma of 0.13 to 0.23 mV was no smaller than the baseline's, so that figure
       was a kind draw of the seeds. The joining kick read 1.04 mV at tt.
 
-   The residue falls only with the hold capacitance, and the joining kick grows with it, so the row stays open at
-   0.27 mV (extracted array, mismatch bench) and the design keeps 1 pF.
+   The design kept 1 pF, and the row stayed open at 0.27 mV (extracted array, mismatch bench).
+
+   The reading that the residue falls only with the hold capacitance left out a term. The kit's mismatch card gives
+   every device a 3 nm absolute length error besides its threshold term, and at L 0.45 um that moves about four
+   times the charge that the threshold does: about 0.42 against 0.10 fC on the sampling switch and 0.14 against
+   0.06 fC on the dummy. Its charge grows with W, not with the square root of the gate area, so a narrower switch
+   and a longer dummy of the same W times L each divide it. The extracted netlist splits the switch into four
+   devices of 5 um and the dummy into two of 3.5 um, each with its own length error, so the extracted array spreads
+   less than the schematic, where the switch is one device of four fingers.
+
+   Once the benches drove the cells through their level shifters, commit 3835b84 read 0.149 mV worst of CI's five
+   samples on the extracted array (0.149 mV in the CI run of commit 4f0d326), and the row is met there.
+   Over twenty fixed seeds (``make mismatch-seeds``) it reads 0.521 mV worst, one sample of twenty over 0.2 mV and
+   a residue sigma of 0.11 mV; the schematic (the same command with ``--schematic``) reads 0.570 mV worst, twelve
+   of twenty over, sigma 0.154 mV. Three attempts at tt were judged over the same twenty seeds, each in the
+   schematic and the layout alike, on copies of commit 3835b84 patched with the named file under tests/attempts/
+   and run with ``signoff sim signoff/housnap.toml mismatch --corner tt --samples 20 -j 2`` after ``make layout``,
+   and with ``--schematic``:
+
+   4. The dummy at L 0.9 um and W 3.5 um, its W times L kept (cell_mismatch_dummy_long.patch): extracted
+      0.474 mV worst, five of twenty over, sigma 0.138 mV; schematic 0.468 mV worst, twelve over, sigma 0.138 mV.
+   5. The switch at W 16 um and the dummy at W 5.6 um, their ratio kept (cell_mismatch_main_narrow.patch):
+      extracted 0.408 mV worst, five over, sigma 0.094 mV; schematic 0.465 mV worst, ten over, sigma 0.129 mV.
+   6. Both, with the switch at W 14 um, the narrowest that the settling row's time constant leaves room for, and
+      the dummy at L 0.9 um and W 2.45 um (cell_mismatch_both.patch): extracted 0.255 mV worst, three over,
+      sigma 0.068 mV. The settle bench at tt on the extracted copy read 0.134 mV of settling, 0.849 mV in 1 ns
+      (0.499 mV on the design with the same deck) and a joining kick of 0.204 mV. The track bench at fast_hot read
+      0.524 mV, against 0.859 mV on the design in the CI run of commit 4f0d326.
+
+   No attempt brings the twenty samples within 0.2 mV. On the extracted array the longer dummy alone reads worse
+   than the design, though it reads better on the schematic, and the samples of one seed do not pair from one
+   netlist to the next, so twenty seeds rank the designs only coarsely. The sixth halves the worst sample and the
+   spread, but leaves three samples over the line where the design leaves one, so twenty seeds do not show it
+   better by the row's own test, and a narrower switch moves the settling, tracking, pedestal and trim figures
+   that every other row rests on. The design keeps the 20 um switch and its dummy. CI's five samples meet the row,
+   and the twenty-seed figure stands on the list of open items as cell_mismatch_seeds.
 
 Gate oxide at switching edges
    The level shifter raises track about 250 ps before it lowers track_b. In that overlap pgate_low emptied pgate
@@ -190,6 +305,17 @@ Staircase step corrupted the opening cell
    rail moved, and the trim read cell 0 at 0.99 V in place of 1.26 V (bus gain 0.65), so slow_cold read cell 7 as
    under. The rail now steps 1.1 ns after each edge, and the capture reads 0 LSB at slow_cold.
 
+Staircase step reached the cell that had just sampled
+   Once the level shifter's out_b became the NOR of latch and out, each cell sampled 0.4 to 0.6 ns after its phase
+   edge, and the rail's step 1.1 ns after the edge came only about 0.5 ns after the sampling instant. At ss and
+   27 C the trim's 760 mV fall from cell 0's level to cell 1's still moved cell 0 by about 13 mV, so the trim read a
+   bus gain of 0.9413 in place of 0.9582 and set IREF 4 % low. The code window then spanned 788 mV and sat at 0.5123
+   to 1.3000 V with VRST at its 1.32 V floor, and window_ends flagged cell 7 at slow_cold (window bench, CI run of
+   commit 76f4516). The rail now steps 1.4 ns after each edge, about midway between two sampling instants, and the
+   same bench on a copy with that step reads a bus gain of 0.9582, the window at 0.4998 to 1.2971 V before the
+   VRST trim, and no flagged cell at slow_cold. The next cell has 1.0 to 1.2 ns to settle in place of 1.35 to 1.5 ns,
+   which the settle bench's 1 ns figures (0.49 to 0.72 mV for 200 mV) put at about 0.3 mV for 109 mV steps.
+
 Planted sampler fault hidden by the extracted array
    The first CI run with the drawn array reported that the fault boot_cap_to_vss no longer failed the tracking row.
    Its patch changed only the bootstrap switch's schematic, and every sampler bench now simulates the netlist
@@ -208,10 +334,75 @@ Supply bench time-out
    machine. The three captures now run in parallel, each in its own folder with one ngspice thread, and the
    whole-circuit benches allow 60 minutes.
 
-Operating point by transient fallback (open)
-   The CI run of signoff notes that the settle, track and noise_hold decks reached their operating point only by
-   ngspice's transient fallback. settle and track start from a supply ramp, so their transients do not rest on it.
-   noise_hold's .noise does, and its kT/C agrees within 5 % at every corner, but the cause has not been found.
+Operating point by transient fallback
+   The CI run of signoff noted that the settle, track, mismatch and noise_hold decks reached their operating point
+   only by ngspice's transient fallback. settle, track and mismatch now start every source at 0 V, so the operating
+   point at t = 0 is the unpowered circuit, which converges directly. In noise_hold the boosted gate has no DC path
+   while the cell tracks, so its .noise ran about a state the circuit does not hold. The deck now runs the tracking
+   cell in a transient first, reads the boosted gate's level (3.500 V at tt), holds the gate there through a
+   100 Mohm keeper for the operating point, and runs .noise about it; it prints the gate's departure from that level
+   (gate_state_mv, -0.05 mV at tt) beside kT/C (ktc_ratio 1.000 at tt). None of the four decks reports the fallback
+   in the CI run of commit 4f0d326.
+
+Settle step timed from the sampling instant
+   The settle deck finds cell 3's sampling instant as scripts/aperture.py does: the rail slews at 45 mV/ns, rising
+   and then falling, and the difference of the two held values over twice the slope places the instant against
+   the slew's centre. The step then starts 1.5 ns and 1 ns before that instant. On commit 3835b84, centred at 1.2 V
+   and read 3.5 ns after the phase edge, the deck placed the instant 419 ps after the phase pin's fall at tt
+   (aperture_ps), and a copy centred at 0.9 V, the level of scripts/aperture.py, 432 ps. scripts/aperture.py gave
+   450 ps for cell 3 (``signoff sim benches/datasheet.toml aperture --corner tt``), 18 ps apart.
+
+   The cause was the time at which both read the held values. A held node keeps 0.15 % of the rail's later swing
+   and 0.17 % of its tracking neighbour's (coupling script, extracted array), and scripts/aperture.py read every
+   cell at the end of a burst whose rail slewed on for 9.5 ns after cell 3 held, which placed cell 3 15 ps late and
+   each earlier cell 3 ps later than the next (460 ps for cell 0, 445 ps for cell 5). Both now read each value 1.2
+   ns after its own phase edge, and the deck centres its slew near the instant, where its unit gain costs nothing.
+   On commit 4ccbfed the copy of the deck centred at 0.9 V reads 433.9 ps at tt, against 433.3 ps for cell 3 from
+   scripts/aperture.py, and cells 0 to 5 agree within 4 ps (both on the extracted array). The copy is
+   benches/settle.sp with the slew's levels 1.065 and 1.335 V replaced by 0.765 and 1.035 V, run with
+   ``signoff sim signoff/housnap.toml settle --corner tt --at vdd=3.3``.
+
+Mismatch bench: a neighbour's first swing from 0 V
+   Taking their first rail level in turn from 0 V, the cells kicked each other through the 1.8 fF between
+   neighbouring hold nodes (coupling script, extracted array): a neighbour's first swing moved every cell but the
+   last by 1.2 to 1.4 mV, and the residue read 0.13 to 0.72 mV over five samples at tt. In a burst each cell's
+   neighbour is already tracking when it opens, as a previous capture leaves them. The deck now lets all eight cells
+   take the rail together first, then in turn, and reads 0.05 to 0.34 mV over the same five samples.
+
+Settle deck kept every node after each reset
+   With eight transients, the settle deck at slow_cold was killed by the kernel's out-of-memory handler at 2.8 GB
+   while eight more decks ran beside it. Its save command stood in the control block, and each reset that an
+   alterparam needs cleared it, so every transient after the first kept every node of the extracted array. The
+   saved vectors are now a .save card, which outlives each reset, and the deck stays at 42 MB with the same figures
+   at tt. The track, droop and readout_mux decks had the same pattern and take the same card.
+
+Settle deck powered up for 90 % of each run
+   The settle deck ramped its supplies over 200 ns and began the burst at 294.5 ns, so each of its eight transients
+   spent 300 ns at a 20 ps step before the 30 ns that it measures. With the level shifters in the deck, each run
+   took about 16 minutes in CI, and the deck ran at five corners in signoff/housnap.toml and three more in
+   signoff/sample_array.toml. The supplies now ramp over 50 ns and the burst begins at 94.5 ns. At tt the figures
+   moved by at most 0.013 mV (error_1ns_mv 0.503 to 0.490, kick_mv 0.3735 to 0.3644, error_mv 0.130 to 0.131),
+   and the run takes about 6 minutes.
+
+Sign-off over 30 minutes (open)
+   With every control of the array behind its level shifter, the CI run of commit 76f4516 took 49 minutes on eight
+   cores, of which the settle deck's eight runs were about 16 minutes each at eight corners. With the shorter
+   power-up of the settle deck (5 to 7 minutes a run) and nothing else changed in the benches' cost, the CI run of
+   commit 4f0d326 took 40 minutes, 252 CPU minutes in all, so no scheduling of them fits 30 minutes. The rest is
+   spread over the capture, readout, supply, window, power and stress benches (each a trim, a centring capture and
+   its own capture, 8 to 15 minutes a run), the track bench at slow_cold (13 minutes, and again under the planted
+   sampler fault) and the droop bench. Their power-up and idle spans before each burst are the next to shorten.
+
+Shorted ramp cascode no longer failing the linearity row
+   The planted fault that shorts the ramp's cascode failed the linearity row in the CI run of commit ee0dbac at
+   slow_cold alone, with 1.015 LSB against 1 LSB. In the CI run of commit 76f4516 it read 0.41, 0.82 and 0.72 LSB at
+   tt, slow_cold and fast_hot, and with the capture's step moved 0.46, 0.81 and 0.73 LSB, so the row no longer
+   catches it. The 4 um sink's own output resistance keeps the faulty ramp within 2.5 mV of a line, which is under
+   1 LSB, so the fault is within the specification's linearity and stays listed as a fault that its row misses. A
+   second entry plants the same patch against the ramp bench's own row, ramp_linearity, which reads 2.53 mV against
+   0.5 mV at tt under it. That bench measured the ramp's floor as the last point where its slope came back within
+   1 %, which a faulty ramp never does, and the failed measure voided the run; the floor is now printed only where
+   it exists.
 
 Double clock edges through the bridge
    An adc_bridge with in_low below in_high gives an unknown state between them, and Icarus saw two rising edges per

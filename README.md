@@ -33,25 +33,26 @@ the trim, power and area, code correction and the limits of use.
 
 The sample array (hold bank, bootstrapped switches and readout mux) is drawn, and every bench that holds it
 simulates the netlist extracted from its layout. The ramp, comparator and level shifters are schematics in
-transistors with estimated wire loads, and the logic runs in the loop through d_cosim. The figures below were
-printed by `signoff run signoff/housnap.toml` in .ci/run on a clean clone of commit ee0dbac, which ended SIGNOFF
-OPEN with the three open rows below, beside SIGNOFF PASS for signoff/sample_array.toml, in 27 minutes on eight
-cores. The same run caught all three planted faults of the macro and the one of the drawn array. The run of commit
-076cd6a, before the last change to the scheduling of the two runs, printed the same figures.
+transistors with estimated wire loads, every control of the array comes through its level shifter from the kit's
+buffer and inverter, and the logic runs in the loop through d_cosim. The figures below were printed by
+`signoff run signoff/housnap.toml` in .ci/run on a clean clone of commit 4f0d326, which ended SIGNOFF OPEN with the
+one open row below and one open fault, in 40 minutes on eight cores (252 CPU minutes in all). The same run caught
+three of the macro's four planted faults and the one of the drawn array. The fourth, the shorted ramp cascode, no
+longer fails the linearity row (Real-number model, below) and stands on the pending list.
 
 | row | limit | figure | corner | source | bench |
 | --- | --- | --- | --- | --- | --- |
-| settling | at most 1 mV | 0.170, 0.114, 0.234 mV | tt, slow_cold, fast_hot | extracted | settle |
-| settling in 1 ns (stretch) | at most 0.5 mV | 0.476, 0.473, 0.534 mV | tt, slow_cold, fast_hot | extracted | settle |
-| tracking | at most 1.5 mV | 0.396, 0.201, 0.873 mV | tt, slow_cold, fast_hot | extracted | track |
-| droop, and its 1 mV stretch | at most 3 mV | 0.358 mV | fast_hot | extracted | droop |
-| whole circuit | at most 2 LSB | 0.143, 0.993, 0.288 LSB | tt, slow_cold, fast_hot | extracted array | capture, cells 0, 3, 7 |
+| settling | at most 1 mV | 0.131, 0.096, 0.185 mV | tt, slow_cold, fast_hot | extracted | settle |
+| settling in 1 ns (stretch) | at most 0.5 mV | 0.490, 0.540, 0.553 mV | tt, slow_cold, fast_hot | extracted | settle |
+| tracking | at most 1.5 mV | 0.372, 0.207, 0.859 mV | tt, slow_cold, fast_hot | extracted | track |
+| droop, and its 1 mV stretch | at most 3 mV | 0.361 mV | fast_hot | extracted | droop |
+| whole circuit | at most 2 LSB | 0.427, 0.000, 0.721 LSB | tt, slow_cold, fast_hot | extracted array | capture, cells 0, 3, 7 |
 | whole circuit, mismatch | at most 2 LSB | 0.570 LSB worst of 5 samples | tt | extracted array | capture, fixed seeds |
-| full readout | at most 2 LSB | 0.715 LSB worst of cells 1 to 6 | tt | extracted array | readout |
+| full readout | at most 2 LSB | 0.570 LSB worst of cells 1 to 6 | tt | extracted array | readout |
 | supply | at most 2 LSB | 0, 0, 0 LSB | tt at -40, 27, 125 C | extracted array | supply, 3.0 to 3.6 V |
-| power | at most 700 uW | 310.8 uW (124.0 VDDH, 186.7 logic estimate) | tt | extracted array, routed logic | power |
-| linearity | at most 1 LSB | 0.177, 0.227, 0.127 LSB | tt, slow_cold, fast_hot | model | linearity |
-| model agreement | at most 1 LSB | 1 LSB | tt | model against extracted array | agreement |
+| power | at most 700 uW | 311.6 uW (124.8 VDDH, 186.7 logic estimate) | tt | extracted array, routed logic | power |
+| linearity | at most 1 LSB | 0.113, 0.118, 0.338 LSB | tt, slow_cold, fast_hot | model | linearity |
+| model agreement | at most 1 LSB | 0 LSB | tt | model against extracted array | agreement |
 | logic bench | no failure | 0 failures | none | RTL and model in Icarus | logic |
 | reset test | no unknown output | 0 | none | RTL in Icarus | logic |
 | slack at the slow stdcell corner | at least 0 ns | 0.267 ns | 1.08 V, 125 C, 5 % derate | routed logic | flow |
@@ -59,27 +60,30 @@ cores. The same run caught all three planted faults of the macro and the one of 
 | routing | no violation | 0 routing, 0 antenna | none | routed logic | flow |
 
 signoff/sample_array.toml signs the drawn array off on its own: DRC and LVS clean, extraction done, and settling
-0.170, 0.114 and 0.234 mV at tt, slow_cold and fast_hot on the extracted netlist (SIGNOFF PASS in the same CI run).
+0.131, 0.096 and 0.185 mV at tt, slow_cold and fast_hot on the extracted netlist. It ended SIGNOFF OPEN in the same
+CI run, because the settle bench drives the array through the level shifters, which are not drawn yet.
 
 The project adds rows of its own from the design review and the error budget, all judged in the same run:
 
 | row | limit | figure | corner | source |
 | --- | --- | --- | --- | --- |
-| joining kick | at most 0.7 mV | 0.608, 0.615, 0.558 mV | tt, slow_cold, fast_hot | extracted |
-| joining kick at its worst crossing | at most 0.7 mV | 0.848 mV, open | slow_cold at VDDH 3.6 V | extracted |
-| settling in 1 ns at its worst crossing (stretch) | at most 0.5 mV | 0.724 mV | fast_hot at VDDH 3.0 V | extracted |
-| cell-to-cell mismatch at cell 3 | at most 0.2 mV | 0.266 mV worst of 5 samples, open | tt | extracted |
+| joining kick | at most 0.7 mV | 0.364, 0.299, 0.389 mV | tt, slow_cold, fast_hot | extracted |
+| joining kick at its worst crossing | at most 0.7 mV | 0.543 mV | slow_cold at VDDH 3.6 V | extracted |
+| settling in 1 ns at its worst crossing (stretch) | at most 0.5 mV | 0.721 mV | fast_hot at VDDH 3.0 V | extracted |
+| cell-to-cell mismatch at cell 3 | at most 0.2 mV | 0.149 mV worst of 5 samples | tt | extracted |
 | window ends, 0.505 and 1.295 V without a flag | no flagged cell | 0 | tt, slow_cold, fast_hot | extracted array |
 | device stress in steady state | at most 3.6 V | 3.602 V, open | slow_cold, fast_hot at VDDH 3.6 V | extracted array |
-| device stress at edges | at most 3.96 V | 3.914, 3.944 V | slow_cold, fast_hot at VDDH 3.6 V | extracted array |
+| device stress at edges | at most 3.96 V | 3.910, 3.912 V | slow_cold, fast_hot at VDDH 3.6 V | extracted array |
 | comparator recovery | at most 90 ns | 5.02 to 5.11 ns | every corner | schematic |
-| kT/C noise from .noise | 0.9 to 1.1 of kT/C | 0.96 to 1.05 | every corner | schematic |
-| level shifter at its weakest crossing | at most 1 ns | 0.655 ns | slow_cold at 3.6 V and 1.08 V | schematic |
+| kT/C noise from .noise | 0.9 to 1.1 of kT/C | 0.95 to 1.05 | every corner | schematic |
+| level shifter at its weakest crossing | at most 1 ns | 0.927 ns | slow_cold at 3.6 V and 1.08 V | schematic |
 | ramp linearity | at most 0.5 mV | 0.09 to 0.17 mV | every corner | schematic |
-| mux supply shift | within 1 mV | 0.12 to 0.46 mV | every corner | schematic |
+| mux supply shift | within 1 mV | 0.20 to 0.51 mV | every corner | schematic |
 
-The rows marked open stand on the pending list with their reasons, and doc/failures.rst records the attempts. The
-crossings that no locked corner has are in doc/crossings.rst.
+The row marked open stands on the pending list with its reason and its three attempts, and doc/failures.rst
+records them. Over twenty fixed seeds (`make mismatch-seeds`) cell 3's residue reads 0.521 mV worst, one sample of
+twenty over the 0.2 mV line, which also stands on the pending list. The crossings that no locked corner has are in
+doc/crossings.rst.
 
 ## Use
 
@@ -111,8 +115,10 @@ means that everything that failed is on the pending list.
 ## Drawn sample array
 
 layout/sample_array.py draws the hold bank and the readout mux from the kit's PCells (doc/sample_array_layout.png,
-from `make layout-png`). The eight cells sit at a 27.5 um pitch in one orientation, 274.5 x 48.2 um in all, with an
-end dummy hold capacitor beyond each end whose top plate is on the rail. The rail strap (Metal2 to Metal4) runs
+from `make layout-png`). The eight cells sit at a 27.5 um pitch in one orientation, 355.3 x 48.2 um in all. Beyond
+cells 0 and 7 a dummy hold capacitor with its top plate on the VSS plate gives each end cell the neighbours of cell
+3, and beyond each dummy a column of 1.5 pF carries the rail charge, 3 pF in all, which holds down the joining
+kick. The rail strap (Metal2 to Metal4) runs
 along the switches and is fed from its pin at the middle, at most 1.7 ohm from the pin to the farthest switch by
 the count in the script. The hold wires run on Metal3 under the hold capacitors' VSS plate, with VSS shields
 between them, to the mux under cells 3 and 4, so no hold node meets a later cell's control wire, boosted gate or
@@ -223,22 +229,24 @@ codes, and writes transfer.csv and inl.csv in its folder. The agreement bench tr
 parameters from its own block runs with the same IREF and reset level, runs the same staircase through the model,
 and prints both codes of each cell and the largest difference.
 
-These figures were printed by `signoff sim signoff/housnap.toml BENCH --corner C` on the tree before the clock gating of
-the control, which the model's codes do not depend on. The CI run of the results table gave the same INL and agreement.
+These figures were printed in the CI run of commit 4f0d326 on a clean clone.
 
-| row | limit | figure | corner | source | CPU time |
-| --- | --- | --- | --- | --- | --- |
-| linearity | at most 1 LSB | 0.177, 0.227, 0.127 LSB (DNL 0.065, 0.136, 0.133) | tt, slow_cold, fast_hot | model, from block runs on the extracted array and schematic converter | 2.4, 5.1, 2.3 min |
-| model agreement | at most 1 LSB | 1 LSB: cell 0 reads 249 and 250, cells 3 and 7 read 145 and 6 in both | tt | model against extracted array | 8.8 min |
+| row | limit | figure | corner | source |
+| --- | --- | --- | --- | --- |
+| linearity | at most 1 LSB | 0.113, 0.118, 0.338 LSB (DNL 0.128, 0.116, 0.133) | tt, slow_cold, fast_hot | model, from block runs on the extracted array and schematic converter |
+| model agreement | at most 1 LSB | 0 LSB: cells 0, 3 and 7 read 250, 145 and 6 in both | tt | model against extracted array |
 
-The model's eight cells are alike, while cell 0 holds about 0.55 mV below the line through the other cells, in the
-block run and in the capture alike. That is the cause of its one-code difference. The plots doc/transfer.png and
-doc/inl.png come from `make model-plots`.
+The plots doc/transfer.png and doc/inl.png come from `make model-plots` on commit b8f2574 and were not made again
+for this run.
 
 The planted fault tests/faults/ramp_cascode_short.patch ties the ramp sink's drain to the ramp, past its cascode.
-With it the model's INL reads 0.931, 1.015 and 0.720 LSB at tt, slow_cold and fast_hot, so the fault fails the
-linearity row at slow_cold only, by a small margin. The sink is 4 um long, and even without its cascode its output
-resistance keeps the ramp within 2.5 mV of a line at every corner.
+With it the model's INL reads 0.46, 0.81 and 0.73 LSB at tt, slow_cold and fast_hot (`signoff sim
+signoff/housnap.toml linearity` on a copy of commit 76f4516 with the capture's rail step of commit 4f0d326 and the
+fault's patch), so the linearity row does not catch it,
+and the fault stands on the pending list as one that its row misses. The sink is 4 um long, and even without its
+cascode its output resistance keeps the ramp within 2.5 mV of a line at every corner, which is under 1 LSB. The
+same patch planted against the ramp bench's own row, ramp_linearity (fault ramp_cascode_short_ramp), reads
+2.53 mV at tt against 0.5 mV.
 
 ## Ports
 
@@ -259,10 +267,12 @@ resistance keeps the ramp within 2.5 mV of a line at every corner.
 
 ## Timing
 
-Phase k is high for 5.5 ns and falls 2 ns after phase k - 1, so a joining cell turns on 0.5 ns after the previous
-cell has opened. Cell k holds the rail as it was one aperture delay after the falling edge of phase[k] at the pin:
-88 ps at tt, 184 ps at slow_cold and 61 ps at fast_hot on average, with a spread of 37 to 43 ps over the eight cells
-(doc/datasheet.md, from `make datasheet-runs` on the extracted array). After the burst, `start` begins a readout of the masked cells in cell order. `start` is ignored while `busy`.
+Phase k is high for 5.5 ns and falls 2 ns after phase k - 1, so at the pins phase k + 3 rises 0.5 ns after phase k
+has fallen. Cell k holds the rail as it was one aperture delay after the falling edge of phase[k] at the pin: 442 ps
+at tt, 589 ps at slow_cold and 410 ps at fast_hot on average, with a spread of 40 to 46 ps over the eight cells
+(doc/datasheet.md, from `make datasheet-runs` on the extracted array, commit 4ccbfed). Most of it is the level
+shifter, whose out_b rises only after its out has fallen, so that no cell opens before its own track phase has
+ended. After the burst, `start` begins a readout of the masked cells in cell order. `start` is ignored while `busy`.
 
 | clock cycles of one cell | ramp reset | bus reset | select | counter |
 | --- | --- | --- | --- | --- |

@@ -63,8 +63,8 @@ set when its code is stored. A reset clears the whole bank.
 ### Burst
 
 Before a burst every cell holds, which charges its bootstrap capacitor. Raise the eight phases in turn, each for 5.5
-ns, with their falling edges 2 ns apart. Up to three cells then track at once, and a cell joins 0.5 ns after the
-previous one has opened. Cell k holds the rail as it was at the falling edge of phase[k] plus the aperture delay
+ns, with their falling edges 2 ns apart. Up to three cells then track at once, and phase[k + 3] rises 0.5 ns after
+phase[k] has fallen. Cell k holds the rail as it was at the falling edge of phase[k] plus the aperture delay
 below.
 
 ```
@@ -84,14 +84,21 @@ tracking cell behind a moving rail. You align the samples to a load event by it:
 
 | corner | mean | spread over the eight cells | cell 0 | cell 3 | cell 7 |
 | --- | --- | --- | --- | --- | --- |
-| tt | 88 ps | 38 ps | 112 ps | 79 ps | 108 ps |
-| slow_cold | 184 ps | 37 ps | 204 ps | 175 ps | 207 ps |
-| fast_hot | 61 ps | 43 ps | 88 ps | 52 ps | 76 ps |
+| tt | 442 ps | 42 ps | 434 ps | 433 ps | 475 ps |
+| slow_cold | 589 ps | 46 ps | 581 ps | 580 ps | 626 ps |
+| fast_hot | 410 ps | 40 ps | 404 ps | 402 ps | 441 ps |
 
 These come from the extracted sample array with the level shifters and stdcell drivers as schematics, from
-`make datasheet-runs` (scripts/aperture.py). Each cell's delay is found from its held values on a rail that rises and
-one that falls at 45 mV/ns through the burst, mapped back to a rail level by the cell's gain and offset from two
-static runs at 0.6 and 1.2 V. The end cells lag the middle ones by 20 to 35 ps.
+`make datasheet-runs` (scripts/aperture.py) on commit 4ccbfed. Each cell's delay is found from its held values on
+a rail that rises and one that falls at 45 mV/ns through the burst, mapped back to a rail level by the cell's gain
+and offset from two static runs at 0.6 and 1.2 V. Each value is read 1.2 ns after its own phase edge, before the
+rail's and the neighbour's later moves couple into it. Cells 0 to 5 agree within 4 ps, and cells 6 and 7, the last
+of the burst, lag them by about 20 and 40 ps. Most of the delay is the level shifter: its out_b, which turns the cell
+off, rises only after its out has fallen, so no cell opens before its own track phase has ended.
+
+The switch takes a few hundred picoseconds more to turn fully off, and a fast rail move in that time still reaches
+the held value in part. At ss and 27 C a 760 mV fall 0.55 ns after the sampling instant moved the held value by about
+13 mV more than the same fall 0.3 ns later (the window bench's trim run). A rail that slews steadily is covered by the delays above, which are measured on a slewing rail.
 
 ### Conversion
 
@@ -120,27 +127,27 @@ run). Min and Max run over the three corners, or over the five fixed-seed mismat
 figure at tt. The limits are those of the specification and of the project's error budget.
 
 <!-- characteristics begin -->
-<!-- written by scripts/datasheet_tables.py from the CI run (.ci/run) on a clean clone of commit ee0dbac -->
+<!-- written by scripts/datasheet_tables.py from the CI run (.ci/run) on a clean clone of commit 4f0d326 -->
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Settling error, 200 mV step held 1.5 ns later | 0.114 | 0.17 | 0.234 | mV | at most 1 | extracted |
-| Settling error, the same step held 1 ns later | 0.473 | 0.476 | 0.534 | mV | at most 0.5 | extracted |
-| Held value against its best-fit line, 0.5 to 1.3 V | 0.201 | 0.396 | 0.873 | mV | at most 1.5 | extracted |
-| Held value drift over 25 us, fast_hot only | 0.357 |  | 0.357 | mV | at most 3 | extracted |
-| Move of a sample as the next cell joins | 0.558 | 0.608 | 0.615 | mV | at most 0.7 | extracted |
-| Cell-to-cell error, five mismatch samples at tt | 0.0199 |  | 0.266 | mV | at most 0.2 | extracted |
-| Tracking cell noise against kT/C (.noise estimate) | 0.958 | 1 | 1.05 |  | at least 0.9, at most 1.1 | schematic |
+| Settling error, 200 mV step held 1.5 ns later | 0.096 | 0.131 | 0.185 | mV | at most 1 | extracted |
+| Settling error, the same step held 1 ns later | 0.49 | 0.49 | 0.553 | mV | at most 0.5 | extracted |
+| Held value against its best-fit line, 0.5 to 1.3 V | 0.207 | 0.372 | 0.859 | mV | at most 1.5 | extracted |
+| Held value drift over 25 us, fast_hot only | 0.361 |  | 0.361 | mV | at most 3 | extracted |
+| Move of a sample as the next cell joins | 0.299 | 0.364 | 0.389 | mV | at most 0.7 | extracted |
+| Cell-to-cell error, five mismatch samples at tt | 0.00399 |  | 0.149 | mV | at most 0.2 | extracted |
+| Tracking cell noise against kT/C (.noise estimate) | 0.955 | 1 | 1.05 |  | at least 0.9, at most 1.1 | schematic |
 | Ramp departure from its line | 0.0898 | 0.122 | 0.174 | mV | at most 0.5 | schematic |
-| Bus value move, VDDH 3.0 to 3.6 V | 0.122 | 0.263 | 0.462 | mV | at least -1, at most 1 | schematic |
+| Bus value move, VDDH 3.0 to 3.6 V | 0.196 | 0.309 | 0.509 | mV | at least -1, at most 1 | schematic |
 | Comparator recovery at reset | 5.02 | 5.02 | 5.11 | ns | at most 90 | schematic |
-| Corrected error of the middle cell | 0.143 | 0.143 | 0.993 | LSB | at most 2 | extracted array, schematic converter |
+| Corrected error of the middle cell | 0 | 0.427 | 0.721 | LSB | at most 2 | extracted array, schematic converter |
 | Corrected error, five mismatch samples at tt | 0.143 |  | 0.57 | LSB | at most 2 | extracted array, schematic converter |
-| Corrected error of six cells, full readout, tt only | 0.715 | 0.715 | 0.715 | LSB | at most 2 | extracted array, schematic converter |
+| Corrected error of six cells, full readout, tt only | 0.57 | 0.57 | 0.57 | LSB | at most 2 | extracted array, schematic converter |
 | Corrected code move, VDDH 3.0 to 3.6 V, tt at -40, 27, 125 C | 0 | 0 | 0 | LSB | at most 2 | extracted array, schematic converter |
-| INL after endpoint correction, all 256 codes | 0.127 | 0.177 | 0.227 | LSB | at most 1 | model |
-| Model against transistor codes, tt only | 1 | 1 | 1 | LSB | at most 1 | model and transistors |
-| Power while converting, tt only (logic part an estimate) | 311 | 311 | 311 | uW | at most 700 | extracted array, routed logic |
+| INL after endpoint correction, all 256 codes | 0.113 | 0.113 | 0.338 | LSB | at most 1 | model |
+| Model against transistor codes, tt only | 0 | 0 | 0 | LSB | at most 1 | model and transistors |
+| Power while converting, tt only (logic part an estimate) | 312 | 312 | 312 | uW | at most 700 | extracted array, routed logic |
 
 <!-- characteristics end -->
 
@@ -158,32 +165,32 @@ levels of codes 0 and 255 on the correction line of the window bench, after both
 
 | corner | trimmed IREF | untrimmed window | trimmed VRST | window at the corner |
 | --- | --- | --- | --- | --- |
-| tt | 5.097 uA | 0.4998 to 1.2971 V | 1.3216 V | 0.5003 to 1.2997 V |
-| slow_cold | 5.638 uA | 0.4997 to 1.3003 V | 1.3200 V | 0.5035 to 1.2966 V |
-| fast_hot | 4.555 uA | 0.4998 to 1.2971 V | 1.3216 V | 0.4939 to 1.3029 V |
+| tt | 5.099 uA | 0.4998 to 1.2971 V | 1.3216 V | 0.5003 to 1.2997 V |
+| slow_cold | 5.642 uA | 0.4998 to 1.2971 V | 1.3216 V | 0.5035 to 1.2966 V |
+| fast_hot | 4.555 uA | 0.4998 to 1.2940 V | 1.3231 V | 0.4939 to 1.3029 V |
 
 These figures were printed by the window bench (extracted sample array, schematic converter) in the CI run on a
-clean clone of commit ee0dbac. At slow_cold the window is 793 mV wide, so a level within 3.5 mV of either end of the
+clean clone of commit 4f0d326. At slow_cold the window is 793 mV wide, so a level within 3.5 mV of either end of the
 0.5 to 1.3 V range can read with a flag there.
 
 ## Power and area
 
 | supply | typical | source |
 | --- | --- | --- |
-| VDDH, 3.3 V | 124.0 uW | extracted array, schematic converter |
+| VDDH, 3.3 V | 124.8 uW | extracted array, schematic converter |
 | VDDL, level shifters and stdcell drivers of the analog pins | 0.11 uW | schematic |
 | VDDL, control logic (estimate) | 186.7 uW | routed netlist, OpenSTA |
-| total while converting | 310.8 uW | |
+| total while converting | 311.6 uW | |
 
-The figures are averaged over one conversion at tt (power bench, the CI run on a clean clone of commit ee0dbac). The
+The figures are averaged over one conversion at tt (power bench, the CI run on a clean clone of commit 4f0d326). The
 logic's share is an estimate: a gate-level run of the routed netlist through one conversion gives every net's
 toggles, and OpenSTA weighs them with the extracted wire loads against the kit's typical Liberty. The IREF and VRST
 pins draw another 19.3 uW from the bench's sources, which are not counted.
 
 The drawn core is the sample array (eight hold cells with their bootstrapped switches, the readout mux and the end
-dummies): 274.5 x 48.2 um, 13,232 um2. The routed control is a die of 272.9 x 130.2 um with 773 cells of 13,849 um2,
+dummies and the rail charge): 355.3 x 48.2 um, 17,127 um2 (`make layout` on commit 3835b84). The routed control is a die of 272.9 x 130.2 um with 773 cells of 13,849 um2,
 as wide as the array so that it can sit along the array's long edge (flow bench, the CI run on a clean clone of
-commit ee0dbac). The ramp generator, the comparator and the level shifters are schematics only, and their area is
+commit 4f0d326). The ramp generator, the comparator and the level shifters are schematics only, and their area is
 not included.
 
 ## Correcting codes
@@ -216,9 +223,13 @@ A flagged code carries no level. Code 255 or 0 without a flag is an ordinary cod
 - A reset during a readout stops it: busy falls, the switches return to their reset state and every bank_valid bit
   clears. The capture is lost.
 - The held values droop slowly. Over a 25 us readout at 125 C a held value moves by 0.36 mV (droop bench, extracted
-  array, fast_hot, the CI run on a clean clone of commit ee0dbac), so read the cells soon after the burst.
+  array, fast_hot, the CI run on a clean clone of commit 4f0d326), so read the cells soon after the burst.
 - The rail must stay within 0.5 to 1.3 V while any cell tracks. The code window covers 800 mV, and its ends at each
   corner are given under Trim.
+- The macro puts 3 pF of its own on the rail pin, beside the array, and each cell joining a burst draws its hold
+  and boost charge from the rail. The 3 pF holds the move that a joining cell makes in a neighbour's sample under
+  0.7 mV; a rail whose source impedance is above the bench's 20 ohm settles more slowly than the settling figures
+  above.
 
 ## Curves
 
@@ -226,10 +237,10 @@ A flagged code carries no level. Code 255 or 0 without a flag is an ordinary cod
 | --- | --- | --- |
 | transfer.png | code against rail level at the three corners | model, `make model-plots` |
 | inl.png | INL after endpoint correction at the three corners | model, `make model-plots` |
-| capture_tt.png | a captured staircase with its corrected codes, cells 0, 3 and 7 | extracted array, the CI run on a clean clone of commit ee0dbac |
-| readout_tt.png | the same staircase with all eight cells read | extracted array, the CI run on a clean clone of commit ee0dbac |
-| settling.png | the held node of cell 3 after a 200 mV rail step 1.5 ns before its sample | extracted array, `make datasheet-runs` |
-| sample_array_layout.png | the drawn sample array, 274.5 x 48.2 um | `make layout-png` |
+| capture_tt.png | a captured staircase with its corrected codes, cells 0, 3 and 7 | extracted array, the CI run on a clean clone of commit 4f0d326 |
+| readout_tt.png | the same staircase with all eight cells read | extracted array, the CI run on a clean clone of commit 4f0d326 |
+| settling.png | the held node of cell 3 after a 200 mV rail step 1.5 ns before the falling edge of phase[3], about 2 ns before its sampling instant | extracted array, `make datasheet-runs` on commit 4ccbfed |
+| sample_array_layout.png | the drawn sample array, 355.3 x 48.2 um | `make layout-png` on commit 3835b84 |
 
 ![transfer](transfer.png)
 ![INL](inl.png)
