@@ -62,7 +62,7 @@ let instant = vector(2)
 * Find cell 3's sampling instant as scripts/aperture.py does: the rail slews through 1.2 V at 45 mV/ns, rising
 * and then falling, and the difference of the two held values over twice the slope places the instant against
 * the slew's centre. The pedestal and the joining cell's dip cancel in the difference. The slew is centred near the
-* instant so that the cell's gain hardly counts, and each value is read 1.2 ns after the phase edge, as there.
+* instant so that the cell's gain hardly counts, and each value is read 1.2 ns after the phase edge, as scripts/aperture.py reads it.
 alterparam rise = 6n
 alterparam tstep = 103.45n
 alterparam before = 1.065

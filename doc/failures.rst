@@ -307,14 +307,15 @@ Staircase step corrupted the opening cell
 
 Staircase step reached the cell that had just sampled
    Once the level shifter's out_b became the NOR of latch and out, each cell sampled 0.4 to 0.6 ns after its phase
-   edge, and the rail's step 1.1 ns after the edge came only about 0.5 ns after the sampling instant. At ss and
-   27 C the trim's 760 mV fall from cell 0's level to cell 1's still moved cell 0 by about 13 mV, so the trim read a
-   bus gain of 0.9413 in place of 0.9582 and set IREF 4 % low. The code window then spanned 788 mV and sat at 0.5123
-   to 1.3000 V with VRST at its 1.32 V floor, and window_ends flagged cell 7 at slow_cold (window bench, CI run of
-   commit 76f4516). The rail now steps 1.4 ns after each edge, about midway between two sampling instants, and the
-   same bench on a copy with that step reads a bus gain of 0.9582, the window at 0.4998 to 1.2971 V before the
-   VRST trim, and no flagged cell at slow_cold. The next cell has 1.0 to 1.2 ns to settle in place of 1.35 to 1.5 ns,
-   which the settle bench's 1 ns figures (0.49 to 0.72 mV for 200 mV) put at about 0.3 mV for 109 mV steps.
+   edge, and the rail's step 1.1 ns after the edge came only about 0.5 ns after the sampling instant. At ss and 27 C
+   the trim's 760 mV fall from cell 0's level to cell 1's still moved cell 0. The trim read a bus gain of 0.9413 in
+   place of 0.9582, about 13 mV over the 760 mV span, and set IREF 4 % low. The code window then spanned 788 mV and
+   sat at 0.5123 to 1.3000 V with VRST at its 1.32 V floor, and window_ends flagged cell 7 at slow_cold (window bench,
+   CI run of commit 76f4516). The rail now steps 1.4 ns after each edge, about midway between two sampling instants,
+   and in the CI run of commit 4f0d326 the same bench reads a bus gain of 0.9582 at slow_cold, the window at 0.4998 to
+   1.2971 V before the VRST trim, and no flagged cell at any corner. The next cell has 1.0 to 1.2 ns to settle in
+   place of 1.35 to 1.5 ns, which the settle bench's 1 ns figures (0.49 to 0.72 mV for 200 mV) put at about 0.3 mV for
+   109 mV steps.
 
 Planted sampler fault hidden by the extracted array
    The first CI run with the drawn array reported that the fault boot_cap_to_vss no longer failed the tracking row.
@@ -381,8 +382,9 @@ Settle deck powered up for 90 % of each run
    spent 300 ns at a 20 ps step before the 30 ns that it measures. With the level shifters in the deck, each run
    took about 16 minutes in CI, and the deck ran at five corners in signoff/housnap.toml and three more in
    signoff/sample_array.toml. The supplies now ramp over 50 ns and the burst begins at 94.5 ns. At tt the figures
-   moved by at most 0.013 mV (error_1ns_mv 0.503 to 0.490, kick_mv 0.3735 to 0.3644, error_mv 0.130 to 0.131),
-   and the run takes about 6 minutes.
+   moved by at most 0.013 mV (error_1ns_mv 0.503 to 0.490, kick_mv 0.3735 to 0.3644, error_mv 0.130 to 0.131;
+   ``signoff sim signoff/housnap.toml settle --corner tt --at vdd=3.3`` on commit 4ccbfed and on a copy with the
+   shorter power-up, extracted array), and a run takes 5 to 7 minutes in the CI run of commit 4f0d326.
 
 Sign-off over 30 minutes (open)
    With every control of the array behind its level shifter, the CI run of commit 76f4516 took 49 minutes on eight

@@ -59,7 +59,7 @@ longer fails the linearity row (Real-number model, below) and stands on the pend
 | slack at the fast stdcell corner | at least 0 ns | 0.104 ns | 1.32 V, -40 C, 5 % derate | routed logic | flow |
 | routing | no violation | 0 routing, 0 antenna | none | routed logic | flow |
 
-signoff/sample_array.toml signs the drawn array off on its own: DRC and LVS clean, extraction done, and settling
+signoff/sample_array.toml judges the drawn array on its own: DRC and LVS clean, extraction done, and settling
 0.131, 0.096 and 0.185 mV at tt, slow_cold and fast_hot on the extracted netlist. It ended SIGNOFF OPEN in the same
 CI run, because the settle bench drives the array through the level shifters, which are not drawn yet.
 
@@ -122,7 +122,7 @@ kick. The rail strap (Metal2 to Metal4) runs
 along the switches and is fed from its pin at the middle, at most 1.7 ohm from the pin to the farthest switch by
 the count in the script. The hold wires run on Metal3 under the hold capacitors' VSS plate, with VSS shields
 between them, to the mux under cells 3 and 4, so no hold node meets a later cell's control wire, boosted gate or
-boost capacitor. signoff/sample_array.toml signs the array off on its own: the kit's DRC (main and extra rules),
+boost capacitor. signoff/sample_array.toml judges the array on its own: the kit's DRC (main and extra rules),
 LVS, extraction and the settling row at every corner on the extracted netlist. Its planted fault leaves out one of
 the mux's substrate ties, which the kit's LU.b rule must find. signoff/housnap.toml simulates the same extracted
 netlist in every bench, while the converter blocks stay schematics.
