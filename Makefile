@@ -59,9 +59,9 @@ signoff-array: layout
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 
 # Every configuration in signoff/, side by side, each into its own log, printed whole when all have ended.
-# The drawn array's run needs no routed control, so it overlaps the flow, and takes three cores for its three
-# corners. signoff shares its cores among the planted faults, and nine give each of the macro's three faults its
-# three corners at once. The flow is made by a plain make, so that make -n does not start the sign-off.
+# The drawn array's run takes three cores for its three corners. signoff shares its cores among the planted faults,
+# and nine start nine of the ten runs of the macro's four planted faults at once. The macro's flow and power benches make
+# the routed control themselves (scripts/flow.py, built), so the flow overlaps the macro's simulations.
 # Every other configuration (the converter blocks) runs a short deck on one core beside the array's run.
 SIGNOFF_LOGS := build/signoff-logs
 ARRAY_JOBS := 3
@@ -73,7 +73,7 @@ BLOCK_NAMES := $(filter-out $(basename $(notdir $(CONFIG) $(ARRAY_CONFIG))),$(ba
 signoff: logic layout
 	mkdir -p $(SIGNOFF_LOGS)
 	( $(SIGNOFF) run -j $(ARRAY_JOBS) $(ARRAY_CONFIG) > $(SIGNOFF_LOGS)/sample_array.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/sample_array.rc ) & \
-	( { make --no-print-directory flow && $(SIGNOFF) run -j $(MACRO_JOBS) $(CONFIG); } > $(SIGNOFF_LOGS)/housnap.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/housnap.rc ) & \
+	( $(SIGNOFF) run -j $(MACRO_JOBS) $(CONFIG) > $(SIGNOFF_LOGS)/housnap.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/housnap.rc ) & \
 	for name in $(BLOCK_NAMES); do \
 	  ( $(SIGNOFF) run -j $(BLOCK_JOBS) signoff/$$name.toml > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
 	done; \

@@ -1,15 +1,18 @@
 Sampler tracking linearity
 
-* Keep the Sparse solver: with KLU the planted boost-plate fault stopped this run at slow_cold
+* KLU: with the 200 ns power-up it stopped the planted boost-plate fault at slow_cold; with the 50 ns one below it
+* runs the deck and the fault at tt, slow_cold and fast_hot, in 2.5 minutes where Sparse took 7 at slow_cold
+.options klu
 .include ../analog/level_shifter.spice
 .include array_drivers.inc
 
-.param period=30n width=5.5n edge=100p t0=300n
+.param period=30n width=5.5n edge=100p t0=100n
 
 * Supplies from a ramp
-* Every source starts at 0 V, so the operating point at t = 0 is the unpowered circuit.
-Vvddh vddh 0 PWL(0 0 200n {vdd})
-Vvddl vddl 0 PWL(0 0 200n {vddl})
+* Every source starts at 0 V, so the operating point at t = 0 is the unpowered circuit. The supplies are up at 50 ns
+* and the first phase opens 50 ns later, as in the settle deck.
+Vvddh vddh 0 PWL(0 0 50n {vdd})
+Vvddl vddl 0 PWL(0 0 50n {vddl})
 Vvss vss 0 0
 
 * Track phase of cell 3 at the logic level, the other cells held
@@ -24,16 +27,15 @@ Vphase7 phase7_source 0 0
 
 * Rail staircase
 * Each level moves 21 ns after a sample and is taken by the next phase, the first level twice.
-Vrail rail_drive 0 PWL(0 0 200n 0.5 356.5n 0.5 356.6n 0.55 386.5n 0.55 386.6n 0.6 416.5n 0.6 416.6n 0.65 446.5n 0.65
-+ 446.6n 0.7 476.5n 0.7 476.6n 0.75 506.5n 0.75 506.6n 0.8 536.5n 0.8 536.6n 0.85 566.5n 0.85
-+ 566.6n 0.9 596.5n 0.9 596.6n 0.95 626.5n 0.95 626.6n 1 656.5n 1 656.6n 1.05 686.5n 1.05
-+ 686.6n 1.1 716.5n 1.1 716.6n 1.15 746.5n 1.15 746.6n 1.2 776.5n 1.2 776.6n 1.25 806.5n 1.25
-+ 806.6n 1.3)
+Vrail rail_drive 0 PWL(0 0 50n 0.5 156.5n 0.5 156.6n 0.55 186.5n 0.55 186.6n 0.6 216.5n 0.6 216.6n 0.65 246.5n 0.65
++ 246.6n 0.7 276.5n 0.7 276.6n 0.75 306.5n 0.75 306.6n 0.8 336.5n 0.8 336.6n 0.85 366.5n 0.85 366.6n 0.9 396.5n 0.9
++ 396.6n 0.95 426.5n 0.95 426.6n 1 456.5n 1 456.6n 1.05 486.5n 1.05 486.6n 1.1 516.5n 1.1 516.6n 1.15 546.5n 1.15
++ 546.6n 1.2 576.5n 1.2 576.6n 1.25 606.5n 1.25 606.6n 1.3)
 Rrail rail_drive rail 20
 Xrail_wire rail vss cparasitic c=100f
 
 * Mux idle as between readouts: selects off, bus held at the reset level
-Vvrst vrst_drive 0 PWL(0 0 200n 1.32)
+Vvrst vrst_drive 0 PWL(0 0 50n 1.32)
 Rvrst vrst_drive vrst 100
 Vsel0 sel0_source 0 0
 Vsel1 sel1_source 0 0
@@ -43,7 +45,7 @@ Vsel4 sel4_source 0 0
 Vsel5 sel5_source 0 0
 Vsel6 sel6_source 0 0
 Vsel7 sel7_source 0 0
-Vbus_rst bus_rst_source 0 PWL(0 0 200n {vddl})
+Vbus_rst bus_rst_source 0 PWL(0 0 50n {vddl})
 Xbus_load bus vss cparasitic c=10f
 
 * Sample array with cell 3 tracking the staircase
@@ -66,11 +68,11 @@ while run < 3
     alterparam vdd = 3.6
     reset
   end
-  tran 10p 838n 0 100p
+  tran 10p 638n 0 100p
   linearize v(xarray.hold3) v(rail) v(vddh)
   let j = 0
   while j < 17
-    let k = (300n + (j + 1) * 30n + 5.5n + 20n) / 10p
+    let k = (100n + (j + 1) * 30n + 5.5n + 20n) / 10p
     let supplyv = v(vddh)[k]
     let railv = v(rail)[k]
     let holdv = v(xarray.hold3)[k]

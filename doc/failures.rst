@@ -390,10 +390,31 @@ Sign-off over 30 minutes (open)
    With every control of the array behind its level shifter, the CI run of commit 76f4516 took 49 minutes on eight
    cores, of which the settle deck's eight runs were about 16 minutes each at eight corners. With the shorter
    power-up of the settle deck (5 to 7 minutes a run) and nothing else changed in the benches' cost, the CI run of
-   commit 4f0d326 took 40 minutes, 252 CPU minutes in all, so no scheduling of them fits 30 minutes. The rest is
-   spread over the capture, readout, supply, window, power and stress benches (each a trim, a centring capture and
-   its own capture, 8 to 15 minutes a run), the track bench at slow_cold (13 minutes, and again under the planted
-   sampler fault) and the droop bench. Their power-up and idle spans before each burst are the next to shorten.
+   commit 4f0d326 took 40 minutes and that of commit 8ff1a1d 38 minutes, 237 CPU minutes in all: the macro's
+   simulations 26 minutes, its planted faults 9 more (the faulted track deck at slow_cold alone), and the flow 2.4
+   minutes before them. Four changes followed, each tried on one bench at one corner first:
+
+   - The track deck powers up in 50 ns and opens its first phase at 100 ns, as the settle deck does, where it took
+     200 ns and 300 ns. With that, KLU runs it and the planted boost-plate fault at tt, slow_cold and fast_hot (the
+     longer power-up had stalled KLU on the fault at slow_cold): 2.5 minutes a run on one core where Sparse took 7 at
+     slow_cold, and the same figures, 0.368, 0.197 and 0.859 mV (`signoff sim signoff/housnap.toml track --corner
+     CORNER -j 1`, with and without tests/faults/boot_cap_to_vss.patch). The droop deck keeps Sparse: KLU saved 10 %
+     of its one run (3.8 against 4.3 minutes at fast_hot, the same 0.3606 mV).
+   - The benches that trim at one corner and supply (capture, readout, supply, power, window and agreement at tt;
+     capture and window at slow_cold and fast_hot) ran the same two trim runs up to nine times. spice.run now keeps
+     the log of each trim run of a sign-off under a digest of all that ngspice reads for it, and a later identical
+     run takes that log and says so in its command log. At tt, capture and window side by side read the same trims
+     and figures (0.4272 LSB, window 0 flagged) with one trim run each.
+   - The flow bench and the power bench make the routed control themselves under a lock (scripts/flow.py, built),
+     so the flow overlaps the macro's simulations instead of preceding them.
+   - The settle crossings, two runs of 5 to 7 minutes, start first among the project's own rows.
+
+   Tried and dropped: the logic's clock as d_source events in place of the analog pulse source, whose four
+   breakpoints a period shorten the analog steps. On the trim run's capture at tt it took 72 s on one core against
+   117 s, with the same codes, but only with the largest step at 1 ns: at 1.5 ns and 2 ns, and at 1 ns at fast_hot,
+   ngspice stopped with a timestep too small where the logic's outputs first changed (201.06 ns), and with the clock
+   started earlier it stopped at 3.59 us at fast_hot instead. A bench that fails at one corner is no saving, so
+   the capture decks keep the pulse source.
 
 Shorted ramp cascode no longer failing the linearity row
    The planted fault that shorts the ramp's cascode failed the linearity row in the CI run of commit ee0dbac at

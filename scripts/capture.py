@@ -14,16 +14,17 @@ def trim(conditions, vdd=None):
     """Find IREF and the reset level at 27 C, as production test would.
 
     IREF makes one count 3.125 mV at the rail. The reset level then centres the code window on 0.9 V, from the codes
-    of two known inputs on the correction cells.
+    of two known inputs on the correction cells. Both runs depend only on the corner's devices and the supplies, so
+    the benches of one sign-off that trim at the same corner and supplies share them (spice.run, shared).
     """
     vdd = conditions.vdd if vdd is None else vdd
     top, levels = decks.trim_top(vdd, conditions.vddl, IREF)
-    log = spice.run(conditions.folder, "trim", conditions.deck("trim", top, temp=27, vdd=vdd))
+    log = spice.run(conditions.folder, "trim", conditions.deck("trim", top, temp=27, vdd=vdd), shared=conditions.shared)
     iref, gain, slope = decks.trim_result(log, IREF, levels)
     print(f"trim: bus gain {gain:.4f}, ramp {slope * 1e-6:.4f} V/us at {IREF * 1e6:.2f} uA, trimmed IREF {iref * 1e6:.3f} uA", flush=True)
 
     # centre the window with the reset level
-    codes, _, levels = capture(conditions, iref, [HIGH, LOW], "trim_centre", vdd=vdd, temp=27)
+    codes, _, levels = capture(conditions, iref, [HIGH, LOW], "trim_centre", vdd=vdd, temp=27, shared=conditions.shared)
     line = measure.correction_line(codes, levels, LOW, HIGH)
     low, high = measure.window_ends(line)
     vrst = measure.centred_reset(decks.VRST, low, high)
@@ -31,15 +32,18 @@ def trim(conditions, vdd=None):
     return iref, vrst, gain
 
 
-def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst=decks.VRST, temp=None):
-    """One power-up, burst and readout; returns the codes by cell and the held volts."""
+def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst=decks.VRST, temp=None, shared=None):
+    """One power-up, burst and readout; returns the codes by cell and the held volts.
+
+    With shared, an identical run of another bench of the sign-off gives its log (spice.run).
+    """
     vdd = conditions.vdd if vdd is None else vdd
     mask = sum(1 << cell for cell in cells)
     levels = measure.staircase() if levels is None else levels
     cosim = spice.link_cosim(conditions.folder, name)
     top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, decks.READOUT_START + 100e-9 + CELL_TIME * len(cells),
                             vrst=vrst)
-    log = spice.run(conditions.folder, name, conditions.deck(name, top, temp=temp, vdd=vdd), minutes=60)
+    log = spice.run(conditions.folder, name, conditions.deck(name, top, temp=temp, vdd=vdd), minutes=60, shared=shared)
     codes = measure.read_codes(log)
     if missing := [cell for cell in cells if cell not in codes]:
         raise measure.MeasureError(f"no code for cells {missing}")

@@ -1,5 +1,6 @@
 """Routed control: slack at both stdcell corners, routing violations, cells, cell area and die"""
 
+import fcntl
 import os
 import re
 import subprocess
@@ -59,6 +60,30 @@ def run_tool(command, log, env, minutes=10):
     if done.returncode != 0:
         raise FlowError(f"{command[0]} exit code {done.returncode}; see {log}")
     return text
+
+
+def built(work=WORK, command=("make", "--no-print-directory", "flow"), minutes=30):
+    """The routed control, made first by the Makefile's flow target if it is missing or older than its sources.
+
+    The sign-off starts the flow bench and the power bench side by side, so one takes a lock and makes the flow while
+    the other waits for it; make then finds the result up to date. The flow's own output goes to a log beside it.
+    """
+    work = Path(work)
+    work.parent.mkdir(parents=True, exist_ok=True)
+    log = work.parent / f"{work.name}.make.log"
+    with open(work.parent / f"{work.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            with open(log, "w") as stream:
+                done = subprocess.run(list(command), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except FileNotFoundError:
+            raise FlowError(f"{command[0]} is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"the flow took more than {minutes} minutes; see {log}") from None
+        if done.returncode != 0:
+            tail = "\n".join(log.read_text().splitlines()[-20:])
+            raise FlowError(f"the flow failed with exit code {done.returncode}; see {log}:\n{tail}")
+    return Routed(work)
 
 
 def refuse_messages(text):
@@ -198,7 +223,7 @@ def timing(routed, folder, corner):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow_bench"))
     folder.mkdir(parents=True, exist_ok=True)
-    routed = Routed()
+    routed = built()
     slacks, violators = {}, 0
     for corner in CORNERS:
         slacks[corner], found = timing(routed, folder, corner)

@@ -32,7 +32,7 @@ def logic_power(conditions):
     if name is None:
         raise spice.SimulationError(f"no stdcell Liberty at VDDL {conditions.vddl} V")
     try:
-        return 1e6 * flow.activity_power(flow.Routed(), Path(conditions.folder) / "logic", name)
+        return 1e6 * flow.activity_power(flow.built(), Path(conditions.folder) / "logic", name)
     except (flow.FlowError, liberty.LibertyError) as error:
         raise spice.SimulationError(f"logic power: {error}") from None
 

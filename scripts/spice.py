@@ -1,7 +1,10 @@
 """ngspice runs for the command benches"""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -37,6 +40,9 @@ class Conditions:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise SimulationError(f"run this through signoff: {missing} is not set") from None
+        # Runs of one sign-off share the logs of identical trim decks here: signoff gives each bench and corner the
+        # folder spec/BENCH/CORNER below the sign-off's own.
+        self.shared = self.folder.parents[2] / "shared_runs" if len(self.folder.parents) > 2 else self.folder / "shared_runs"
 
     def header_at(self, temp=None, vdd=None):
         """The header with its temperature and supply replaced where asked."""
@@ -92,14 +98,85 @@ def defined_twice(text, base=None):
                   if len({source for source, _ in places}) > 1 or len({body for _, body in places}) > 1)
 
 
-def run(folder, name, text, minutes=40):
-    """Run one deck in its own folder and return the log; any error in it fails the bench."""
+READ_FILES = re.compile(r'^\s*\.(?:include|inc|lib)\s+("[^"]+"|\'[^\']+\'|\S+)|(?:input_file|sim_args)\s*=\s*\[?\s*"([^"]+)"', re.I | re.M)
+OSDI = re.compile(r"^\s*osdi\s+(\S+)", re.M)
+
+
+def fingerprint(text, base):
+    """A digest of all that ngspice reads for a deck: the deck without its title and comment lines, and by content every file
+    that it or a file it includes names (.include, .lib, a d_source file, the logic of a d_cosim), the start-up file
+    that signoff gives ngspice with each compiled model it loads, and the ngspice program's size and time. A file
+    counts by its contents and not by its place, so benches whose netlists lie in their own folders agree."""
+    digests = {}
+
+    def of_file(path):
+        path = path.resolve()
+        if path not in digests:
+            digests[path] = "pending"
+            digests[path] = of_text(path.read_bytes().decode(errors="replace"), path.parent)
+        return digests[path]
+
+    def of_text(text, base):
+        def named(match):
+            word = match[1] or match[2]
+            name = word.strip("\"'")
+            path = Path(name) if Path(name).is_absolute() else Path(base) / name
+            return match[0].replace(word, f"<{of_file(path)}>") if path.is_file() else match[0]
+        # a comment line is not read, and signoff names the bench in the netlist's first one
+        text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+        return hashlib.sha256(READ_FILES.sub(named, text).encode()).hexdigest()
+
+    digest = hashlib.sha256(of_text(text.split("\n", 1)[1] if "\n" in text else "", base).encode())
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
+    if init.is_file():
+        startup = init.read_text()
+        digest.update(startup.encode())
+        for word in OSDI.findall(startup):
+            path = Path(word.strip("\"'"))
+            digest.update(hashlib.sha256(path.read_bytes()).digest() if path.is_file() else b"missing")
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SimulationError("ngspice is not on PATH")
+    state = Path(program).resolve().stat()
+    digest.update(f"{state.st_size} {state.st_mtime_ns}".encode())
+    return digest.hexdigest()
+
+
+def run(folder, name, text, minutes=40, shared=None):
+    """Run one deck in its own folder and return the log; any error in it fails the bench.
+
+    With a shared folder, the first run of a deck keeps its log there under the deck's fingerprint, and a later run
+    of a deck with the same fingerprint, in this or another bench of the same sign-off, takes that log in place of
+    running ngspice again, and says so. A run that failed leaves nothing there.
+    """
     folder = Path(folder) / name
     if twice := defined_twice(text, folder):
         raise SimulationError(f"{name}: subcircuits defined more than once: {', '.join(twice)}")
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
+    if shared is None:
+        return simulate(folder, name, minutes)
+    shared = Path(shared)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = fingerprint(text, folder)
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept, origin = shared / f"{key}.log", shared / f"{key}.from"
+        if kept.is_file() and origin.is_file():
+            print(f"reused {name}: the same deck, with the same files, ran in {origin.read_text().strip()}", flush=True)
+            log = kept.read_text()
+            (folder / f"{name}.log").write_text(log)
+            return log
+        log = simulate(folder, name, minutes)
+        kept.write_text(log)
+        origin.write_text(f"{folder}\n")
+        return log
+
+
+def simulate(folder, name, minutes):
+    """ngspice on the deck name.sp in folder; the log, or a SimulationError."""
+    deck = folder / f"{name}.sp"
     print(f"running {name} in {folder}", flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)

@@ -282,6 +282,28 @@ def test_source_newer_than_the_run_fails(work, newer):
         flow.Routed(work)
 
 
+def test_built_runs_the_make_step_then_reads_the_run(work):
+    # a make step that touches flow.done stands for the flow: the routed run is then read from work
+    routed = flow.built(work, ["touch", str(work / "flow.done")])
+    assert routed.file("results", "6_final.v") == work / "results" / flow.RUN / "6_final.v"
+    assert (work.parent / "flow.make.log").exists()
+
+
+def test_built_with_a_failing_make_step_fails(work):
+    with pytest.raises(FlowError, match="exit code 1"):
+        flow.built(work, ["sh", "-c", "echo route failed; exit 1"])
+    with pytest.raises(FlowError, match="route failed"):
+        flow.built(work, ["sh", "-c", "echo route failed; exit 1"])
+    with pytest.raises(FlowError, match="not on PATH"):
+        flow.built(work, ["nokit-make"])
+
+
+def test_built_that_leaves_no_run_fails(work):
+    (work / "flow.done").unlink()
+    with pytest.raises(FlowError, match="no finished flow run"):
+        flow.built(work, ["true"])
+
+
 def test_failing_or_missing_tool_fails(tmp_path):
     with pytest.raises(FlowError, match="exit code 1"):
         flow.run_tool(["false"], tmp_path / "false.log", {})
