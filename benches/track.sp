@@ -10,7 +10,7 @@ Sampler tracking linearity
 
 * Supplies from a ramp
 * Every source starts at 0 V, so the operating point at t = 0 is the unpowered circuit. The supplies are up at 50 ns
-* and the first phase opens 50 ns later, as in the settle deck.
+* and the first phase opens 50 ns later.
 Vvddh vddh 0 PWL(0 0 50n {vdd})
 Vvddl vddl 0 PWL(0 0 50n {vddl})
 Vvss vss 0 0

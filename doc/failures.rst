@@ -408,6 +408,13 @@ Sign-off over 30 minutes (open)
    - The flow bench and the power bench make the routed control themselves under a lock (scripts/flow.py, built),
      so the flow overlaps the macro's simulations instead of preceding them.
    - The settle crossings, two runs of 5 to 7 minutes, start first among the project's own rows.
+   - The settle deck powers up in 20 ns and opens its burst at 54.5 ns, where it took 50 ns and 94.5 ns. Each run
+     takes about a quarter less (367 against 493 s at tt beside eight other runs). Its figures at the corners'
+     own supplies, before and after (`signoff sim signoff/housnap.toml settle --corner CORNER -j 1`): settling
+     0.131 to 0.136, 0.096 to 0.096 and 0.185 to 0.197 mV at tt, slow_cold and fast_hot; the 1 ns step 0.490 to
+     0.494, 0.540 to 0.541 and 0.553 to 0.552 mV; the joining kick 0.364 to 0.364, 0.299 to 0.296 and 0.389 to
+     0.389 mV; joining_kick_crossing 0.543 to 0.541 mV. The largest move, 0.012 mV, is 1 % of the settling row's
+     limit.
 
    Tried and dropped: the logic's clock as d_source events in place of the analog pulse source, whose four
    breakpoints a period shorten the analog steps. On the trim run's capture at tt it took 72 s on one core against
