@@ -49,19 +49,19 @@ signoff/housnap.toml and the locked limits. settling_1ns is a stretch row and ga
      - X4
    * - Sampler (settle)
      - settling, at most 1 mV
-     - 0.040
+     - 0.059
      - 0.179
      - 0.207
      - 0.105
    * -
      - settling_1ns, at most 0.5 mV (stretch)
-     - 0.457
-     - **0.721 missed**
+     - 0.459
+     - **0.723 missed**
      - **1.274 missed**
      - 0.283
    * -
      - joining_kick, at most 0.7 mV
-     - 0.543
+     - 0.541
      - 0.203
      - 0.548
      - 0.345
@@ -95,7 +95,7 @@ between 18 and 21 fF. The shifter is slowest with the weak pull-down of ss and -
 1 ns row, since out_b's rise now follows out's fall (Joining cell slowed by the level shifter's overlap, in
 doc/failures.rst).
 
-The joining kick meets its row at every crossing. It is largest at X1 and X3, 0.543 and 0.548 mV. X1 is kept as the
+The joining kick meets its row at every crossing. It is largest at X1 and X3, 0.541 and 0.548 mV. X1 is kept as the
 row joining_kick_crossing (slow_cold with VDDH 3.6 V), and the attempts that brought it under 0.7 mV are in
 doc/failures.rst.
 
@@ -105,6 +105,7 @@ line gates nothing, and the 1.5 ns settling row holds there with 0.21 mV.
 
 The sampler's figures at X3 and X4 come from ``make crossing-x3-settle`` and ``make crossing-x4-settle`` on commit
 4ccbfed, and those at X1 and X2 from the rows joining_kick_crossing and settling_1ns_crossing, with the settle bench
-at slow_cold and fast_hot, in the CI run of commit 4f0d326. The other blocks' figures come from
+at slow_cold and fast_hot, in the CI run of commit ed3808e, whose settle deck powers up in 20 ns where that of
+commit 4ccbfed took 50 ns. The other blocks' figures come from
 ``make crossing-x1-blocks`` to ``make crossing-x4-blocks`` on commit db34953. Of their decks, later commits change
 only the ramp bench, where a ramp with no floor no longer voids the run.

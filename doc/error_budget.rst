@@ -4,7 +4,7 @@ Error budget
 The whole-circuit row allows 2 LSB (6.25 mV) between the corrected code of the checked cell and its input, after
 two-point correction from the lowest and highest cells of the same capture. Each term below is in millivolts referred
 to the rail after that correction. The measured figures are from the benches at tt (27 C, VDDH 3.3 V) in the CI run
-of commit 4f0d326 on a clean clone, with the sample array extracted from its layout and the converter blocks as
+of commit ed3808e on a clean clone, with the sample array extracted from its layout and the converter blocks as
 schematics, unless the line says otherwise.
 
 Whole circuit
@@ -25,12 +25,12 @@ Whole circuit
    * - Settling residue
      - 0.1
      - 0.07
-     - settle, error_mv = 0.131 mV for a 200 mV step 1.5 ns before cell 3's sampling instant, through the
+     - settle, error_mv = 0.136 mV for a 200 mV step 1.5 ns before cell 3's sampling instant, through the
        real level shifters. The capture's steps are 109 mV, which scales it by 0.55.
    * - Kick of a joining cell
      - 0.5
      - 0.36
-     - settle, kick_mv: the larger of kick_high_mv (0.146 at 1.3 V) and kick_low_mv (0.364 at
+     - settle, kick_mv: the larger of kick_high_mv (0.149 at 1.3 V) and kick_low_mv (0.364 at
        0.5 V). Most of it is the opening switch's charge split, which changes with the number of cells tracking
        beside it; 3 pF of rail charge beside the array holds it down. The project's row joining_kick holds it to
        0.7 mV at every corner, and joining_kick_crossing at slow_cold with VDDH 3.6 V.

@@ -386,19 +386,20 @@ Settle deck powered up for 90 % of each run
    ``signoff sim signoff/housnap.toml settle --corner tt --at vdd=3.3`` on commit 4ccbfed and on a copy with the
    shorter power-up, extracted array), and a run takes 5 to 7 minutes in the CI run of commit 4f0d326.
 
-Sign-off over 30 minutes (open)
+Sign-off over 30 minutes
    With every control of the array behind its level shifter, the CI run of commit 76f4516 took 49 minutes on eight
    cores, of which the settle deck's eight runs were about 16 minutes each at eight corners. With the shorter
    power-up of the settle deck (5 to 7 minutes a run) and nothing else changed in the benches' cost, the CI run of
    commit 4f0d326 took 40 minutes and that of commit 8ff1a1d 38 minutes, 237 CPU minutes in all: the macro's
    simulations 26 minutes, its planted faults 9 more (the faulted track deck at slow_cold alone), and the flow 2.4
-   minutes before them. Four changes followed, each tried on one bench at one corner first:
+   minutes before them. Five changes followed, each tried on one bench at one corner first:
 
-   - The track deck powers up in 50 ns and opens its first phase at 100 ns, as the settle deck does, where it took
-     200 ns and 300 ns. With that, KLU runs it and the planted boost-plate fault at tt, slow_cold and fast_hot (the
-     longer power-up had stalled KLU on the fault at slow_cold): 2.5 minutes a run on one core where Sparse took 7 at
-     slow_cold, and the same figures, 0.368, 0.197 and 0.859 mV (`signoff sim signoff/housnap.toml track --corner
-     CORNER -j 1`, with and without tests/faults/boot_cap_to_vss.patch). The droop deck keeps Sparse: KLU saved 10 %
+   - The track deck powers up in 50 ns and opens its first phase at 100 ns, where it took 200 ns and 300 ns. With
+     that, KLU runs it and the planted boost-plate fault at tt, slow_cold and fast_hot (the longer power-up had
+     stalled KLU on the fault at slow_cold): 2.5 minutes a run on one core where Sparse took 7 at slow_cold, with
+     the same figures as Sparse on the shorter power-up, 0.368, 0.197 and 0.859 mV, against 0.372, 0.207 and
+     0.859 mV with the longer one in the CI run of commit 8ff1a1d (`signoff sim signoff/housnap.toml track
+     --corner CORNER -j 1`, with and without tests/faults/boot_cap_to_vss.patch, which read 101, 106 and 2.1 mV). The droop deck keeps Sparse: KLU saved 10 %
      of its one run (3.8 against 4.3 minutes at fast_hot, the same 0.3606 mV).
    - The benches that trim at one corner and supply (capture, readout, supply, power, window and agreement at tt;
      capture and window at slow_cold and fast_hot) ran the same two trim runs up to nine times. spice.run now keeps
@@ -414,7 +415,14 @@ Sign-off over 30 minutes (open)
      0.131 to 0.136, 0.096 to 0.096 and 0.185 to 0.197 mV at tt, slow_cold and fast_hot; the 1 ns step 0.490 to
      0.494, 0.540 to 0.541 and 0.553 to 0.552 mV; the joining kick 0.364 to 0.364, 0.299 to 0.296 and 0.389 to
      0.389 mV; joining_kick_crossing 0.543 to 0.541 mV. The largest move, 0.012 mV, is 1 % of the settling row's
-     limit.
+     limit. The drawn array's own run (signoff/sample_array.toml, with the kit's buffer and inverter extracted)
+     moved from 0.142, 0.100 and 0.185 mV in the CI run of commit 8ff1a1d to 0.147, 0.099 and 0.187 mV in that
+     of commit ed3808e.
+
+   With all five, the CI run of commit ed3808e on a clean clone took 23.4 minutes and 154 CPU minutes: the macro's
+   simulations 18.3 minutes with the flow among them, and its planted faults 4.9 more. Nine runs took their trims
+   from another bench's (seven at tt, one each at slow_cold and fast_hot), and every figure of the capture benches
+   is the same as in the CI run of commit 8ff1a1d.
 
    Tried and dropped: the logic's clock as d_source events in place of the analog pulse source, whose four
    breakpoints a period shorten the analog steps. On the trim run's capture at tt it took 72 s on one core against

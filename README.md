@@ -35,16 +35,17 @@ The sample array (hold bank, bootstrapped switches and readout mux) is drawn, an
 simulates the netlist extracted from its layout. The ramp, comparator and level shifters are schematics in
 transistors with estimated wire loads, every control of the array comes through its level shifter from the kit's
 buffer and inverter, and the logic runs in the loop through d_cosim. The figures below were printed by
-`signoff run signoff/housnap.toml` in .ci/run on a clean clone of commit 4f0d326, which ended SIGNOFF OPEN with the
-one open row below and one open fault, in 40 minutes on eight cores (252 CPU minutes in all). The same run caught
+`signoff run signoff/housnap.toml` in .ci/run on a clean clone of commit ed3808e, which ended SIGNOFF OPEN with the
+one open row below and one open fault; the whole of .ci/run took 23.4 minutes on eight cores (154 CPU minutes in
+all). The same run caught
 three of the macro's four planted faults and the one of the drawn array. The fourth, the shorted ramp cascode, no
 longer fails the linearity row (Real-number model, below) and stands on the pending list.
 
 | row | limit | figure | corner | source | bench |
 | --- | --- | --- | --- | --- | --- |
-| settling | at most 1 mV | 0.131, 0.096, 0.185 mV | tt, slow_cold, fast_hot | extracted | settle |
-| settling in 1 ns (stretch) | at most 0.5 mV | 0.490, 0.540, 0.553 mV | tt, slow_cold, fast_hot | extracted | settle |
-| tracking | at most 1.5 mV | 0.372, 0.207, 0.859 mV | tt, slow_cold, fast_hot | extracted | track |
+| settling | at most 1 mV | 0.136, 0.096, 0.197 mV | tt, slow_cold, fast_hot | extracted | settle |
+| settling in 1 ns (stretch) | at most 0.5 mV | 0.494, 0.541, 0.552 mV | tt, slow_cold, fast_hot | extracted | settle |
+| tracking | at most 1.5 mV | 0.368, 0.197, 0.859 mV | tt, slow_cold, fast_hot | extracted | track |
 | droop, and its 1 mV stretch | at most 3 mV | 0.361 mV | fast_hot | extracted | droop |
 | whole circuit | at most 2 LSB | 0.427, 0.000, 0.721 LSB | tt, slow_cold, fast_hot | extracted array | capture, cells 0, 3, 7 |
 | whole circuit, mismatch | at most 2 LSB | 0.570 LSB worst of 5 samples | tt | extracted array | capture, fixed seeds |
@@ -60,16 +61,17 @@ longer fails the linearity row (Real-number model, below) and stands on the pend
 | routing | no violation | 0 routing, 0 antenna | none | routed logic | flow |
 
 signoff/sample_array.toml judges the drawn array on its own: DRC and LVS clean, extraction done, and settling
-0.131, 0.096 and 0.185 mV at tt, slow_cold and fast_hot on the extracted netlist. It ended SIGNOFF OPEN in the same
-CI run, because the settle bench drives the array through the level shifters, which are not drawn yet.
+0.147, 0.099 and 0.187 mV at tt, slow_cold and fast_hot on the extracted netlist, with the kit's buffer and inverter
+extracted by Magic where the macro's run takes their SPICE netlists. It ended SIGNOFF OPEN in the same CI run,
+because the settle bench drives the array through the level shifters, which are not drawn yet.
 
 The project adds rows of its own from the design review and the error budget, all judged in the same run:
 
 | row | limit | figure | corner | source |
 | --- | --- | --- | --- | --- |
-| joining kick | at most 0.7 mV | 0.364, 0.299, 0.389 mV | tt, slow_cold, fast_hot | extracted |
-| joining kick at its worst crossing | at most 0.7 mV | 0.543 mV | slow_cold at VDDH 3.6 V | extracted |
-| settling in 1 ns at its worst crossing (stretch) | at most 0.5 mV | 0.721 mV | fast_hot at VDDH 3.0 V | extracted |
+| joining kick | at most 0.7 mV | 0.364, 0.296, 0.389 mV | tt, slow_cold, fast_hot | extracted |
+| joining kick at its worst crossing | at most 0.7 mV | 0.541 mV | slow_cold at VDDH 3.6 V | extracted |
+| settling in 1 ns at its worst crossing (stretch) | at most 0.5 mV | 0.723 mV | fast_hot at VDDH 3.0 V | extracted |
 | cell-to-cell mismatch at cell 3 | at most 0.2 mV | 0.149 mV worst of 5 samples | tt | extracted |
 | window ends, 0.505 and 1.295 V without a flag | no flagged cell | 0 | tt, slow_cold, fast_hot | extracted array |
 | device stress in steady state | at most 3.6 V | 3.602 V, open | slow_cold, fast_hot at VDDH 3.6 V | extracted array |
@@ -229,7 +231,7 @@ codes, and writes transfer.csv and inl.csv in its folder. The agreement bench tr
 parameters from its own block runs with the same IREF and reset level, runs the same staircase through the model,
 and prints both codes of each cell and the largest difference.
 
-These figures were printed in the CI run of commit 4f0d326 on a clean clone.
+These figures were printed in the CI run of commit ed3808e on a clean clone.
 
 | row | limit | figure | corner | source |
 | --- | --- | --- | --- | --- |
@@ -242,7 +244,8 @@ for this run.
 The planted fault tests/faults/ramp_cascode_short.patch ties the ramp sink's drain to the ramp, past its cascode.
 With it the model's INL reads 0.46, 0.81 and 0.73 LSB at tt, slow_cold and fast_hot (`signoff sim
 signoff/housnap.toml linearity` on a copy of commit 76f4516 with the capture's rail step of commit 4f0d326 and the
-fault's patch), so the linearity row does not catch it,
+fault's patch, and again 0.465, 0.806 and 0.734 LSB in the faults check of the CI run of commit ed3808e), so the
+linearity row does not catch it,
 and the fault stands on the pending list as one that its row misses. The sink is 4 um long, and even without its
 cascode its output resistance keeps the ramp within 2.5 mV of a line at every corner, which is under 1 LSB. The
 same patch planted against the ramp bench's own row, ramp_linearity (fault ramp_cascode_short_ramp), reads
@@ -289,7 +292,11 @@ Production test trims two pins at 27 C. IREF sets one code to 3.125 mV at the ra
 slope of a short run. VRST then centres the code window on 0.9 V, from the codes of two known inputs on cells 0 and
 7. The lead of 19 counts puts the untrimmed window low, so the trim only raises VRST above 1.32 V, which keeps the
 comparator's 20 mV of recovery above the highest input. Every command bench finds both trims as production test
-would and prints them (iref_trim_ua, vrst_trim_v).
+would and prints them (iref_trim_ua, vrst_trim_v). The two trim runs depend only on the corner's devices and the
+supplies, so within one sign-off the benches that trim at the same corner and supplies share them: scripts/spice.py
+keeps each trim run's log under a digest of the deck and of every file that ngspice reads for it (netlists, models,
+the compiled logic, the start-up file), and a later run with the same digest takes that log and writes
+`reused trim: the same deck, with the same files, ran in FOLDER` in its command log.
 
 ## Logic bench
 
@@ -337,8 +344,11 @@ Icarus and d_cosim, and flow/clock_gate.v puts the kit's cell in its place for t
 The `flow` bench of signoff/housnap.toml (`python3 -m scripts.flow`) reads the routed netlist with its extracted
 parasitics into OpenSTA once for each corner with that corner's Liberty alone, and prints the worst setup or hold
 slack of each (`slack_slow_ns`, `slack_fast_ns`), the routing and antenna violations (`violations`), the cells of
-the routed netlist and their area, and the die. It exits non-zero when the routed run is missing or older than its
-sources, when a report is missing or cannot be read, and on any warning or error of the timer.
+the routed netlist and their area, and the die. It first runs `make flow` under a lock (scripts/flow.py, built), as
+the power bench does, so that the flow runs beside the macro's simulations within the sign-off and make finds it
+done for the second of the two; the flow's output goes to build/flow.make.log. It exits non-zero when the flow
+fails, when the routed run is missing or older than its sources after it, when a report is missing or cannot be
+read, and on any warning or error of the timer.
 
 The power bench takes the logic's share from the same routed netlist. Yosys rebuilds it from the kit's Liberty
 functions for Icarus, benches/logic_activity.sv converts one cell through it, and OpenSTA weighs every net's toggles

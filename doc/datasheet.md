@@ -128,15 +128,15 @@ run). Min and Max run over the three corners, or over the five fixed-seed mismat
 figure at tt. The limits are those of the specification and of the project's error budget.
 
 <!-- characteristics begin -->
-<!-- written by scripts/datasheet_tables.py from the CI run (.ci/run) on a clean clone of commit 4f0d326 -->
+<!-- written by scripts/datasheet_tables.py from the CI run (.ci/run) on a clean clone of commit ed3808e -->
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Settling error, 200 mV step held 1.5 ns later | 0.096 | 0.131 | 0.185 | mV | at most 1 | extracted |
-| Settling error, the same step held 1 ns later | 0.49 | 0.49 | 0.553 | mV | at most 0.5 | extracted |
-| Held value against its best-fit line, 0.5 to 1.3 V | 0.207 | 0.372 | 0.859 | mV | at most 1.5 | extracted |
+| Settling error, 200 mV step held 1.5 ns later | 0.096 | 0.136 | 0.197 | mV | at most 1 | extracted |
+| Settling error, the same step held 1 ns later | 0.494 | 0.494 | 0.552 | mV | at most 0.5 | extracted |
+| Held value against its best-fit line, 0.5 to 1.3 V | 0.197 | 0.368 | 0.859 | mV | at most 1.5 | extracted |
 | Held value drift over 25 us, fast_hot only | 0.361 |  | 0.361 | mV | at most 3 | extracted |
-| Move of a sample as the next cell joins | 0.299 | 0.364 | 0.389 | mV | at most 0.7 | extracted |
+| Move of a sample as the next cell joins | 0.296 | 0.364 | 0.389 | mV | at most 0.7 | extracted |
 | Cell-to-cell error, five mismatch samples at tt | 0.00399 |  | 0.149 | mV | at most 0.2 | extracted |
 | Tracking cell noise against kT/C (.noise estimate) | 0.955 | 1 | 1.05 |  | at least 0.9, at most 1.1 | schematic |
 | Ramp departure from its line | 0.0898 | 0.122 | 0.174 | mV | at most 0.5 | schematic |
