@@ -422,7 +422,10 @@ Sign-off over 30 minutes
    With all five, the CI run of commit ed3808e on a clean clone took 23.4 minutes and 154 CPU minutes: the macro's
    simulations 18.3 minutes with the flow among them, and its planted faults 4.9 more. Nine runs took their trims
    from another bench's (seven at tt, one each at slow_cold and fast_hot), and every figure of the capture benches
-   is the same as in the CI run of commit 8ff1a1d.
+   is the same as in the CI run of commit 8ff1a1d. The CI run of commit 8db017a, with the same benches, took 26.8
+   minutes and 176 CPU minutes: its faults took 5.6 minutes in two rounds, because signoff gives each planted fault
+   an equal share of the run's cores and nine gave each of the four faults two, so the third corner of the faulted
+   track and linearity benches waited. The macro's run now takes twelve, three for each fault.
 
    Tried and dropped: the logic's clock as d_source events in place of the analog pulse source, whose four
    breakpoints a period shorten the analog steps. On the trim run's capture at tt it took 72 s on one core against
