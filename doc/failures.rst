@@ -399,8 +399,9 @@ Sign-off over 30 minutes
      stalled KLU on the fault at slow_cold): 2.5 minutes a run on one core where Sparse took 7 at slow_cold, with
      the same figures as Sparse on the shorter power-up, 0.368, 0.197 and 0.859 mV, against 0.372, 0.207 and
      0.859 mV with the longer one in the CI run of commit 8ff1a1d (`signoff sim signoff/housnap.toml track
-     --corner CORNER -j 1`, with and without tests/faults/boot_cap_to_vss.patch, which read 101, 106 and 2.1 mV). The droop deck keeps Sparse: KLU saved 10 %
-     of its one run (3.8 against 4.3 minutes at fast_hot, the same 0.3606 mV).
+     --corner CORNER -j 1`, with and without tests/faults/boot_cap_to_vss.patch, which read 101, 106 and 2.1 mV).
+     The droop deck keeps Sparse: KLU saved 10 % of its one run (3.8 against 4.3 minutes at fast_hot, the same
+     0.3606 mV).
    - The benches that trim at one corner and supply (capture, readout, supply, power, window and agreement at tt;
      capture and window at slow_cold and fast_hot) ran the same two trim runs up to nine times. spice.run now keeps
      the log of each trim run of a sign-off under a digest of all that ngspice reads for it, and a later identical
@@ -425,7 +426,11 @@ Sign-off over 30 minutes
    is the same as in the CI run of commit 8ff1a1d. The CI run of commit 8db017a, with the same benches, took 26.8
    minutes and 176 CPU minutes: its faults took 5.6 minutes in two rounds, because signoff gives each planted fault
    an equal share of the run's cores and nine gave each of the four faults two, so the third corner of the faulted
-   track and linearity benches waited. The macro's run now takes twelve, three for each fault.
+   track and linearity benches waited. The macro's run now takes twelve, three for each fault. The CI run of commit
+   2295f3e took 30.1 minutes and 222 CPU minutes, with its faults in 3.4 minutes; the same trim run's capture at
+   tt, alone on one core, took 191 s then where it had taken 117 s two and a half hours before, so the machine ran
+   about 1.6 times slower than in the run of commit ed3808e. The capture, agreement and supply benches at tt then
+   also shared their capture at 27 C and 3.3 V, which is one deck in all three.
 
    Tried and dropped: the logic's clock as d_source events in place of the analog pulse source, whose four
    breakpoints a period shorten the analog steps. On the trim run's capture at tt it took 72 s on one core against

@@ -24,7 +24,7 @@ def trim(conditions, vdd=None):
     print(f"trim: bus gain {gain:.4f}, ramp {slope * 1e-6:.4f} V/us at {IREF * 1e6:.2f} uA, trimmed IREF {iref * 1e6:.3f} uA", flush=True)
 
     # centre the window with the reset level
-    codes, _, levels = capture(conditions, iref, [HIGH, LOW], "trim_centre", vdd=vdd, temp=27, shared=conditions.shared)
+    codes, _, levels = capture(conditions, iref, [HIGH, LOW], "trim_centre", vdd=vdd, temp=27)
     line = measure.correction_line(codes, levels, LOW, HIGH)
     low, high = measure.window_ends(line)
     vrst = measure.centred_reset(decks.VRST, low, high)
@@ -32,10 +32,11 @@ def trim(conditions, vdd=None):
     return iref, vrst, gain
 
 
-def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst=decks.VRST, temp=None, shared=None):
+def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst=decks.VRST, temp=None):
     """One power-up, burst and readout; returns the codes by cell and the held volts.
 
-    With shared, an identical run of another bench of the sign-off gives its log (spice.run).
+    An identical run of another bench of the same sign-off gives its log (spice.run, shared): the capture bench, the
+    agreement bench and the supply bench at 27 C and 3.3 V capture the same staircase after the same trims.
     """
     vdd = conditions.vdd if vdd is None else vdd
     mask = sum(1 << cell for cell in cells)
@@ -43,7 +44,7 @@ def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst
     cosim = spice.link_cosim(conditions.folder, name)
     top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, decks.READOUT_START + 100e-9 + CELL_TIME * len(cells),
                             vrst=vrst)
-    log = spice.run(conditions.folder, name, conditions.deck(name, top, temp=temp, vdd=vdd), minutes=60, shared=shared)
+    log = spice.run(conditions.folder, name, conditions.deck(name, top, temp=temp, vdd=vdd), minutes=60, shared=conditions.shared)
     codes = measure.read_codes(log)
     if missing := [cell for cell in cells if cell not in codes]:
         raise measure.MeasureError(f"no code for cells {missing}")

@@ -293,10 +293,11 @@ slope of a short run. VRST then centres the code window on 0.9 V, from the codes
 7. The lead of 19 counts puts the untrimmed window low, so the trim only raises VRST above 1.32 V, which keeps the
 comparator's 20 mV of recovery above the highest input. Every command bench finds both trims as production test
 would and prints them (iref_trim_ua, vrst_trim_v). The two trim runs depend only on the corner's devices and the
-supplies, so within one sign-off the benches that trim at the same corner and supplies share them: scripts/spice.py
-keeps each trim run's log under a digest of the deck and of every file that ngspice reads for it (netlists, models,
-the compiled logic, the start-up file), and a later run with the same digest takes that log and writes
-`reused trim: the same deck, with the same files, ran in FOLDER` in its command log.
+supplies, so within one sign-off the benches that trim at the same corner and supplies share them, and so do the
+capture, agreement and supply benches at tt, whose captures at 27 C and 3.3 V are the same deck: scripts/spice.py
+keeps the log of each trim run and capture under a digest of the deck and of every file that ngspice reads for it
+(netlists, models, the compiled logic, the start-up file), and a later run with the same digest takes that log and
+writes `reused NAME: the same deck, with the same files, ran in FOLDER` in its command log.
 
 ## Logic bench
 
