@@ -430,7 +430,11 @@ Sign-off over 30 minutes
    2295f3e took 30.1 minutes and 222 CPU minutes, with its faults in 3.4 minutes; the same trim run's capture at
    tt, alone on one core, took 191 s then where it had taken 117 s two and a half hours before, so the machine ran
    about 1.6 times slower than in the run of commit ed3808e. The capture, agreement and supply benches at tt then
-   also shared their capture at 27 C and 3.3 V, which is one deck in all three.
+   also shared their capture at 27 C and 3.3 V, which is one deck in all three. The CI run of commit d486de5 on a
+   clean clone, with that too, passed in 31.0 minutes and 229 CPU minutes (macro simulations 27.4 minutes, faults
+   3.3), with every figure as in the run of commit ed3808e, while the machine stayed slow: the same capture alone
+   on one core took 189 s just after it. Whether .ci/run stays under 30 minutes therefore rests on the machine's
+   speed: about 23 minutes at the morning's speed and 31 at the slower one.
 
    Tried and dropped: the logic's clock as d_source events in place of the analog pulse source, whose four
    breakpoints a period shorten the analog steps. On the trim run's capture at tt it took 72 s on one core against
