@@ -441,7 +441,9 @@ Sign-off over 30 minutes
    117 s, with the same codes, but only with the largest step at 1 ns: at 1.5 ns and 2 ns, and at 1 ns at fast_hot,
    ngspice stopped with a timestep too small where the logic's outputs first changed (201.06 ns), and with the clock
    started earlier it stopped at 3.59 us at fast_hot instead. A bench that fails at one corner is no saving, so
-   the capture decks keep the pulse source.
+   the capture decks keep the pulse source. Also dropped: `.options xtrtol=7`, which keeps the analog truncation
+   tolerance that ngspice lowers to 1 when a deck holds XSPICE devices. The same capture at tt read the same codes
+   in 165 s against 190 s, but moved the held values by 30 to 60 uV, so the decks keep ngspice's setting.
 
 Shorted ramp cascode no longer failing the linearity row
    The planted fault that shorts the ramp's cascode failed the linearity row in the CI run of commit ee0dbac at
