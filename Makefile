@@ -60,8 +60,9 @@ signoff-array: layout
 
 # Every configuration in signoff/, side by side, each into its own log, printed whole when all have ended.
 # The drawn array's run takes three cores for its three corners. signoff gives each planted fault an equal share of
-# the run's cores, so twelve give each of the macro's four faults three, one for each corner of the bench it reruns. The macro's flow and power benches make
-# the routed control themselves (scripts/flow.py, built), so the flow overlaps the macro's simulations.
+# the run's cores, so twelve give each of the macro's four faults three, one for each corner of the bench it reruns.
+# The macro's flow and power benches make the routed control themselves (scripts/flow.py, built), so the flow
+# overlaps the macro's simulations.
 # Every other configuration (the converter blocks) runs a short deck on one core beside the array's run.
 SIGNOFF_LOGS := build/signoff-logs
 ARRAY_JOBS := 3

@@ -66,7 +66,8 @@ def built(work=WORK, command=("make", "--no-print-directory", "flow"), minutes=3
     """The routed control, made first by the Makefile's flow target if it is missing or older than its sources.
 
     The sign-off starts the flow bench and the power bench side by side, so one takes a lock and makes the flow while
-    the other waits for it; make then finds the result up to date. The flow's own output goes to a log beside it.
+    the other waits for it; make then finds the result up to date. Each call appends make's output to a log beside
+    the flow, so the call that made it keeps its output.
     """
     work = Path(work)
     work.parent.mkdir(parents=True, exist_ok=True)
@@ -74,7 +75,7 @@ def built(work=WORK, command=("make", "--no-print-directory", "flow"), minutes=3
     with open(work.parent / f"{work.name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         try:
-            with open(log, "w") as stream:
+            with open(log, "a") as stream:
                 done = subprocess.run(list(command), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
         except FileNotFoundError:
             raise FlowError(f"{command[0]} is not on PATH") from None

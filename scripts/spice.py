@@ -40,8 +40,8 @@ class Conditions:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise SimulationError(f"run this through signoff: {missing} is not set") from None
-        # Runs of one sign-off share the logs of identical trim decks here: signoff gives each bench and corner the
-        # folder spec/BENCH/CORNER below the sign-off's own.
+        # Runs of one sign-off share the logs of identical decks here (run, shared): signoff gives each bench and
+        # corner the folder spec/BENCH/CORNER below the sign-off's own.
         self.shared = self.folder.parents[2] / "shared_runs" if len(self.folder.parents) > 2 else self.folder / "shared_runs"
 
     def header_at(self, temp=None, vdd=None):
@@ -64,6 +64,12 @@ class Conditions:
                 f".include \"{self.netlist}\"\n{includes}{top}")
 
 
+def included(word, base=None):
+    """The file that a deck names by word, in quotes or not, from the deck's folder base unless the path is absolute."""
+    path = Path(word.strip("\"'"))
+    return path if base is None or path.is_absolute() else Path(base) / path
+
+
 def definitions(text, source="deck", base=None, found=None):
     """Every subcircuit defined in a deck and the files it includes, as name: [(file, body), ...]."""
     found = {} if found is None else found
@@ -79,9 +85,7 @@ def definitions(text, source="deck", base=None, found=None):
         elif name:
             body.append(line.strip())
         elif keyword in (".include", ".inc") and len(words) > 1:
-            path = Path(words[1].strip('"\''))
-            if base is not None and not path.is_absolute():
-                path = base / path
+            path = included(words[1], base)
             if not path.exists():
                 raise SimulationError(f"included file {path} is missing")
             definitions(path.read_text(errors="replace"), str(path), path.parent, found)
@@ -119,8 +123,7 @@ def fingerprint(text, base):
     def of_text(text, base):
         def named(match):
             word = match[1] or match[2]
-            name = word.strip("\"'")
-            path = Path(name) if Path(name).is_absolute() else Path(base) / name
+            path = included(word, base)
             return match[0].replace(word, f"<{of_file(path)}>") if path.is_file() else match[0]
         # a comment line is not read, and signoff names the bench in the netlist's first one
         text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))

@@ -289,6 +289,12 @@ def test_built_runs_the_make_step_then_reads_the_run(work):
     assert (work.parent / "flow.make.log").exists()
 
 
+def test_built_keeps_the_output_of_the_call_that_made_the_flow(work):
+    flow.built(work, ["echo", "routed in this call"])
+    flow.built(work, ["echo", "nothing to be done"])
+    assert (work.parent / "flow.make.log").read_text() == "routed in this call\nnothing to be done\n"
+
+
 def test_built_with_a_failing_make_step_fails(work):
     with pytest.raises(FlowError, match="exit code 1"):
         flow.built(work, ["sh", "-c", "echo route failed; exit 1"])

@@ -1,5 +1,7 @@
 """Shared runs of identical decks"""
 
+from pathlib import Path
+
 import pytest
 
 from scripts import spice
@@ -101,3 +103,9 @@ def test_without_shared_every_run_runs(tmp_path, monkeypatch):
     spice.run(first, "trim", text)
     spice.run(first, "trim", text)
     assert len(calls) == 2
+
+
+def test_included_path_is_taken_from_the_deck_folder(tmp_path):
+    assert spice.included('"cells.spice"', tmp_path) == tmp_path / "cells.spice"
+    assert spice.included("'/opt/models.lib'", tmp_path) == Path("/opt/models.lib")
+    assert spice.included("cells.spice") == Path("cells.spice")
