@@ -347,9 +347,11 @@ parasitics into OpenSTA once for each corner with that corner's Liberty alone, a
 slack of each (`slack_slow_ns`, `slack_fast_ns`), the routing and antenna violations (`violations`), the cells of
 the routed netlist and their area, and the die. It first runs `make flow` under a lock (scripts/flow.py, built), as
 the power bench does, so that the flow runs beside the macro's simulations within the sign-off and make finds it
-done for the second of the two; the flow's output goes to build/flow.make.log. It exits non-zero when the flow
-fails, when the routed run is missing or older than its sources after it, when a report is missing or cannot be
-read, and on any warning or error of the timer.
+done for the second of the two; the flow's output goes to build/flow.make.log. Inside the sign-off the flow runs
+on one core, since `nproc` follows the OMP_NUM_THREADS=1 that signoff sets for each bench; in the CI run of commit
+e334102 it gave the same slacks (0.2673 and 0.1036 ns), 773 cells and 272.86 x 130.15 um die as the eight-core flow
+behind doc/datasheet.md. It exits non-zero when the flow fails, when the routed run is missing or older than its
+sources after it, when a report is missing or cannot be read, and on any warning or error of the timer.
 
 The power bench takes the logic's share from the same routed netlist. Yosys rebuilds it from the kit's Liberty
 functions for Icarus, benches/logic_activity.sv converts one cell through it, and OpenSTA weighs every net's toggles
