@@ -28,7 +28,8 @@ run of the settle bench at fast_hot as well. Severity is what the case threatens
      - At reset the bus and ramp both sit at VRST and the comparator rests crossed. With the cell on the bus only
        3 cycles before release, a 1.30 V input can read as over.
      - risks whole circuit
-     - Select from cycle 3, release at cycle 12, so the comparator has nine cycles. VRST is 20 mV or more above the
+     - Select from cycle 3, release at cycle 6. The comparator's output is first counted two cycles after the
+       select, and its recovery from the crossed state takes 5.1 ns at worst. VRST is 20 mV or more above the
        highest input.
      - the project's row comparator_recovery (comparator bench, from the crossed state); capture bench cell 0
        at 1.28 V not flagged.
@@ -90,9 +91,10 @@ run of the settle bench at fast_hot as well. Severity is what the case threatens
    * - 12
      - Readout shares the cell with the bus, so a second read of a cell is 12 codes off.
      - wrong codes for the user
-     - A capture is read once, and the logic ignores start while busy.
-     - Logic bench around the model (logic_bench row): a start while busy, and a reset in mid-readout followed by
-       a fresh capture and readout.
+     - A capture is read once. The logic acts on the rising edge of start and ignores one while busy, so a start
+       still high at the end of a readout reads no cell twice.
+     - Logic bench around the model (logic_bench row): a start while busy, a start held high past the end, a start
+       with an empty mask, and a reset in mid-readout followed by a fresh capture and readout.
    * - 13
      - An hv PMOS on VDDL with its n-well on VDDH has its threshold raised above VDDL, so every conversion reads
        under.
@@ -148,10 +150,12 @@ run of the settle bench at fast_hot as well. Severity is what the case threatens
    * - 21
      - The plan gave 2.78 us a cell from a lead of 10 counts, and the logic uses 18.
      - clarity
-     - The timing figures are taken from the logic: 288 cycles, 2.88 us a cell and 23.0 us a readout with the lead
-       of 19 counts that the window trim settled on.
-     - tests/test_decks.py derives the cell time from the logic source, and every capture bench sizes its run by
-       it; doc/datasheet.md gives the same figures in its conversion table.
+     - The timing figures are taken from the logic with the lead of 19 counts that the window trim settled on. A
+       conversion ends two cycles after its count is latched, so a cell takes 9 cycles plus its count, at most
+       282 cycles (2.82 us), and eight cells that read under take 22.56 us.
+     - tests/test_decks.py derives the longest cell time from the logic source, and every capture bench sizes its
+       run by it; the logic bench checks each conversion's length and prints the longest readout;
+       doc/datasheet.md gives the same figures in its conversion table.
    * - 22
      - The droop bench loaded each hold node with 5 fF, without the mux gate, its leakage or the swinging bus.
      - the droop row judged on less than the circuit

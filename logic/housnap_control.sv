@@ -25,15 +25,20 @@ module housnap_control #(
 );
 
   localparam int SELECT_TICK = 3;
-  localparam int RAMP_TICK = 12;
+  localparam int RAMP_TICK = 6;
   localparam int LAST_TICK = RAMP_TICK + 256 + LEAD;
 
+  logic [1:0] reset_sync;
+  logic       sync_rst_n;
+  logic       start_before;
+  logic       start_edge;
   logic [1:0] comp_sync;
   logic [7:0] pending;
   logic [2:0] active;
   logic [8:0] tick;
   logic [8:0] latched;
   logic       seen;
+  logic       closing;
   logic [8:0] count;
   logic       busy_next;
   logic [7:0] pending_next;
@@ -42,6 +47,7 @@ module housnap_control #(
   logic [7:0] result_code;
   logic       result_over;
   logic       result_under;
+  logic       starting;
   logic       accepting;
   logic       ending;
   logic       crossing;
@@ -54,11 +60,26 @@ module housnap_control #(
   logic [7:0] bank_unders;
   logic [7:0] bank_valids;
 
-  // synchronise the comparator
+  // synchronise the reset release
+  // rst_n clears every register at once, but its release reaches them two clock edges later, so that none leaves
+  // reset near a clock edge.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) comp_sync <= 2'b00;
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign sync_rst_n = reset_sync[1];
+
+  // synchronise the comparator
+  always_ff @(posedge clk or negedge sync_rst_n) begin
+    if (!sync_rst_n) comp_sync <= 2'b00;
     else comp_sync <= {comp_sync[0], comp};
   end
+
+  // act on the rising edge of start, and never while busy
+  assign start_edge = start && !start_before;
+  assign starting = !busy && start_edge;
+  assign accepting = starting && cell_mask != 8'd0;
 
   assign count = tick - 9'(RAMP_TICK);
 
@@ -82,13 +103,13 @@ module housnap_control #(
     tick_next = tick;
     active_next = active;
     if (!busy) begin
-      if (start && cell_mask != 8'd0) begin
+      if (accepting) begin
         busy_next = 1'b1;
         pending_next = cell_mask;
         tick_next = 9'd0;
         active_next = next_cell_of(cell_mask);
       end
-    end else if (tick == 9'(LAST_TICK)) begin
+    end else if (ending) begin
       pending_next[active] = 1'b0;
       tick_next = 9'd0;
       busy_next = pending_next != 8'd0;
@@ -98,8 +119,8 @@ module housnap_control #(
     end
   end
 
-  assign accepting = !busy && start && cell_mask != 8'd0;
-  assign ending = busy && tick == 9'(LAST_TICK);
+  // end a conversion two cycles after its crossing is latched, or at the last count
+  assign ending = busy && (closing || tick == 9'(LAST_TICK));
   assign crossing = busy && tick >= 9'(RAMP_TICK) && !seen && comp_sync[1];
 
   // gate the clock of every register that loads only now and then
@@ -108,16 +129,20 @@ module housnap_control #(
   housnap_clock_gate count_gate (.clk, .enable(crossing), .gated(count_clock));
   housnap_clock_gate result_gate (.clk, .enable(ending), .gated(result_clock));
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge sync_rst_n) begin
+    if (!sync_rst_n) begin
+      // A start that is high as reset is released must fall and rise again before it reads a cell.
+      start_before <= 1'b1;
       busy <= 1'b0;
       tick <= 9'd0;
       seen <= 1'b0;
+      closing <= 1'b0;
       code_valid <= 1'b0;
       sel <= 8'd0;
       bus_rst <= 1'b1;
       ramp_rst <= 1'b1;
     end else begin
+      start_before <= start;
       busy <= busy_next;
       tick <= tick_next;
       code_valid <= ending;
@@ -125,6 +150,7 @@ module housnap_control #(
       // note the first crossing after release
       if (crossing) seen <= 1'b1;
       if (ending) seen <= 1'b0;
+      closing <= seen && !ending;
 
       // drive the analog switches from registers, so that they never glitch
       sel <= 8'd0;
@@ -134,8 +160,8 @@ module housnap_control #(
     end
   end
 
-  always_ff @(posedge sequence_clock or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge sequence_clock or negedge sync_rst_n) begin
+    if (!sync_rst_n) begin
       pending <= 8'd0;
       active <= 3'd0;
     end else begin
@@ -145,14 +171,14 @@ module housnap_control #(
   end
 
   // latch the count at the crossing
-  always_ff @(posedge count_clock or negedge rst_n) begin
-    if (!rst_n) latched <= 9'd0;
+  always_ff @(posedge count_clock or negedge sync_rst_n) begin
+    if (!sync_rst_n) latched <= 9'd0;
     else latched <= count;
   end
 
   // report the code
-  always_ff @(posedge result_clock or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge result_clock or negedge sync_rst_n) begin
+    if (!sync_rst_n) begin
       code <= 8'd0;
       code_cell <= 3'd0;
       over <= 1'b0;
@@ -166,17 +192,17 @@ module housnap_control #(
   end
 
   // keep each code for reading by cell
-  // A new readout clears every valid bit at its start, so that no code of an earlier capture reads as valid.
+  // Every start edge clears the valid bits, an empty mask too, so that no code of an earlier capture reads as valid.
   for (genvar index = 0; index < 8; index++) begin : bank
-    housnap_clock_gate gate (.clk, .enable(accepting || (ending && active == 3'(index))), .gated(bank_clocks[index]));
+    housnap_clock_gate gate (.clk, .enable(starting || (ending && active == 3'(index))), .gated(bank_clocks[index]));
 
-    always_ff @(posedge bank_clocks[index] or negedge rst_n) begin
-      if (!rst_n) begin
+    always_ff @(posedge bank_clocks[index] or negedge sync_rst_n) begin
+      if (!sync_rst_n) begin
         bank_codes[index] <= 8'd0;
         bank_overs[index] <= 1'b0;
         bank_unders[index] <= 1'b0;
         bank_valids[index] <= 1'b0;
-      end else if (accepting) begin
+      end else if (starting) begin
         bank_valids[index] <= 1'b0;
       end else begin
         bank_codes[index] <= result_code;

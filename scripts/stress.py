@@ -7,7 +7,7 @@ from . import capture, decks, device_stress, measure, spice
 KINDS = ("sample_array", "level_shifter")
 SHIFTERS = 18
 RAW = "stress.raw"
-# Run past the first cell's ramp release: 2 synchroniser cycles and 12 sequencer ticks after start.
+# Run past the first cell's ramp release, six sequencer ticks after start.
 END_TIME = decks.READOUT_START + 250e-9
 READOUT_EDGES = {"bus_rst": "falls", "sel0": "rises", "ramp_rst": "falls"}
 

@@ -41,8 +41,8 @@ def test_trim_missing_figure_fails():
 
 
 def test_cell_time_of_the_logic():
-    # 12 ticks before release, 256 codes, a lead of 19 and one reporting tick
-    assert decks.cell_time(decks.CONTROL.read_text()) == pytest.approx(2.88e-6)
+    # 6 ticks before release, 256 codes, a lead of 19 and one reporting tick, the conversion of a cell that reads under
+    assert decks.cell_time(decks.CONTROL.read_text()) == pytest.approx(2.82e-6)
     text = "parameter int LEAD = 10\n localparam int RAMP_TICK = 12;"
     assert decks.cell_time(text) == pytest.approx(2.79e-6)
 

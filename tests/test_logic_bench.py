@@ -84,9 +84,9 @@ def test_failed_run_fails(log, code):
         logic_bench.check_run("housnap_tb", log, code)
 
 
-def control_copy(folder, patch=None):
-    """A copy of the control and its reset test, with a planted bug where asked."""
-    for name in ("logic/housnap_clock_gate.sv", "logic/housnap_control.sv", "tests/logic/reset_tb.sv"):
+def control_copy(folder, patch=None, bench="reset_tb"):
+    """A copy of the control and one of its benches, with a planted bug where asked."""
+    for name in logic_bench.SOURCES[bench]:
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, folder / name)
     if patch:
@@ -108,3 +108,16 @@ def test_reset_test_counts_a_register_without_reset(tmp_path):
 def test_missing_source_fails(tmp_path):
     with pytest.raises(LogicBenchError):
         logic_bench.simulate("housnap_tb", tmp_path, control_copy(tmp_path))
+
+
+def test_bench_passes_on_the_control(tmp_path):
+    log = logic_bench.simulate("housnap_tb", tmp_path, control_copy(tmp_path, bench="housnap_tb"))
+    assert logic_bench.bench_failures(log) == 0
+    # eight conversions of 6 + 256 + 19 + 1 cycles, the longest readout
+    assert "readout of eight cells under: 22.560 us, 2256 cycles" in log.splitlines()
+
+
+def test_bench_catches_the_counter_on_the_wrong_edge(tmp_path):
+    log = logic_bench.simulate("housnap_tb", tmp_path, control_copy(tmp_path, "counter_wrong_edge.patch", "housnap_tb"))
+    assert logic_bench.bench_failures(log) > 0
+    assert any("the comparator gives count" in line for line in log.splitlines() if line.startswith("FAIL"))

@@ -5,6 +5,9 @@ module housnap_tb;
   localparam real IREF = 5e-6;
   localparam real VRST = 1.32;
   localparam real SAMPLE_SPACING = 2.0;
+  localparam real CLOCK_PERIOD = 10.0;
+  localparam int RAMP_TICK = 6;
+  localparam int AFTER_END = 20;
   localparam int EDGES = 512;
   localparam real BEYOND = 0.02;
   localparam int READOUTS = 10;
@@ -44,6 +47,8 @@ module housnap_tb;
   int due_cells [$];
   logic [7:0] reported_code [8];
   logic [1:0] reported_flags [8];
+  realtime cell_began = 0;
+  realtime cell_ended = 0;
 
   // comparator samples by clock edge, edge 0 being the ramp release
   bit measuring = 0;
@@ -105,6 +110,10 @@ module housnap_tb;
 
   always @(negedge rst_n) measuring = 0;
 
+  // time each conversion from the edge that begins it to the edge that ends it
+  always @(posedge busy) cell_began = $realtime;
+  always @(posedge code_valid) cell_ended = $realtime;
+
   // check the analog switches
   always @(posedge clk)
     if (rst_n) begin
@@ -113,8 +122,8 @@ module housnap_tb;
     end
 
   // list the counts that the comparator allows
-  // The first flop takes comp at edge n, the second at n + 1, and the counter latches tick - 12 = n + 1 at edge
-  // n + 2. A crossing later than count 256 + LEAD - 1 is dropped with the end of the cell and reads under.
+  // The first flop takes comp at edge n, the second at n + 1, and the counter latches tick - RAMP_TICK = n + 1 at
+  // edge n + 2. A crossing later than count 256 + LEAD - 1 is dropped with the end of the cell and reads under.
   int counts [$];
   bit under_allowed;
 
@@ -141,11 +150,28 @@ module housnap_tb;
     return !over && !under && code == 8'(255 - (count - lead));
   endfunction
 
+  // cycles of a conversion that latches a count, which ends two cycles after the latch or at the last count
+  function automatic int cycles_for_count(input int count);
+    return RAMP_TICK + count + 3 < cell_cycles ? RAMP_TICK + count + 3 : cell_cycles;
+  endfunction
+
+  // cycles that a readout of the present levels takes at least, from the model's codes less the tolerance
+  function automatic int shortest_readout(input logic [7:0] mask);
+    int code_now, total = 0;
+    for (int k = 0; k < 8; k++)
+      if (mask[k]) begin
+        code_now = dut.expected_code(level[k]);
+        total += code_now < 0 ? cell_cycles : cycles_for_count(255 - code_now + lead - $rtoi(tolerance) - 1);
+      end
+    return total;
+  endfunction
+
   // check each code as it is reported
   always @(posedge clk)
     if (code_valid === 1'b1) begin : check_code
-      bit matched;
-      int expected, reading;
+      bit matched, timed;
+      int expected, reading, cycles;
+      string length_list;
 
       checks++;
       if (due_cells.size() == 0) fail($sformatf("code for cell %0d when none is due", code_cell));
@@ -155,16 +181,28 @@ module housnap_tb;
       end
       reported_code[code_cell] = code;
       reported_flags[code_cell] = {over, under};
+      cycles = $rtoi((cell_ended - cell_began) / CLOCK_PERIOD + 0.5);
+      cell_began = cell_ended;
 
-      // compare with the comparator edge
+      // compare with the comparator edge, and the conversion's length with the count that it latched
       if (!measuring) fail($sformatf("code for cell %0d with no ramp release", code_cell));
       else begin
         allow_counts();
         matched = under_allowed && under && !over && code == 8'd0;
-        foreach (counts[i]) matched |= code_fits_count(counts[i]);
+        timed = matched && cycles == cell_cycles;
+        length_list = under_allowed ? $sformatf("%0d", cell_cycles) : "";
+        foreach (counts[i])
+          if (code_fits_count(counts[i])) begin
+            matched = 1;
+            timed |= cycles == cycles_for_count(counts[i]);
+            length_list = {length_list, length_list.len() ? " or " : "", $sformatf("%0d", cycles_for_count(counts[i]))};
+          end
+        checks++;
         if (!matched)
           fail($sformatf("cell %0d code %0d over %b under %b, the comparator gives count %s (lead %0d)",
                          code_cell, code, over, under, count_list(), lead));
+        else if (!timed)
+          fail($sformatf("cell %0d took %0d cycles, its count %s gives %s", code_cell, cycles, count_list(), length_list));
       end
       measuring = 0;
 
@@ -177,8 +215,8 @@ module housnap_tb;
                        level[code_cell], reading, expected, tolerance));
       if (over_due[code_cell] && !over) fail($sformatf("cell %0d at %0.4f V not flagged over", code_cell, level[code_cell]));
       if (under_due[code_cell] && !under) fail($sformatf("cell %0d at %0.4f V not flagged under", code_cell, level[code_cell]));
-      $display("  cell %0d at %0.4f V: code %0d over %b under %b, expected %0d", code_cell, level[code_cell], code,
-               over, under, expected);
+      $display("  cell %0d at %0.4f V: code %0d over %b under %b, expected %0d, %0d cycles", code_cell,
+               level[code_cell], code, over, under, expected, cycles);
     end
 
   // sample the levels into the eight cells, 2 ns apart
@@ -209,7 +247,9 @@ module housnap_tb;
   endtask
 
   // convert the masked cells, with a start or a reset at a given cycle
-  task automatic readout(input logic [7:0] mask, input int start_at, input logic [7:0] other_mask, input int reset_at);
+  // With hold set, the start that begins the readout stays high through its end and for AFTER_END cycles more.
+  task automatic readout(input logic [7:0] mask, input int start_at, input logic [7:0] other_mask, input int reset_at,
+                         input bit hold = 0);
     int limit, cycle;
     string title;
 
@@ -219,22 +259,27 @@ module housnap_tb;
     title = $sformatf("readout of cells %b", mask);
     if (start_at >= 0) title = {title, $sformatf(", start of cells %b at cycle %0d", other_mask, start_at)};
     if (reset_at >= 0) title = {title, $sformatf(", reset at cycle %0d", reset_at)};
+    if (hold) title = {title, ", start held high"};
     $display("%s", title);
 
     @(negedge clk);
     cell_mask = mask;
     start = 1;
     @(negedge clk);
-    start = 0;
+    start = hold;
     checks++;
     if (busy !== 1'b1) fail("busy not set by start");
 
     for (cycle = 0; busy === 1'b1 && cycle < limit; cycle++) begin
       @(negedge clk);
-      start = 0;
+      start = hold;
       if (cycle == start_at) begin
-        cell_mask = other_mask;
-        start = 1;
+        checks++;
+        if (busy !== 1'b1) fail($sformatf("readout ended before the start at cycle %0d", start_at));
+        else begin
+          cell_mask = other_mask;
+          start = 1;
+        end
       end
       if (cycle == reset_at) begin
         #2.3;
@@ -242,14 +287,51 @@ module housnap_tb;
         return;
       end
     end
-    start = 0;
+
+    if (reset_at >= 0) fail($sformatf("readout ended before the reset at cycle %0d", reset_at));
 
     checks++;
     if (busy === 1'b1) fail($sformatf("readout not done in %0d cycles", limit));
     repeat (3) @(posedge clk);
     foreach (due_cells[i]) fail($sformatf("no code for cell %0d", due_cells[i]));
     due_cells = {};
+
+    // a start still high after the end must begin nothing
+    repeat (hold ? AFTER_END : 0) begin
+      @(negedge clk);
+      checks++;
+      if (busy !== 1'b0) fail("a start held high began another readout");
+    end
+    start = 0;
     check_bank(mask);
+  endtask
+
+  // start with an empty mask, which must begin nothing and clear every valid bit
+  task automatic empty_start();
+    $display("start with an empty mask");
+    @(negedge clk);
+    cell_mask = 8'd0;
+    start = 1;
+    @(negedge clk);
+    start = 0;
+    repeat (AFTER_END) begin
+      checks++;
+      if (busy !== 1'b0 || dut.control.sel !== 8'd0 || dut.control.bus_rst !== 1'b1 || dut.control.ramp_rst !== 1'b1)
+        fail($sformatf("an empty mask leaves busy %b sel %b bus reset %b ramp reset %b", busy, dut.control.sel,
+                       dut.control.bus_rst, dut.control.ramp_rst));
+      @(negedge clk);
+    end
+    check_bank(8'd0);
+  endtask
+
+  // check every output for unknown bits
+  // The outputs are gathered into one vector first, because Icarus reads $isunknown of a wide concatenation wrongly.
+  task automatic check_known(input string moment);
+    logic [35:0] outputs;
+    outputs = {code, code_cell, code_valid, busy, over, under, bank_code, bank_over, bank_under, bank_valid,
+               dut.control.sel, dut.control.bus_rst, dut.control.ramp_rst};
+    checks++;
+    if ($isunknown(outputs)) fail($sformatf("unknown output %s: %b", moment, outputs));
   endtask
 
   // stop a readout with reset and check that nothing stale remains
@@ -263,12 +345,51 @@ module housnap_tb;
     check_bank(8'd0);
     due_cells = {};
     repeat (3) @(posedge clk) if (code_valid !== 1'b0) fail("code strobed during reset");
-    @(negedge clk);
-    rst_n = 1;
-    repeat (5) @(negedge clk);
-    checks++;
-    if (busy !== 1'b0) fail("busy after reset");
+    release_reset();
     check_bank(8'd0);
+  endtask
+
+  // release reset between clock edges, and check the outputs at every edge until the control has left reset
+  // A start that is high at the third edge after the release must be ignored, because the control leaves reset at
+  // the second edge and takes start as high until it has seen it low.
+  task automatic release_reset();
+    @(negedge clk);
+    #3.7;
+    rst_n = 1;
+    check_known("as reset is released");
+    for (int edge_number = 1; edge_number <= 5; edge_number++) begin
+      @(posedge clk);
+      #0.1;
+      check_known($sformatf("at edge %0d after reset is released", edge_number));
+      @(negedge clk);
+      cell_mask = '1;
+      start = edge_number == 2;
+    end
+    checks++;
+    if (busy !== 1'b0) fail("busy after reset, or a start at the third edge after its release began a readout");
+  endtask
+
+  // convert eight cells below the window, the longest readout, and print its time
+  task automatic longest_readout();
+    realtime began;
+    int cycles;
+
+    foreach (level[k]) level[k] = window_low - BEYOND - 0.01 * k;
+    over_due = 0;
+    under_due = '1;
+    capture();
+    fork
+      begin
+        @(posedge busy);
+        began = $realtime;
+        @(negedge busy);
+        cycles = $rtoi(($realtime - began) / CLOCK_PERIOD + 0.5);
+      end
+      readout(8'hff, -1, 0, -1);
+    join
+    $display("readout of eight cells under: %0.3f us, %0d cycles", cycles * CLOCK_PERIOD * 1e-3, cycles);
+    checks++;
+    if (cycles != 8 * cell_cycles) fail($sformatf("eight cells under took %0d cycles, expected %0d", cycles, 8 * cell_cycles));
   endtask
 
   // find the rail level where the model's code leaves the window
@@ -296,11 +417,10 @@ module housnap_tb;
     logic [7:0] mask, other_mask;
 
     lead = dut.control.LEAD;
-    cell_cycles = 12 + 256 + lead + 1;
+    cell_cycles = RAMP_TICK + 256 + lead + 1;
     tolerance = dut.code_tolerance;
     repeat (4) @(negedge clk);
-    rst_n = 1;
-    repeat (2) @(negedge clk);
+    release_reset();
     check_bank(8'd0);
 
     // locate the window in the model
@@ -319,6 +439,23 @@ module housnap_tb;
     capture();
     readout(8'hff, -1, 0, -1);
 
+    // just inside both ends, the shortest and the longest conversions that read a code
+    level = '{window_high - lsb / 2, window_high - 3 * lsb / 2, window_high - 5 * lsb / 2, window_high - 4 * lsb,
+              window_low + 4 * lsb, window_low + 5 * lsb / 2, window_low + 3 * lsb / 2, window_low + lsb / 2};
+    over_due = 0;
+    under_due = 0;
+    capture();
+    readout(8'hff, -1, 0, -1);
+    empty_start();
+
+    // a start held high across the end of a readout
+    random_levels();
+    capture();
+    readout(8'b0110_1001, -1, 0, -1, 1);
+    empty_start();
+
+    longest_readout();
+
     // random levels and masks, with a start while busy in every other readout
     for (int run = 0; run < READOUTS; run++) begin
       random_levels();
@@ -327,14 +464,14 @@ module housnap_tb;
       other_mask = ~mask;
       if (other_mask == 0) other_mask = 8'h18;
       capture();
-      readout(mask, run % 2 ? $unsigned($random(seed)) % ($countones(mask) * cell_cycles - 20) : -1, other_mask, -1);
+      readout(mask, run % 2 ? $unsigned($random(seed)) % (shortest_readout(mask) - 10) : -1, other_mask, -1);
     end
 
     // reset in mid-readout, then a fresh capture and a whole readout
     for (int run = 0; run < RESETS; run++) begin
       random_levels();
       capture();
-      readout(8'hff, -1, 0, $unsigned($random(seed)) % (8 * cell_cycles - 20));
+      readout(8'hff, -1, 0, $unsigned($random(seed)) % (shortest_readout(8'hff) - 10));
       random_levels();
       capture();
       readout(8'hff, -1, 0, -1);

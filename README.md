@@ -275,18 +275,30 @@ has fallen. Cell k holds the rail as it was one aperture delay after the falling
 at tt, 589 ps at slow_cold and 410 ps at fast_hot on average, with a spread of 40 to 46 ps over the eight cells
 (doc/datasheet.md, from `make datasheet-runs` on the extracted array, commit 4ccbfed). Most of it is the level
 shifter, whose out_b rises only after its out has fallen, so that no cell opens before its own track phase has
-ended. After the burst, `start` begins a readout of the masked cells in cell order. `start` is ignored while `busy`.
+ended. After the burst, a rising edge of `start` begins a readout of the masked cells in cell order. A start edge
+while `busy` is ignored, and a start that is still high when the readout ends begins nothing. A start edge with an
+empty mask begins nothing and clears every valid bit of the code bank, so `bank_valid` means that the cell was
+converted since the last start.
 
 | clock cycles of one cell | ramp reset | bus reset | select | counter |
 | --- | --- | --- | --- | --- |
 | 0 to 1 | on | on | off | held |
 | 2 | on | off | off | held |
-| 3 to 11 | on | off | on | held |
-| 12 to 287 | off | off | on | counts 0 to 275 |
+| 3 to 5 | on | off | on | held |
+| 6 to the end | off | off | on | counts from 0 |
 
 The count latched at the first synchronised comparator edge carries a lead K of 19 counts (the sampler's pedestal
 below VRST, the synchroniser and the comparator delay). The code is 255 - (count - K), so every code is reachable.
-One cell takes 2.88 us and a full readout of eight cells 23.0 us.
+The conversion ends two cycles after the count is latched, or at count 256 + K (cycle 281) when the comparator never
+trips, and the code is reported as the next cell begins. A cell that latches count n therefore takes 9 + n cycles,
+at most 282. A mid-range code takes about 1.6 us, and a readout of eight cells that all read under, the longest,
+takes 22.56 us. The comparator has three cycles from the select to the ramp release, and its output is first counted
+two cycles after the select. Its recovery from the crossed state (the project's row comparator_recovery, 5.1 ns at
+worst) fits in those two cycles.
+
+`rst_n` clears every register at once and is released through two flops, so the control leaves reset at the second
+rising clock edge after `rst_n` rises. A release between clock edges leaves no output unknown. A start that is high
+as the control leaves reset counts only after it has been low at a clock edge.
 
 Production test trims two pins at 27 C. IREF sets one code to 3.125 mV at the rail, from the bus gain and the ramp
 slope of a short run. VRST then centres the code window on 0.9 V, from the codes of two known inputs on cells 0 and
@@ -310,6 +322,9 @@ follows a fresh capture of eight rail levels 2 ns apart.
 | readouts | inputs |
 | --- | --- |
 | 1 | both ends of the model's code window, 20 mV beyond each end, and 1.40 V and 0.40 V, all eight cells |
+| 1 | four levels just inside each end of the window, all eight cells, then a start with an empty mask |
+| 1 | random levels and four cells, with start held high from the start edge until 20 cycles after the end, then a start with an empty mask |
+| 1 | eight levels below the window, the longest readout, whose time is printed |
 | 10 | random levels inside the window and random cell masks, with a start while busy in every other readout |
 | 2 | a reset at a random cycle of a full readout, then a fresh capture and a full readout |
 
@@ -318,10 +333,17 @@ over read as 256 and under as -1, and a level 20 mV beyond the window must carry
 code that the comparator output gives. The bench counts clock edges from the ramp release to the first edge at which
 `analog.comp_out` is high, adds the synchroniser's two cycles and the lead, and compares. Both neighbouring counts are
 accepted only where the comparator changed in the same time step as a clock edge, and the bench prints how often
-that happened. After each readout the code bank is read by cell. A cell outside the mask must read invalid, and a
-cell inside it must hold the reported code and flags. A reset in mid-readout must drop busy and the selects, close
-both resets and clear every valid bit at once. A missing code, a code for a cell that is not due, and a readout that
-does not end in time count as failures. Each failure is printed on its own line, and the bench closes with the count.
+that happened. The length of each conversion in cycles, from the edge that begins it to the edge that ends it, must
+be 9 plus that count, or 282 for a cell that reads under. After each readout the code bank is read by cell. A cell
+outside the mask must read invalid, and a cell inside it must hold the reported code and flags. A start held high
+past the end must begin nothing and leave the bank as it was, and a start with an empty mask must leave busy low and
+the switches in reset and clear every valid bit. A reset in mid-readout must drop busy and the selects, close both
+resets and clear every valid bit at once. Every reset is released 3.7 ns after a falling clock edge, and no output
+may be unknown as it is released or at the five rising edges after it. A start that is high at the third of those
+edges must be ignored, because the control is still in reset at the second. A missing code, a code for a cell that
+is not due, and a readout that does not end in time count as failures. The readout of eight cells below the window
+must take exactly 8 x 282 cycles, and the bench prints its time (`readout of eight cells under: 22.560 us, 2256
+cycles`). Each failure is printed on its own line, and the bench closes with the count.
 
 tests/logic/reset_tb.sv runs the control alone for 20,000 cycles of random inputs, with a second reset halfway, and
 counts every output bit that is X or Z as reset is released and at every clock edge after it.

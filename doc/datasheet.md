@@ -44,9 +44,9 @@ comparator flips when the ramp falls below the bus, and the control counts 100 M
 | vrst | input | analog | ramp and bus reset level, 1.32 V before trim |
 | phase[7:0] | input | 1.2 V | track phases, high to track; cell k samples on the falling edge of phase[k] |
 | clk | input | 1.2 V | 100 MHz conversion clock |
-| rst_n | input | 1.2 V | active-low asynchronous reset |
-| start | input | 1.2 V | starts a readout of the cells set in cell_mask; ignored while busy |
-| cell_mask[7:0] | input | 1.2 V | cells to convert, sampled with start |
+| rst_n | input | 1.2 V | active-low reset, asserted at once and released at the second rising clock edge |
+| start | input | 1.2 V | its rising edge starts a readout of the cells set in cell_mask; ignored while busy |
+| cell_mask[7:0] | input | 1.2 V | cells to convert, sampled at the start edge |
 | code[7:0], code_cell[2:0] | output | 1.2 V | each code with its cell, valid while code_valid is high |
 | code_valid | output | 1.2 V | high for one clock when a code is ready |
 | over, under | output | 1.2 V | flags of the code on code[7:0] (see Flags) |
@@ -55,8 +55,9 @@ comparator flips when the ramp falls below the bus, and the control counts 100 M
 | bank_code[7:0], bank_over, bank_under | output | 1.2 V | stored code and flags of cell bank_cell |
 | bank_valid | output | 1.2 V | the stored code belongs to the present capture |
 
-The bank outputs are combinational reads of registers. A start clears every bank_valid bit, and each cell's bit is
-set when its code is stored. A reset clears the whole bank.
+The bank outputs are combinational reads of registers. Every start edge that is not ignored clears every bank_valid
+bit, with an empty cell_mask too, and each cell's bit is set when its code is stored, so bank_valid means that the
+cell was converted since the last start. A reset clears the whole bank.
 
 ## Operation
 
@@ -103,20 +104,32 @@ the held value in part. At ss and 27 C a 760 mV fall 0.55 ns after the sampling 
 
 ### Conversion
 
-After the burst, pulse start with cell_mask set. The control converts the masked cells in cell order. Each cell takes
-288 clock cycles, 2.88 us at 100 MHz, so a readout of all eight cells takes 23.0 us.
+After the burst, raise start with cell_mask set. The readout begins at the rising clock edge at which start is
+first seen high, and the control converts the masked cells in cell order. Start must be low at a clock edge before it
+can start another readout.
 
 | clock cycles of one cell | ramp reset | bus reset | select | counter |
 | --- | --- | --- | --- | --- |
 | 0 to 1 | on | on | off | held |
 | 2 | on | off | off | held |
-| 3 to 11 | on | off | on | held, the comparator settles |
-| 12 to 287 | off | off | on | counts from the ramp release |
+| 3 to 5 | on | off | on | held, the comparator settles |
+| 6 to the end | off | off | on | counts from the ramp release |
 
 The count latched at the first synchronised comparator edge includes a lead of 19 counts (the sampler's pedestal
 below VRST, the two synchroniser cycles and the comparator delay). The code is 255 - (count - 19), so that every code
-from 0 to 255 is reachable. The code appears on code[7:0] with code_cell and a one-cycle code_valid at the end of the
-cell's 288 cycles, and stays in the bank.
+from 0 to 255 is reachable. The conversion ends two cycles after the count is latched, so a cell that latches count n
+takes 9 + n cycles. A cell whose comparator never trips ends at count 275 and takes 282 cycles. The code appears on
+code[7:0] with code_cell and a one-cycle code_valid as the next cell begins, and stays in the bank.
+
+| conversion | cycles | time at 100 MHz |
+| --- | --- | --- |
+| code 255 | 28 | 0.28 us |
+| code 128 | 155 | 1.55 us |
+| code 0 or under | 282 | 2.82 us |
+| eight cells, all under | 2256 | 22.56 us |
+
+After reset the control waits two clock edges before it leaves reset. A start that is high then counts only after it
+has been low at a clock edge.
 
 ## Electrical characteristics
 
@@ -219,8 +232,8 @@ A flagged code carries no level. Code 255 or 0 without a flag is an ordinary cod
 
 - A capture can be read once. Reading a cell shares its charge with the bus, which was reset to VRST, so a second
   read of the same cell gives another code. Capture again before you read again.
-- start is ignored while busy. To read other cells of the same capture, set them all in cell_mask at the first
-  start.
+- A start edge is ignored while busy, and a start held high past the end of a readout starts nothing. To read other
+  cells of the same capture, set them all in cell_mask at the first start.
 - A reset during a readout stops it: busy falls, the switches return to their reset state and every bank_valid bit
   clears. The capture is lost.
 - The held values droop slowly. Over a 25 us readout at 125 C a held value moves by 0.36 mV (droop bench, extracted
