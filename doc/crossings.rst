@@ -78,7 +78,7 @@ signoff/housnap.toml and the locked limits. settling_1ns is a stretch row and ga
      - 0.149
      - 0.094
    * - Comparator (comparator)
-     - comparator_recovery, at most 90 ns
+     - comparator_recovery, at most 20 ns
      - 4.94
      - 5.24
      - 5.44

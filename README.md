@@ -76,7 +76,7 @@ The project adds rows of its own from the design review and the error budget, al
 | window ends, 0.505 and 1.295 V without a flag | no flagged cell | 0 | tt, slow_cold, fast_hot | extracted array |
 | device stress in steady state | at most 3.6 V | 3.602 V, open | slow_cold, fast_hot at VDDH 3.6 V | extracted array |
 | device stress at edges | at most 3.96 V | 3.910, 3.912 V | slow_cold, fast_hot at VDDH 3.6 V | extracted array |
-| comparator recovery | at most 90 ns | 5.02 to 5.11 ns | every corner | schematic |
+| comparator recovery | at most 20 ns | 5.02 to 5.11 ns | every corner | schematic |
 | kT/C noise from .noise | 0.9 to 1.1 of kT/C | 0.95 to 1.05 | every corner | schematic |
 | level shifter at its weakest crossing | at most 1 ns | 0.927 ns | slow_cold at 3.6 V and 1.08 V | schematic |
 | ramp linearity | at most 0.5 mV | 0.09 to 0.17 mV | every corner | schematic |

@@ -154,7 +154,7 @@ figure at tt. The limits are those of the specification and of the project's err
 | Tracking cell noise against kT/C (.noise estimate) | 0.955 | 1 | 1.05 |  | at least 0.9, at most 1.1 | schematic |
 | Ramp departure from its line | 0.0898 | 0.122 | 0.174 | mV | at most 0.5 | schematic |
 | Bus value move, VDDH 3.0 to 3.6 V | 0.196 | 0.309 | 0.509 | mV | at least -1, at most 1 | schematic |
-| Comparator recovery at reset | 5.02 | 5.02 | 5.11 | ns | at most 90 | schematic |
+| Comparator recovery at reset | 5.02 | 5.02 | 5.11 | ns | at most 20 | schematic |
 | Corrected error of the middle cell | 0 | 0.427 | 0.721 | LSB | at most 2 | extracted array, schematic converter |
 | Corrected error, five mismatch samples at tt | 0.143 |  | 0.57 | LSB | at most 2 | extracted array, schematic converter |
 | Corrected error of six cells, full readout, tt only | 0.57 | 0.57 | 0.57 | LSB | at most 2 | extracted array, schematic converter |
