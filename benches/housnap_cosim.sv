@@ -20,9 +20,18 @@ module housnap_cosim (
   wire over;
   wire under;
 
+  // delay start and the mask as the chip's launching register would
+  // The decks change them on a rising clock edge, where the control could take start at that edge in one process
+  // and at the next in another, and lose its rising edge. The 0.2 ns is the least input delay of the constraints.
+  wire       start_launched;
+  wire [7:0] mask_launched;
+
+  assign #0.2 start_launched = start;
+  assign #0.2 mask_launched = {mask7, mask6, mask5, mask4, mask3, mask2, mask1, mask0};
+
   housnap_control control (
-    .clk(clk), .rst_n(rst_n), .start(start),
-    .cell_mask({mask7, mask6, mask5, mask4, mask3, mask2, mask1, mask0}),
+    .clk(clk), .rst_n(rst_n), .start(start_launched),
+    .cell_mask(mask_launched),
     .comp(comp), .sel(sel), .bus_rst(bus_rst), .ramp_rst(ramp_rst),
     .code(code), .code_cell(code_cell), .code_valid(code_valid),
     .busy(busy), .over(over), .under(under),

@@ -53,7 +53,7 @@ comparator flips when the ramp falls below the bus, and the control counts 100 M
 | busy | output | 1.2 V | high from start until the last masked cell is converted |
 | bank_cell[2:0] | input | 1.2 V | cell whose stored code appears on the bank outputs |
 | bank_code[7:0], bank_over, bank_under | output | 1.2 V | stored code and flags of cell bank_cell |
-| bank_valid | output | 1.2 V | the stored code belongs to the present capture |
+| bank_valid | output | 1.2 V | cell bank_cell was converted since the last start |
 
 The bank outputs are combinational reads of registers. Every start edge that is not ignored clears every bank_valid
 bit, with an empty cell_mask too, and each cell's bit is set when its code is stored, so bank_valid means that the
@@ -123,6 +123,7 @@ code[7:0] with code_cell and a one-cycle code_valid as the next cell begins, and
 
 | conversion | cycles | time at 100 MHz |
 | --- | --- | --- |
+| over | 9 to 27 | 0.09 to 0.27 us |
 | code 255 | 28 | 0.28 us |
 | code 128 | 155 | 1.55 us |
 | code 0 or under | 282 | 2.82 us |
