@@ -272,6 +272,18 @@ Crossing at the last count read as under
    With the conversion ending at count 255 + K - 1, a crossing latched on the last count was reported in the same
    cycle as the code, before the latch had taken it. The conversion now runs one cycle longer.
 
+Start held high read a capture twice
+   start was taken as a level, so a start still high when busy fell began a second readout of cells whose charge was
+   already shared with the bus, and every code of it read as valid. start now acts on its rising edge. The logic bench
+   holds start high past the end of a readout, and the control with a level start fails it.
+
+Start lost on a clock edge in d_cosim
+   With start on its rising edge, the readout bench at tt gave no code at all, because the decks change start on a
+   rising clock edge. Inside d_cosim the control took the new start into its edge register at that edge while its
+   sequencer still saw the old value, so the edge was never seen. The d_cosim wrapper now delays start and the mask by
+   0.2 ns, the least input delay of the constraints, as the chip's launching register would.
+   tests/logic/cosim_tb.sv changes start on a rising edge and fails with the wrapper as it was.
+
 Code window 25 mV high
    The first capture read cell 0 (1.28 V) as code 241 and cell 7 (0.52 V) as under. The sampler's pedestal lowers
    every held value by 10 to 25 mV against VRST, which sets the ramp start, so the window sat at 0.525 to 1.324 V. The
