@@ -7,7 +7,7 @@ from . import decks, measure, spice
 
 IREF = 5e-6
 CHECKED, LOW, HIGH = 3, 7, 0
-CELL_TIME = decks.cell_time(decks.CONTROL.read_text())
+TIMING = decks.sequence(decks.CONTROL.read_text())
 
 
 def trim(conditions, vdd=None):
@@ -42,7 +42,8 @@ def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst
     mask = sum(1 << cell for cell in cells)
     levels = measure.staircase() if levels is None else levels
     cosim = spice.link_cosim(conditions.folder, name)
-    top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, decks.READOUT_START + 100e-9 + CELL_TIME * len(cells),
+    end_time = decks.READOUT_START + 100e-9 + decks.readout_time(levels, cells, TIMING)
+    top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, end_time,
                             vrst=vrst)
     log = spice.run(conditions.folder, name, conditions.deck(name, top, temp=temp, vdd=vdd), minutes=60, shared=conditions.shared)
     codes = measure.read_codes(log)

@@ -1,5 +1,6 @@
 """Bench tops for the whole circuit"""
 
+import math
 import re
 from pathlib import Path
 
@@ -18,14 +19,35 @@ CONTROLS = [f"sel{k}" for k in range(8)] + ["bus_rst", "ramp_rst"]
 READOUT_START = 700e-9
 RAMP_HIGH, RAMP_LOW = 1.2, 0.6
 CONTROL = Path(__file__).resolve().parent.parent / "logic" / "housnap_control.sv"
+# Rail levels at the ends of the nominal code window
+WINDOW = (0.5, 1.3)
+CROSSING_MARGIN = 24
 
 
-def cell_time(source):
-    """One cell's conversion time, from the sequencer's release tick and lead in the logic source."""
+def sequence(source):
+    """The sequencer's release tick and the lead, read from the logic source."""
     found = {name: re.search(rf"\b{name}\s*=\s*(\d+)\s*[;)]?", source) for name in ("RAMP_TICK", "LEAD")}
     if missing := [name for name, match in found.items() if not match]:
         raise measure.MeasureError(f"the control logic sets no {', '.join(missing)}")
-    return (int(found["RAMP_TICK"][1]) + 256 + int(found["LEAD"][1]) + 1) * measure.CLOCK_PERIOD
+    return int(found["RAMP_TICK"][1]), int(found["LEAD"][1])
+
+
+def conversion_time(level, timing):
+    """Longest time that one cell's conversion takes at a rail level, for the control's (release tick, lead).
+
+    A conversion ends two cycles after its crossing is latched, or after the last count when no crossing comes. The
+    crossing count comes from the nominal window, and CROSSING_MARGIN counts allow for a window that sits a few codes
+    off before the trim.
+    """
+    release, lead = timing
+    code = math.floor((level - WINDOW[0]) / measure.LSB)
+    count = min(max(255 + lead - code, 0) + CROSSING_MARGIN, 256 + lead)
+    return (release + count + 3) * measure.CLOCK_PERIOD
+
+
+def readout_time(levels, cells, timing):
+    """Longest time of a readout of the given cells, each holding its level."""
+    return sum(conversion_time(levels[cell], timing) for cell in cells)
 
 
 def pwl(points):
@@ -109,6 +131,7 @@ def capture_top(vdd, vddl, iref, mask, cosim, levels, end_time, extra=(), start_
         f"acontrol [d_clk d_rst_n d_start d_comp {digital_masks}] [{controls} d_busy d_valid] control",
         f'.model control d_cosim simulation="ivlng" sim_args=["{cosim}"]',
         f"aout [{controls}] [{' '.join(name + '_pin' for name in CONTROLS)}] to_analog",
+        "abusy [d_busy] [busy_probe] to_analog",
         f".model to_analog dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise={EDGE} t_fall={EDGE}",
     ]
     lines += [stdcells(name) for name in CONTROLS]

@@ -5,19 +5,48 @@ from pathlib import Path
 from . import capture, decks, flow, liberty, measure, spice
 
 
+# Supplies and bench pins by figure name, each with its source and the source's series voltage source
+SUPPLIES = {"vddh": ("vddh_source", "vvddh"), "vddl": ("vddl_source", "vvddl"), "iref": ("iref_supply", "viref_supply"),
+            "vrst": ("vrst_source", "vvrst")}
+# Energy probes hold one volt per nanojoule
+PROBE_FARAD = 1e-9
+FIGURES = ["busy_rise", "busy_fall"] + [f"{name}_{edge}" for name in SUPPLIES for edge in ("rise", "fall")]
+
+
+def energy_probes(vddl):
+    """Lines that integrate each supply's power on a probe node and read it as busy rises and falls."""
+    half = f"{vddl / 2:.6g}"
+    lines = [f".meas tran busy_rise when v(busy_probe)={half} rise=1", f".meas tran busy_fall when v(busy_probe)={half} fall=1"]
+    for name, (node, source) in SUPPLIES.items():
+        lines += [f"b{name}_energy 0 {name}_energy i=-v({node})*i({source})", f"c{name}_energy {name}_energy 0 {PROBE_FARAD:g}",
+                  f".meas tran {name}_rise find v({name}_energy) when v(busy_probe)={half} rise=1",
+                  f".meas tran {name}_fall find v({name}_energy) when v(busy_probe)={half} fall=1"]
+    return lines
+
+
+def average_power(figures):
+    """Average power of each supply in uW while busy, and the busy time in seconds, from the probes' figures."""
+    if missing := [name for name in FIGURES if name not in figures]:
+        raise measure.MeasureError(f"no figure {', '.join(missing)}")
+    busy = figures["busy_fall"] - figures["busy_rise"]
+    if busy <= 0:
+        raise measure.MeasureError("busy falls before it rises")
+    energy = {name: (figures[f"{name}_fall"] - figures[f"{name}_rise"]) * PROBE_FARAD for name in SUPPLIES}
+    return {f"{name}_uw": 1e6 * joules / busy for name, joules in energy.items()}, busy
+
+
 def analog_power(conditions, iref, vrst):
-    """Average power of each supply and bench pin over one conversion, logic in d_cosim."""
-    window = (decks.READOUT_START + 20e-9, decks.READOUT_START + 20e-9 + capture.CELL_TIME)
-    frame = f"from={window[0]:.6g} to={window[1]:.6g}"
-    extra = [f".meas tran vddh_uw avg par('-1e6*v(vddh_source)*i(vvddh)') {frame}",
-             f".meas tran vddl_uw avg par('-1e6*v(vddl_source)*i(vvddl)') {frame}",
-             f".meas tran iref_uw avg par('-1e6*v(iref_supply)*i(viref_supply)') {frame}",
-             f".meas tran vrst_uw avg par('-1e6*v(vrst_source)*i(vvrst)') {frame}"]
+    """Average power of each supply and bench pin over one conversion of the checked cell, logic in d_cosim.
+
+    The conversion runs from busy rising to busy falling, and its length follows the cell's code.
+    """
+    levels = measure.staircase()
+    end_time = decks.READOUT_START + 100e-9 + decks.conversion_time(levels[capture.CHECKED], capture.TIMING)
     cosim = spice.link_cosim(conditions.folder, "conversion")
-    top = decks.capture_top(conditions.vdd, conditions.vddl, iref, 1 << capture.CHECKED, cosim, measure.staircase(),
-                            window[1] + 50e-9, extra, vrst=vrst)
+    top = decks.capture_top(conditions.vdd, conditions.vddl, iref, 1 << capture.CHECKED, cosim, levels, end_time,
+                            energy_probes(conditions.vddl), vrst=vrst)
     log = spice.run(conditions.folder, "conversion", conditions.deck("conversion power", top), minutes=60)
-    return measure.read_figures(log, ["vddh_uw", "vddl_uw", "iref_uw", "vrst_uw"])
+    return average_power(measure.read_figures(log, FIGURES))
 
 
 def logic_power(conditions):
@@ -40,8 +69,9 @@ def logic_power(conditions):
 def main():
     conditions = spice.Conditions()
     iref, vrst, _ = capture.trim(conditions)
-    parts = analog_power(conditions, iref, vrst)
+    parts, busy = analog_power(conditions, iref, vrst)
     logic = logic_power(conditions)
+    print(f"conversion_us = {busy * 1e6:.4f}")
     print(f"vddh_uw = {parts['vddh_uw']:.3f}")
     print(f"vddl_analog_uw = {parts['vddl_uw']:.3f}")
     print(f"logic_estimate_uw = {logic:.3f}")

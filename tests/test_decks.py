@@ -40,16 +40,34 @@ def test_trim_missing_figure_fails():
         decks.trim_result(TRIM_LOG.replace("ramp_bottom", "ramp_other"), 5e-6, (1.28, 0.52))
 
 
-def test_cell_time_of_the_logic():
-    # 6 ticks before release, 256 codes, a lead of 19 and one reporting tick, the conversion of a cell that reads under
-    assert decks.cell_time(decks.CONTROL.read_text()) == pytest.approx(2.82e-6)
-    text = "parameter int LEAD = 10\n localparam int RAMP_TICK = 12;"
-    assert decks.cell_time(text) == pytest.approx(2.79e-6)
+def test_sequence_of_the_logic():
+    release, lead = decks.sequence(decks.CONTROL.read_text())
+    assert 3 <= release < 12 and lead == 19
+    assert decks.sequence("parameter int LEAD = 10\n localparam int RAMP_TICK = 12;") == (12, 10)
 
 
-def test_cell_time_without_lead_fails():
+def test_sequence_without_lead_fails():
     with pytest.raises(MeasureError):
-        decks.cell_time("localparam int RAMP_TICK = 12;")
+        decks.sequence("localparam int RAMP_TICK = 12;")
+
+
+def test_conversion_time_follows_the_code():
+    # code 252 crosses at count 22, code 128 at count 146, each with 24 of margin; no crossing ends at count 275
+    timing = (6, 19)
+    assert decks.conversion_time(1.29, timing) == pytest.approx((6 + 22 + 24 + 3) * 10e-9)
+    assert decks.conversion_time(0.901, timing) == pytest.approx((6 + 146 + 24 + 3) * 10e-9)
+    assert decks.conversion_time(0.5, timing) == pytest.approx((6 + 275 + 3) * 10e-9)
+    assert decks.conversion_time(0.2, timing) == decks.conversion_time(0.5, timing)
+    assert decks.conversion_time(1.6, timing) == pytest.approx((6 + 24 + 3) * 10e-9)
+    assert decks.conversion_time(0.901, (12, 19)) == pytest.approx(decks.conversion_time(0.901, timing) + 60e-9)
+
+
+def test_readout_time_adds_the_cells():
+    levels = [1.29, 0.9, 0.5]
+    assert decks.readout_time(levels, [0, 2], (6, 19)) == pytest.approx((55 + 284) * 10e-9)
+    assert decks.readout_time(levels, [2, 0], (6, 19)) == decks.readout_time(levels, [0, 2], (6, 19))
+    with pytest.raises(IndexError):
+        decks.readout_time(levels, [3], (6, 19))
 
 
 def assembled(tmp_path, monkeypatch, cells):
