@@ -8,8 +8,10 @@ from . import capture, decks, flow, liberty, measure, spice
 # Supplies and bench pins by figure name, each with its source and the source's series voltage source
 SUPPLIES = {"vddh": ("vddh_source", "vvddh"), "vddl": ("vddl_source", "vvddl"), "iref": ("iref_supply", "viref_supply"),
             "vrst": ("vrst_source", "vvrst")}
-# Energy probes hold one volt per nanojoule
+# Energy probes hold one volt per nanojoule, and a resistor gives each its operating point
+# The resistor's time constant, 1000 s, loses a part in a billion over a conversion.
 PROBE_FARAD = 1e-9
+PROBE_LEAK = 1e12
 FIGURES = ["busy_rise", "busy_fall"] + [f"{name}_{edge}" for name in SUPPLIES for edge in ("rise", "fall")]
 
 
@@ -19,6 +21,7 @@ def energy_probes(vddl):
     lines = [f".meas tran busy_rise when v(busy_probe)={half} rise=1", f".meas tran busy_fall when v(busy_probe)={half} fall=1"]
     for name, (node, source) in SUPPLIES.items():
         lines += [f"b{name}_energy 0 {name}_energy i=-v({node})*i({source})", f"c{name}_energy {name}_energy 0 {PROBE_FARAD:g}",
+                  f"r{name}_energy {name}_energy 0 {PROBE_LEAK:g}",
                   f".meas tran {name}_rise find v({name}_energy) when v(busy_probe)={half} rise=1",
                   f".meas tran {name}_fall find v({name}_energy) when v(busy_probe)={half} fall=1"]
     return lines
