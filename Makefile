@@ -10,7 +10,7 @@ ARRAY_EXTRACTED := build/extracted/sample_array.spice
 # The kit's KLayout folder, whose autorun macros register its PCell library SG13_dev
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build logic flow layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings mismatch-seeds model-plots datasheet-runs datasheet-tables clean
+.PHONY: all build logic flow layout layout-png requirements test unit rules coupling signoff signoff-array capture crossings mismatch-seeds model-plots model-params datasheet-runs datasheet-tables clean
 
 all: build
 
@@ -100,6 +100,14 @@ model-plots: requirements
 	  $(SIGNOFF) sim $(CONFIG) linearity --corner $$corner --out $(MODEL_PLOTS)/$$corner -j 1 || exit 1; \
 	done
 	$(PYTHON) -m scripts.model_plots --runs $(MODEL_PLOTS) $(MODEL_CORNERS)
+
+# model/housnap_tt.params, the model's parameters for the logic bench, was written by this recipe (make model-params):
+# the model's block runs at tt with IREF trimmed at 27 C and the nominal reset level, as the linearity bench runs them.
+MODEL_PARAMS := build/model_params
+
+model-params: requirements layout
+	$(SIGNOFF) sim benches/model.toml model_params --corner tt -j 1 --out $(MODEL_PARAMS)
+	cp $(MODEL_PARAMS)/spec/model_params/tt/model.params model/housnap_tt.params
 
 # Each block's shortest bench at the crossings that no locked corner has, three simulations at a time.
 # The settle deck runs apart from the converter and interface blocks, since it takes a whole core for longer.

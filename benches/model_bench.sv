@@ -28,11 +28,25 @@ module housnap_model_bench;
 
   always #5 clk = ~clk;
 
+  // time the comparator's first rise after each ramp release
+  realtime released_at = 0.0;
+  real crossing_ns = -1.0;
+
+  always @(negedge model.ramp_rst) begin
+    released_at = $realtime;
+    crossing_ns = -1.0;
+  end
+
+  always @(posedge model.comp)
+    if (model.ramp_rst === 1'b0 && crossing_ns < 0) crossing_ns = $realtime - released_at;
+
   // report each code with the input it was given
   always @(posedge clk)
     if (code_valid) begin
+      if (crossing_ns < 0) $display("MODEL_CROSSING cell=%0d after_release_ns=none", code_cell);
+      else $display("MODEL_CROSSING cell=%0d after_release_ns=%.4f", code_cell, crossing_ns);
       $display("MODEL_CODE input_v=%.9f cell=%0d code=%0d over=%0d under=%0d expected=%0d", levels[code_cell], code_cell,
-               code, over, under, model.expected_code(levels[code_cell]));
+               code, over, under, model.expected_code_of(levels[code_cell], code_cell));
       reported++;
     end
 

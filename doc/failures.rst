@@ -484,3 +484,12 @@ KLU stalled the planted boost-plate fault
    In the same CI run the planted fault boot_cap_to_vss, which the tracking row must catch, gave no value at
    slow_cold: with KLU the faulted track deck stopped with a timestep too small, and the fault went uncaught. The
    track deck keeps the Sparse solver and only its larger maximum step.
+
+Sampler runs stopped at power-up with the ramp cascode shorted
+   The model's sampler runs first drove the readout's controls up with the supplies, as the aperture bench did. At
+   slow_cold with the planted fault ramp_cascode_short, two of the five runs stopped at 87 ns with a timestep too
+   small on vddh, where the ramp reset closed (`signoff sim signoff/housnap.toml linearity --corner slow_cold` on a
+   copy with the fault's patch), so the linearity row gave no value there. A smaller first step (10 ps in place of
+   50 ps) still stopped one of them. The controls now rest at their levels from time 0, as the transient's do, and
+   all five runs complete at tt, slow_cold and fast_hot, with and without the fault (30 runs, hand-run from the
+   decks of those benches).

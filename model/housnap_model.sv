@@ -5,12 +5,21 @@
 // initializer nor a procedural assignment.
 
 module housnap_model_parameters;
+  localparam int CELLS = 8;
   localparam int MAX_RAMP_POINTS = 1024;
+  localparam int MAX_SAMPLER_POINTS = 64;
   localparam int MAX_COMPARATOR_POINTS = 8;
   localparam real CENTRE = 0.9;
 
   real vddh, vddl;
-  real sampler_pedestal, sampler_gain, sampler_quadratic, sampler_noise;
+  real sampler_offset [CELLS];
+  real sampler_gain [CELLS];
+  real sampler_aperture [CELLS];
+  real sampler_feedthrough [CELLS];
+  real sampler_table_start, sampler_table_step;
+  int  sampler_table_points;
+  real sampler_departure [MAX_SAMPLER_POINTS];
+  real sampler_noise;
   real hold_droop, hold_droop_slope;
   real bus_gain, bus_offset, bus_drift;
   real ramp_reset_drop, ramp_line_offset, ramp_slope_per_amp, ramp_table_step;
@@ -22,34 +31,12 @@ module housnap_model_parameters;
   real comparator_delay [MAX_COMPARATOR_POINTS];
   int  revision = 0;
 
-  // typical design values
-  task automatic set_defaults;
-    vddh = 3.3;
-    vddl = 1.2;
-    sampler_pedestal = -0.0166;
-    sampler_gain = 0.9755;
-    sampler_quadratic = 0.0;
-    sampler_noise = 64e-6;
-    hold_droop = 0.0;
-    hold_droop_slope = 0.0;
-    bus_gain = 0.953;
-    bus_offset = 0.0;
-    bus_drift = 0.0;
-    ramp_reset_drop = 1.6e-3;
-    ramp_line_offset = -1.6e-3;
-    ramp_slope_per_amp = 5.84e10;
-    ramp_table_step = 3e-3;
-    ramp_table_points = 2;
-    ramp_departure[0] = 0.0;
-    ramp_departure[1] = 0.0;
-    comparator_points = 2;
-    comparator_level[0] = 0.5;
-    comparator_level[1] = 1.3;
-    comparator_offset[0] = 0.0;
-    comparator_offset[1] = 0.0;
-    comparator_delay[0] = 10e-9;
-    comparator_delay[1] = 10e-9;
-  endtask
+  // the lines of the parameter file
+  string path;
+  string entry_name [$];
+  string entry_place [$];
+  real   entry_value [$];
+  bit    entry_used [$];
 
   // Blanks are compared by byte value, since a "\r" literal matched the letter r in Icarus.
   function automatic bit blank(input byte character);
@@ -72,20 +59,10 @@ module housnap_model_parameters;
     return value;
   endfunction
 
-  function automatic int count_of(input string text, input string where, input int most);
-    real value = number_of(text, where);
-    if (value != $rtoi(value) || value < 2 || value > most) $fatal(1, "%s: count %s is not a whole number from 2 to %0d", where, text, most);
-    return $rtoi(value);
-  endfunction
-
   // read name = value lines
-  task automatic load(input string path);
-    int file, index, split, line_number;
-    string line, name, text, where, rest;
-    real value;
-    bit ramp_given [MAX_RAMP_POINTS];
-    bit comparator_given [3][MAX_COMPARATOR_POINTS];
-    bit table_counts [2];
+  task automatic read_file;
+    int file, split, line_number;
+    string line, name, text, where;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "parameter file %s is missing", path);
     line_number = 0;
@@ -105,58 +82,90 @@ module housnap_model_parameters;
       if (split < 1) $fatal(1, "%s: no 'name = value' in '%s'", where, line);
       name = trimmed(line.substr(0, split - 1));
       text = trimmed(line.substr(split + 1, line.len() - 1));
-      value = number_of(text, where);
-      // Icarus mis-compares strings in a case statement, so names are matched by if.
-      if (name == "vddh") vddh = value;
-      else if (name == "vddl") vddl = value;
-      else if (name == "sampler_pedestal") sampler_pedestal = value;
-      else if (name == "sampler_gain") sampler_gain = value;
-      else if (name == "sampler_quadratic") sampler_quadratic = value;
-      else if (name == "sampler_noise") sampler_noise = value;
-      else if (name == "hold_droop") hold_droop = value;
-      else if (name == "hold_droop_slope") hold_droop_slope = value;
-      else if (name == "bus_gain") bus_gain = value;
-      else if (name == "bus_offset") bus_offset = value;
-      else if (name == "bus_drift") bus_drift = value;
-      else if (name == "ramp_reset_drop") ramp_reset_drop = value;
-      else if (name == "ramp_line_offset") ramp_line_offset = value;
-      else if (name == "ramp_slope_per_amp") ramp_slope_per_amp = value;
-      else if (name == "ramp_table_step") ramp_table_step = value;
-      else if (name == "ramp_table_points") begin
-        ramp_table_points = count_of(text, where, MAX_RAMP_POINTS);
-        table_counts[0] = 1;
-      end else if (name == "comparator_points") begin
-        comparator_points = count_of(text, where, MAX_COMPARATOR_POINTS);
-        table_counts[1] = 1;
-      end else if ($sscanf(name, "ramp_departure_%d%s", index, rest) == 1 && index >= 0 && index < MAX_RAMP_POINTS) begin
-        if (ramp_given[index]) $fatal(1, "%s: %s given twice", where, name);
-        ramp_departure[index] = value;
-        ramp_given[index] = 1;
-      end else if ($sscanf(name, "comparator_level_%d%s", index, rest) == 1 && index >= 0 && index < MAX_COMPARATOR_POINTS) begin
-        comparator_level[index] = value;
-        comparator_given[0][index] = 1;
-      end else if ($sscanf(name, "comparator_offset_%d%s", index, rest) == 1 && index >= 0 && index < MAX_COMPARATOR_POINTS) begin
-        comparator_offset[index] = value;
-        comparator_given[1][index] = 1;
-      end else if ($sscanf(name, "comparator_delay_%d%s", index, rest) == 1 && index >= 0 && index < MAX_COMPARATOR_POINTS) begin
-        comparator_delay[index] = value;
-        comparator_given[2][index] = 1;
-      end else $fatal(1, "%s: unknown parameter '%s'", where, name);
+      foreach (entry_name[index])
+        if (entry_name[index] == name) $fatal(1, "%s: %s given twice", where, name);
+      entry_name.push_back(name);
+      entry_place.push_back(where);
+      entry_value.push_back(number_of(text, where));
+      entry_used.push_back(1'b0);
     end
     $fclose(file);
+  endtask
 
-    // check that each table is whole
-    for (int entry = 0; entry < MAX_RAMP_POINTS; entry++)
-      if (ramp_given[entry] != (table_counts[0] && entry < ramp_table_points))
-        $fatal(1, "%s: ramp_departure_%0d does not match ramp_table_points", path, entry);
-    for (int kind = 0; kind < 3; kind++)
-      for (int entry = 0; entry < MAX_COMPARATOR_POINTS; entry++)
-        if (comparator_given[kind][entry] != (table_counts[1] && entry < comparator_points))
-          $fatal(1, "%s: comparator entry %0d of kind %0d does not match comparator_points", path, entry, kind);
+  // Every parameter must be in the file: the model has no values of its own.
+  function automatic real value_of(input string name);
+    foreach (entry_name[index])
+      if (entry_name[index] == name) begin
+        entry_used[index] = 1'b1;
+        return entry_value[index];
+      end
+    $fatal(1, "%s: no value for %s", path, name);
+    return 0.0;
+  endfunction
+
+  function automatic real entry_of(input string name, input int index);
+    return value_of($sformatf("%s_%0d", name, index));
+  endfunction
+
+  function automatic int count_of(input string name, input int least, input int most);
+    real value = value_of(name);
+    if (value != $rtoi(value) || value < least || value > most)
+      $fatal(1, "%s: %s = %g is not a whole number from %0d to %0d", path, name, value, least, most);
+    return $rtoi(value);
+  endfunction
+
+  task automatic load;
+    read_file();
+    vddh = value_of("vddh");
+    vddl = value_of("vddl");
+
+    // sampler, one line for each cell and a departure table for all
+    void'(count_of("sampler_cells", CELLS, CELLS));
+    for (int k = 0; k < CELLS; k++) begin
+      sampler_offset[k] = entry_of("sampler_offset", k);
+      sampler_gain[k] = entry_of("sampler_gain", k);
+      sampler_aperture[k] = entry_of("sampler_aperture", k);
+      sampler_feedthrough[k] = entry_of("sampler_feedthrough", k);
+    end
+    sampler_table_start = value_of("sampler_table_start");
+    sampler_table_step = value_of("sampler_table_step");
+    sampler_table_points = count_of("sampler_table_points", 2, MAX_SAMPLER_POINTS);
+    for (int index = 0; index < sampler_table_points; index++) sampler_departure[index] = entry_of("sampler_departure", index);
+    sampler_noise = value_of("sampler_noise");
+
+    // hold, bus and ramp
+    hold_droop = value_of("hold_droop");
+    hold_droop_slope = value_of("hold_droop_slope");
+    bus_gain = value_of("bus_gain");
+    bus_offset = value_of("bus_offset");
+    bus_drift = value_of("bus_drift");
+    ramp_reset_drop = value_of("ramp_reset_drop");
+    ramp_line_offset = value_of("ramp_line_offset");
+    ramp_slope_per_amp = value_of("ramp_slope_per_amp");
+    ramp_table_step = value_of("ramp_table_step");
+    ramp_table_points = count_of("ramp_table_points", 2, MAX_RAMP_POINTS);
+    for (int index = 0; index < ramp_table_points; index++) ramp_departure[index] = entry_of("ramp_departure", index);
+
+    // comparator
+    comparator_points = count_of("comparator_points", 2, MAX_COMPARATOR_POINTS);
+    for (int index = 0; index < comparator_points; index++) begin
+      comparator_level[index] = entry_of("comparator_level", index);
+      comparator_offset[index] = entry_of("comparator_offset", index);
+      comparator_delay[index] = entry_of("comparator_delay", index);
+    end
+
+    // refuse names that the model does not read, a table entry beyond its count among them
+    foreach (entry_name[index])
+      if (!entry_used[index]) $fatal(1, "%s: unknown parameter '%s'", entry_place[index], entry_name[index]);
   endtask
 
   task automatic check;
-    if (sampler_gain <= 0 || bus_gain <= 0 || bus_gain >= 1) $fatal(1, "sampler or bus gain out of range");
+    for (int k = 0; k < CELLS; k++) begin
+      if (sampler_gain[k] <= 0) $fatal(1, "sampler gain of cell %0d out of range", k);
+      if (sampler_aperture[k] < 0) $fatal(1, "aperture delay of cell %0d is negative", k);
+    end
+    if (bus_gain <= 0 || bus_gain >= 1) $fatal(1, "bus gain out of range");
+    if (sampler_table_step <= 0) $fatal(1, "the sampler table must rise");
     if (ramp_slope_per_amp <= 0 || ramp_table_step <= 0) $fatal(1, "the ramp must fall");
     if (sampler_noise < 0) $fatal(1, "negative noise");
     for (int entry = 1; entry < comparator_points; entry++)
@@ -165,13 +174,31 @@ module housnap_model_parameters;
       if (comparator_delay[entry] <= 0) $fatal(1, "comparator delays must be positive");
   endtask
 
-  initial begin
-    string path;
-    set_defaults();
-    if ($value$plusargs("housnap_params=%s", path)) begin
-      load(path);
-      $display("housnap model: parameters from %s", path);
+  // held value of a cell against the rail, the departure interpolated and flat beyond the table
+  function automatic real sampled(input int k, input real volts);
+    real place = (volts - sampler_table_start) / sampler_table_step;
+    int last = sampler_table_points - 1;
+    int index;
+    real departure;
+    if (place <= 0) departure = sampler_departure[0];
+    else if (place >= last) departure = sampler_departure[last];
+    else begin
+      index = $rtoi($floor(place));
+      departure = sampler_departure[index] + (place - index) * (sampler_departure[index + 1] - sampler_departure[index]);
     end
+    return CENTRE + sampler_offset[k] + sampler_gain[k] * (volts - CENTRE) + departure;
+  endfunction
+
+  function automatic real smallest_gain;
+    real gain = sampler_gain[0];
+    for (int k = 1; k < CELLS; k++) if (sampler_gain[k] < gain) gain = sampler_gain[k];
+    return gain;
+  endfunction
+
+  initial begin
+    if (!$value$plusargs("housnap_params=%s", path)) $fatal(1, "give the parameter file as +housnap_params=PATH");
+    load();
+    $display("housnap model: parameters from %s", path);
     check();
     revision = revision + 1;
   end
@@ -179,6 +206,7 @@ endmodule
 
 
 module housnap_hold_cell #(
+  parameter int INDEX = 0,
   parameter int SEED = 1
 ) (
   input  real  rail,
@@ -190,11 +218,13 @@ module housnap_hold_cell #(
 );
   real hold_time = 0.0;
   real bus_time = 0.0;
+  real rail_seen = 0.0;
   int  seed = SEED;
+  int  ticket = 0, wake = 0;
+  bit  closing = 1'b0, holding = 1'b0;
 
   function automatic real transfer(input real volts);
-    real offset = volts - params.CENTRE;
-    return params.CENTRE + params.sampler_pedestal + params.sampler_gain * offset + params.sampler_quadratic * offset * offset;
+    return params.sampled(INDEX, volts);
   endfunction
 
   // volts per nanosecond
@@ -203,16 +233,37 @@ module housnap_hold_cell #(
   endfunction
 
   // track the rail
-  always @(rail or posedge track) if (track === 1'b1) held = transfer(rail);
+  always @(posedge track) begin
+    ticket++;
+    closing = 1'b0;
+    holding = 1'b0;
+    held = transfer(rail);
+  end
 
-  // hold with kT/C noise
+  // A held cell keeps a share of every later move of the rail, through its open switch and its tracking neighbours.
+  always @(rail or params.revision) begin
+    if (track === 1'b1 || closing) held = transfer(rail);
+    else if (holding) held = held + params.sampler_feedthrough[INDEX] * (rail - rail_seen);
+    rail_seen = rail;
+  end
+
+  // hold the rail as it is one aperture delay after the phase falls, with kT/C noise
   always @(negedge track) begin
+    ticket++;
+    closing = 1'b1;
+    wake <= #(1e9 * params.sampler_aperture[INDEX]) ticket;
+  end
+
+  always @(wake) if (wake == ticket && closing) begin
+    closing = 1'b0;
+    holding = 1'b1;
     held = transfer(rail) + params.sampler_noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
     hold_time = $realtime;
   end
 
   // droop until the cell reaches the bus
   always @(posedge select) begin
+    holding = 1'b0;
     held = held + droop(held) * ($realtime - hold_time);
     hold_time = $realtime;
   end
@@ -452,14 +503,14 @@ module housnap_analog_model (
   housnap_model_parameters params();
 
   // hold bank
-  housnap_hold_cell #(.SEED(11)) cell0 (.rail, .track(phase0), .select(sel0), .bus, .bus_slope, .held(held0));
-  housnap_hold_cell #(.SEED(12)) cell1 (.rail, .track(phase1), .select(sel1), .bus, .bus_slope, .held(held1));
-  housnap_hold_cell #(.SEED(13)) cell2 (.rail, .track(phase2), .select(sel2), .bus, .bus_slope, .held(held2));
-  housnap_hold_cell #(.SEED(14)) cell3 (.rail, .track(phase3), .select(sel3), .bus, .bus_slope, .held(held3));
-  housnap_hold_cell #(.SEED(15)) cell4 (.rail, .track(phase4), .select(sel4), .bus, .bus_slope, .held(held4));
-  housnap_hold_cell #(.SEED(16)) cell5 (.rail, .track(phase5), .select(sel5), .bus, .bus_slope, .held(held5));
-  housnap_hold_cell #(.SEED(17)) cell6 (.rail, .track(phase6), .select(sel6), .bus, .bus_slope, .held(held6));
-  housnap_hold_cell #(.SEED(18)) cell7 (.rail, .track(phase7), .select(sel7), .bus, .bus_slope, .held(held7));
+  housnap_hold_cell #(.INDEX(0), .SEED(11)) cell0 (.rail, .track(phase0), .select(sel0), .bus, .bus_slope, .held(held0));
+  housnap_hold_cell #(.INDEX(1), .SEED(12)) cell1 (.rail, .track(phase1), .select(sel1), .bus, .bus_slope, .held(held1));
+  housnap_hold_cell #(.INDEX(2), .SEED(13)) cell2 (.rail, .track(phase2), .select(sel2), .bus, .bus_slope, .held(held2));
+  housnap_hold_cell #(.INDEX(3), .SEED(14)) cell3 (.rail, .track(phase3), .select(sel3), .bus, .bus_slope, .held(held3));
+  housnap_hold_cell #(.INDEX(4), .SEED(15)) cell4 (.rail, .track(phase4), .select(sel4), .bus, .bus_slope, .held(held4));
+  housnap_hold_cell #(.INDEX(5), .SEED(16)) cell5 (.rail, .track(phase5), .select(sel5), .bus, .bus_slope, .held(held5));
+  housnap_hold_cell #(.INDEX(6), .SEED(17)) cell6 (.rail, .track(phase6), .select(sel6), .bus, .bus_slope, .held(held6));
+  housnap_hold_cell #(.INDEX(7), .SEED(18)) cell7 (.rail, .track(phase7), .select(sel7), .bus, .bus_slope, .held(held7));
 
   // readout mux and bus
   housnap_bus mux (
@@ -523,15 +574,15 @@ module housnap_model (
   // Four sigma of noise and a full readout of droop (23 us) are counted at the rail.
   always @(analog.params.revision) begin : tolerance
     real noise, droop;
-    noise = 4.0 * analog.params.sampler_noise / analog.params.sampler_gain;
+    noise = 4.0 * analog.params.sampler_noise / analog.params.smallest_gain();
     droop = 23e-6 * (analog.params.hold_droop < 0 ? -analog.params.hold_droop : analog.params.hold_droop);
     if (noise + droop >= code_tolerance * LSB)
       $fatal(1, "noise %.3f mV and droop %.3f mV exceed the code tolerance", noise * 1e3, droop * 1e3);
   end
 
-  // noiseless code of a rail level sampled and read at once, -1 for under and 256 for over
-  function automatic int expected_code(input real rail_volts);
-    real held = analog.cell0.transfer(rail_volts);
+  // noiseless code of a rail level sampled by a cell and read at once, -1 for under and 256 for over
+  function automatic int expected_code_of(input real rail_volts, input int k);
+    real held = analog.params.sampled(k, rail_volts);
     real level = analog.mux.shared(vrst, held);
     real fall = analog.ramp_generator.fall_time(level + analog.comparator.offset_at(level), iref, vrst);
     real elapsed = fall + analog.comparator.delay_at(level);
@@ -541,5 +592,10 @@ module housnap_model (
     if (count < LEAD) return 256;
     if (count > LEAD + 255) return -1;
     return 255 - (count - LEAD);
+  endfunction
+
+  // the same for cell 0
+  function automatic int expected_code(input real rail_volts);
+    return expected_code_of(rail_volts, 0);
   endfunction
 endmodule

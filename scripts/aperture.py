@@ -23,8 +23,12 @@ def samples():
     return [FIRST_SAMPLE + decks.SPACING * k for k in range(8)]
 
 
-def top(conditions, rail, extra=()):
-    """A burst of all eight cells with the readout idle, and the held values and phase edges measured."""
+def top(conditions, rail, extra=(), steps=(10e-12, 20e-12)):
+    """A burst of all eight cells with the readout idle, and the held values and phase edges measured.
+
+    steps gives the print step and the largest time step. A 2 ns largest step moved the delays by 0.5 ps and the
+    held values by 0.07 mV against 20 ps at tt, in a seventh of the time.
+    """
     vddl = conditions.vddl
     times = samples()
     end = times[-1] + 20e-9
@@ -32,15 +36,22 @@ def top(conditions, rail, extra=()):
              f"rrail rail_source rail {decks.RAIL_IMPEDANCE}", ""]
     lines += [decks.drivers(f"phase{k}", decks.pwl(decks.pulse_points(vddl, [time - decks.PHASE_WIDTH, time])))
               for k, time in enumerate(times)]
-    for name in decks.CONTROLS:
-        resting = vddl if name in ("bus_rst", "ramp_rst") else 0.0
-        lines.append(decks.drivers(name, decks.pwl([(0, 0), (decks.SUPPLY_RAMP[1], resting)])))
+    lines += resting_controls(vddl)
     lines += ["", decks.dut()]
     lines += [f".meas tran held{k} find v(xdut.xarray.hold{k}) at={time + HELD_AFTER:.6g}"
               for k, time in enumerate(times)]
     lines += [f".meas tran fall{k} when v(phase{k})={vddl / 2} fall=1 td={time - 1e-9:.6g}" for k, time in enumerate(times)]
-    lines += [*extra, f".tran 10p {end:.6g} 0 20p", ".end", ""]
+    lines += [*extra, f".tran {steps[0]:.6g} {end:.6g} 0 {steps[1]:.6g}", ".end", ""]
     return "\n".join(lines)
+
+
+def resting_controls(vddl):
+    """The readout's controls as between readouts, both resets closed and no cell selected, from the start.
+
+    Hold them from time 0: driven up with the supplies, the ramp reset closed at 87 ns at slow_cold with the ramp's
+    cascode shorted, and the run stopped with a time step too small.
+    """
+    return [decks.drivers(name, f"dc {vddl if name in ('bus_rst', 'ramp_rst') else 0}") for name in decks.CONTROLS]
 
 
 def slewing(slope):

@@ -12,6 +12,8 @@ SOURCES = {
     "housnap_tb": [*CONTROL, "model/housnap_model.sv", "tests/logic/housnap_tb.sv"],
     "reset_tb": [*CONTROL, "tests/logic/reset_tb.sv"],
 }
+# The model's parameters from a tt block run (make model-params)
+PARAMETERS = {"housnap_tb": "model/housnap_tt.params"}
 MINUTES = 10
 BENCH_DONE = re.compile(r"housnap_tb done: (\d+) failures in (\d+) checks")
 RESET_DONE = re.compile(r"reset_tb done: (\d+) unknown output bits in (\d+) samples of every output")
@@ -58,7 +60,8 @@ def reset_unknowns(text):
 def simulate(name, folder, root=ROOT):
     """Compile and run one bench in Icarus and return its output."""
     sources = [root / source for source in SOURCES[name]]
-    if missing := [str(source) for source in sources if not source.exists()]:
+    parameters = [root / PARAMETERS[name]] if name in PARAMETERS else []
+    if missing := [str(source) for source in sources + parameters if not source.exists()]:
         raise LogicBenchError(f"{name}: missing {', '.join(missing)}")
     built = folder / f"{name}.vvp"
     print(f"compiling {name}", flush=True)
@@ -69,7 +72,8 @@ def simulate(name, folder, root=ROOT):
 
     print(f"running {name}", flush=True)
     try:
-        done = subprocess.run(["vvp", "-n", built], cwd=folder, capture_output=True, text=True, timeout=MINUTES * 60)
+        done = subprocess.run(["vvp", "-n", built, *[f"+housnap_params={path}" for path in parameters]], cwd=folder,
+                              capture_output=True, text=True, timeout=MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise LogicBenchError(f"{name} took more than {MINUTES} minutes") from None
     log = done.stdout + done.stderr

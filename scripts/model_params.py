@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import capture, decks, measure, spice
+from . import aperture, capture, decks, measure, spice
 
 CENTRE = 0.9
+CELLS = 8
 LEVELS = (1.34, 1.28, 1.18, 1.06, 0.90, 0.74, 0.60, 0.44)
 # The ramp runs on after release until the cell's crossing: 1.28 V crosses near the top codes, 0.90 V in the
 # middle, and 0.44 V below the window, so that the bottom run also traces the ramp over every code.
@@ -22,8 +23,25 @@ MUX_SLOT = 150e-9
 TABLE_STEP = 10e-9
 DC_LEVELS = (0.5, 0.9, 1.3)
 LINE_SKIP = 100e-9
+# The sampler's runs: the aperture bench's four bursts on a coarse time step, each cell's held value read once its
+# burst has ended as well, and seventeen rail levels sampled by one cell in turn.
+SAMPLER_STEPS = (10e-12, 2e-9)
+SETTLED_AFTER = 15e-9
+DEPARTURE_CELL = capture.CHECKED
+DEPARTURE_LEVELS = tuple(round(0.5 + 0.05 * index, 4) for index in range(17))
+DEPARTURE_START, DEPARTURE_PERIOD = 200e-9, 20e-9
+DEPARTURE_READ, DEPARTURE_MOVE = 12e-9, 13e-9
+# Three runs at a time: the transient takes about as long as all the others together.
+BLOCK_JOBS = 3
 TITLE = "housnap model parameters"
 NAME = re.compile(r"[a-z][a-z0-9_]*")
+# Each table's entries are NAME_0, NAME_1, ... after the count that it shares with its companions
+COUNTS = {
+    "sampler_offset": "sampler_cells", "sampler_gain": "sampler_cells", "sampler_aperture": "sampler_cells",
+    "sampler_feedthrough": "sampler_cells", "sampler_departure": "sampler_table_points",
+    "ramp_departure": "ramp_table_points",
+    "comparator_level": "comparator_points", "comparator_offset": "comparator_points", "comparator_delay": "comparator_points",
+}
 
 
 class ParameterError(Exception):
@@ -115,15 +133,103 @@ def noise_top(vdd):
         ".endc", ".end", ""])
 
 
+def sampler_tops(conditions):
+    """The aperture bench's four bursts, with each cell's held value also read once the burst has ended."""
+    settled = aperture.samples()[-1] + SETTLED_AFTER
+    extra = [f".meas tran settled{k} find v(xdut.xarray.hold{k}) at={settled:.6g}" for k in range(CELLS)]
+    rails = {"rising": aperture.slewing(aperture.SLEW), "falling": aperture.slewing(-aperture.SLEW),
+             "static_low": aperture.static(aperture.STATIC[0]), "static_high": aperture.static(aperture.STATIC[1])}
+    return {name: aperture.top(conditions, rail, extra, SAMPLER_STEPS) for name, rail in rails.items()}
+
+
+def departure_samples():
+    return [DEPARTURE_START + DEPARTURE_PERIOD * index for index in range(len(DEPARTURE_LEVELS))]
+
+
+def departure_top(vdd, vddl):
+    """DEPARTURE_LEVELS sampled by one cell in turn, the other cells holding, each read before the rail moves on."""
+    samples = departure_samples()
+    on, full = decks.SUPPLY_RAMP
+    rail = [(0, 0), (on, 0), (full, DEPARTURE_LEVELS[0])]
+    for index in range(1, len(samples)):
+        moved = samples[index - 1] + DEPARTURE_MOVE
+        rail += [(moved, DEPARTURE_LEVELS[index - 1]), (moved + decks.EDGE, DEPARTURE_LEVELS[index])]
+    edges = [time for sample in samples for time in (sample - decks.PHASE_WIDTH, sample)]
+    lines = [decks.supplies(vdd, vddl, capture.IREF), f"vrail rail_source 0 {decks.pwl(rail)}",
+             f"rrail rail_source rail {decks.RAIL_IMPEDANCE}", ""]
+    lines += [decks.drivers(f"phase{k}", decks.pwl(decks.pulse_points(vddl, edges)) if k == DEPARTURE_CELL else "dc 0")
+              for k in range(CELLS)]
+    lines += aperture.resting_controls(vddl)
+    lines += ["", decks.dut()]
+    lines += [f".meas tran sampled{index} find v(xdut.xarray.hold{DEPARTURE_CELL}) at={sample + DEPARTURE_READ:.6g}"
+              for index, sample in enumerate(samples)]
+    lines += [f".tran {SAMPLER_STEPS[0]:.6g} {samples[-1] + DEPARTURE_READ + 5e-9:.6g} 0 {SAMPLER_STEPS[1]:.6g}", ".end", ""]
+    return "\n".join(lines)
+
+
 # Fits
 
-def sampler_fit(rail, held):
-    """Pedestal at CENTRE, gain and quadratic term of the held value against the rail, and the residue in volts."""
-    rail, held = paired(rail, held, 4)
-    offset = rail - CENTRE
-    quadratic, gain, at_centre = np.polyfit(offset, held, 2)
-    residue = held - np.polyval((quadratic, gain, at_centre), offset)
-    return {"sampler_pedestal": at_centre - CENTRE, "sampler_gain": gain, "sampler_quadratic": quadratic}, np.max(np.abs(residue))
+def departure_fit(rail, held):
+    """The sampler's departure from its best-fit line at rail levels in even steps, as a table from the lowest level."""
+    rail, held = paired(rail, held, 5)
+    steps = np.diff(rail)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6:
+        raise measure.MeasureError("the departure levels must rise in even steps")
+    slope, intercept = np.polyfit(rail, held, 1)
+    if not 0.5 < slope < 1.5:
+        raise measure.MeasureError(f"held values rise {slope:.4f} V a volt of rail, which is no sampler")
+    departure = held - (intercept + slope * rail)
+    return {"sampler_table_start": rail[0], "sampler_table_step": float(np.mean(steps)), "sampler_departure": list(departure)}
+
+
+def departure_at(table, volts):
+    """The tabulated departure at volts, interpolated and flat beyond the table, as the model takes it."""
+    levels = table["sampler_table_start"] + table["sampler_table_step"] * np.arange(len(table["sampler_departure"]))
+    return np.interp(volts, levels, table["sampler_departure"])
+
+
+def cell_fit(levels, held, table):
+    """Each cell's offset at CENTRE and gain from its held values at two rail levels, less the common departure.
+
+    held holds one row of eight cells for each of the two levels.
+    """
+    levels = np.asarray(levels, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if levels.shape != (2,) or held.shape != (2, CELLS) or not np.all(np.isfinite(held)):
+        raise measure.MeasureError(f"need the eight cells' held values at two levels, got {held.shape}")
+    if abs(levels[1] - levels[0]) < 0.1:
+        raise measure.MeasureError("the two levels lie too close for a gain")
+    line = held - departure_at(table, levels)[:, None]
+    gain = (line[1] - line[0]) / (levels[1] - levels[0])
+    if np.any((gain < 0.5) | (gain > 1.5)):
+        raise measure.MeasureError(f"cell gains {np.round(gain, 4)} are not a sampler's")
+    offset = line[0] + gain * (CENTRE - levels[0]) - CENTRE
+    return {"sampler_offset": list(offset), "sampler_gain": list(gain)}
+
+
+def held_model(values, volts):
+    """Each cell's held value at the rail levels volts (one for each cell) by the model's sampler line and table."""
+    volts = np.asarray(volts, dtype=float)
+    return (CENTRE + np.asarray(values["sampler_offset"]) + np.asarray(values["sampler_gain"]) * (volts - CENTRE)
+            + departure_at(values, volts))
+
+
+def feedthrough_fit(sampled, final, settled, expected):
+    """The share of the rail's later moves that each held value keeps, by least squares over the runs.
+
+    Each argument has one row for each run and one column for each cell: the rail at the sampling instant, the rail
+    at the end, the held value read at the end and the held value that the static model gives for the sampled rail.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (sampled, final, settled, expected)]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].ndim != 2 or arrays[0].shape[1] != CELLS:
+        raise measure.MeasureError("each run needs the eight cells' sampled, final, settled and expected values")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise measure.MeasureError("a value is not finite")
+    swing = arrays[1] - arrays[0]
+    power = np.sum(swing ** 2, axis=0)
+    if np.any(power < 1e-6):
+        raise measure.MeasureError("a cell saw no later move of the rail")
+    return list(np.sum((arrays[2] - arrays[3]) * swing, axis=0) / power)
 
 
 def bus_fit(held, bus, vrst):
@@ -202,14 +308,14 @@ def paired(first, second, least):
 # Parameter file
 
 def write_parameters(path, values, comments=()):
-    """Write `name = value` lines; a list becomes name_0, name_1, ... after a name_points count."""
+    """Write `name = value` lines; a list becomes name_0, name_1, ... after the count of its table."""
     lines = [f"# {TITLE}, written by scripts/model_params.py"] + [f"# {comment}" for comment in comments]
     counts = {}
     for name, value in values.items():
         if not NAME.fullmatch(name):
             raise ParameterError(f"bad parameter name {name!r}")
         if isinstance(value, (list, tuple)):
-            count = table_name(name) + "_points"
+            count = count_name(name)
             if count not in counts:
                 counts[count] = len(value)
                 lines.append(f"{count} = {len(value)}")
@@ -221,9 +327,11 @@ def write_parameters(path, values, comments=()):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def table_name(name):
-    """The count that goes with a table: ramp_departure has ramp_table_points, comparator_level comparator_points."""
-    return "ramp_table" if name.startswith("ramp_") else name.split("_")[0]
+def count_name(name):
+    """The count that goes with a table: ramp_departure has ramp_table_points, sampler_gain sampler_cells."""
+    if name not in COUNTS:
+        raise ParameterError(f"{name} is no table of the model")
+    return COUNTS[name]
 
 
 def number(value):
@@ -255,33 +363,71 @@ def read_parameters(path):
         else:
             scalars[name] = value
     for name, entries in tables.items():
-        count = scalars.get(f"{table_name(name)}_points")
+        count = scalars.get(count_name(name))
         if count is None or sorted(entries) != list(range(int(count))):
-            raise ParameterError(f"{path}: table {name} does not hold exactly its {table_name(name)}_points entries")
+            raise ParameterError(f"{path}: table {name} does not hold exactly its {count_name(name)} entries")
         scalars[name] = [entries[index] for index in range(int(count))]
     return scalars
 
 
 # Runs
 
-def extract(blocks_log, comparator_log, noise_log, iref, vrst):
-    """Every model parameter from the three block logs."""
-    names = [f"{kind}{k}" for kind in ("held", "before", "bus") for k in range(8)]
+def sampler_parameters(sampler_logs, departure_log):
+    """Each cell's line, aperture delay and feedthrough from the four bursts, and the departure table from one cell."""
+    names = [f"{kind}{k}" for kind in ("held", "fall", "settled") for k in range(CELLS)]
+    runs = ("rising", "falling", "static_low", "static_high")
+    if missing := [run for run in runs if run not in sampler_logs]:
+        raise measure.MeasureError(f"no log of the sampler's {', '.join(missing)} run")
+    found = {run: measure.read_figures(sampler_logs[run], names) for run in runs}
+
+    def cells(run, kind):
+        return [found[run][f"{kind}{k}"] for k in range(CELLS)]
+
+    sampled = measure.read_figures(departure_log, [f"sampled{index}" for index in range(len(DEPARTURE_LEVELS))])
+    values = departure_fit(DEPARTURE_LEVELS, [sampled[f"sampled{index}"] for index in range(len(DEPARTURE_LEVELS))])
+    values.update(cell_fit(aperture.STATIC, [cells("static_low", "settled"), cells("static_high", "settled")], values))
+
+    # aperture delays from the held values soon after each edge, as the aperture bench takes them
+    falls = np.array(cells("rising", "fall"))
+    delays = aperture.aperture_delays(cells("rising", "held"), cells("falling", "held"), cells("static_low", "held"),
+                                      cells("static_high", "held"), list(falls), aperture.SLEW)
+    values["sampler_aperture"] = list(delays)
+
+    # the rail's later moves on the slewing runs
+    rows = {"sampled": [], "final": [], "settled": [], "expected": []}
+    for run, slope in (("rising", aperture.SLEW), ("falling", -aperture.SLEW)):
+        times, levels = zip(*aperture.slewing(slope))
+        rail = np.interp(falls + np.asarray(delays), times, levels)
+        rows["sampled"].append(rail)
+        rows["final"].append(np.full(CELLS, levels[-1]))
+        rows["settled"].append(cells(run, "settled"))
+        rows["expected"].append(held_model(values, rail))
+    values["sampler_feedthrough"] = feedthrough_fit(rows["sampled"], rows["final"], rows["settled"], rows["expected"])
+    return values
+
+
+def extract(blocks_log, comparator_log, noise_log, sampler_logs, departure_log, iref, vrst):
+    """Every model parameter from the block logs, and the residues of the fits."""
+    names = [f"{kind}{k}" for kind in ("held", "before", "bus") for k in range(CELLS)]
     names += [f"{kind}{k}" for kind in ("reset", "cross", "level", "out") for k in RAMP_RUNS]
     names += [f"ramp{index}" for index in range(table_points())]
     found = measure.read_figures(blocks_log, names)
     reads = slots()
-    values, residues = {}, {}
+    residues = {}
 
-    # sampler, droop and bus
-    held = [found[f"held{k}"] for k in range(8)]
-    before = [found[f"before{k}"] for k in range(8)]
-    fitted, residues["sampler"] = sampler_fit(LEVELS, held)
-    values.update(fitted)
-    late = [k for k in range(8) if reads[k][0] - READ_START > 1e-6]
+    # sampler, checked on the staircase burst of the transient, which ends at its last level
+    values = sampler_parameters(sampler_logs, departure_log)
+    held = np.array([found[f"held{k}"] for k in range(CELLS)])
+    swing = LEVELS[-1] - np.array(LEVELS)
+    modelled = held_model(values, LEVELS) + np.array(values["sampler_feedthrough"]) * swing
+    residues["staircase"] = held - modelled
+
+    # droop and bus
+    before = [found[f"before{k}"] for k in range(CELLS)]
+    late = [k for k in range(CELLS) if reads[k][0] - READ_START > 1e-6]
     values.update(droop_fit([held[k] for k in late], [before[k] for k in late],
                             [reads[k][0] + SELECT_ON - 1e-9 - (READ_START - 10e-9) for k in late]))
-    fitted, residues["bus"] = bus_fit(before, [found[f"bus{k}"] for k in range(8)], vrst)
+    fitted, residues["bus"] = bus_fit(before, [found[f"bus{k}"] for k in range(CELLS)], vrst)
     values.update(fitted)
 
     # ramp line and table
@@ -302,28 +448,59 @@ def extract(blocks_log, comparator_log, noise_log, iref, vrst):
     return values, residues
 
 
-def run_blocks(conditions, iref, vrst, name="blocks"):
-    """The three block runs at the corner, side by side in their own folders; returns the parameters."""
-    tops = {
-        f"{name}_transient": blocks_top(conditions.vdd, conditions.vddl, iref, vrst),
-        f"{name}_comparator": comparator_top(conditions.vdd, conditions.vddl, iref, vrst),
-        f"{name}_noise": noise_top(conditions.vdd),
-    }
-    with ThreadPoolExecutor(len(tops)) as pool:
-        logs = dict(zip(tops, pool.map(lambda item: spice.run(conditions.folder, item[0], conditions.deck(
-            *item, noise=item[0].endswith("_noise"))), tops.items())))
-    values, residues = extract(*logs.values(), iref, vrst)
+def run_blocks(conditions, iref, vrst, name="blocks", jobs=BLOCK_JOBS):
+    """The block runs at the corner, each in its own folder, up to `jobs` at a time; returns the parameters.
+
+    The sampler and noise runs depend on neither IREF nor the reset level, so the benches of one sign-off that run
+    them at the same corner share them (spice.run, shared).
+    """
+    tops = {f"{name}_transient": (blocks_top(conditions.vdd, conditions.vddl, iref, vrst), False)}
+    tops.update({f"{name}_{run}": (text, True) for run, text in sampler_tops(conditions).items()})
+    tops[f"{name}_departure"] = (departure_top(conditions.vdd, conditions.vddl), True)
+    tops[f"{name}_comparator"] = (comparator_top(conditions.vdd, conditions.vddl, iref, vrst), False)
+    tops[f"{name}_noise"] = (noise_top(conditions.vdd), True)
+
+    def simulate(item):
+        title, (text, shared) = item
+        deck = conditions.deck(title, text, noise=title.endswith("_noise"))
+        return spice.run(conditions.folder, title, deck, shared=conditions.shared if shared else None)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        logs = dict(zip(tops, pool.map(simulate, tops.items())))
+    sampler_logs = {run: logs[f"{name}_{run}"] for run in ("rising", "falling", "static_low", "static_high")}
+    values, residues = extract(logs[f"{name}_transient"], logs[f"{name}_comparator"], logs[f"{name}_noise"], sampler_logs,
+                               logs[f"{name}_departure"], iref, vrst)
     values = {"vddh": conditions.vdd, "vddl": conditions.vddl, **values}
-    print(f"blocks: sampler gain {values['sampler_gain']:.5f}, pedestal {values['sampler_pedestal'] * 1e3:.3f} mV, "
-          f"residue {residues['sampler'] * 1e3:.3f} mV", flush=True)
+    report(values, residues, iref)
+    return values
+
+
+def report(values, residues, iref):
+    def listed(name, scale, form):
+        return ", ".join(f"{value * scale:{form}}" for value in values[name])
+
+    print(f"blocks: sampler offsets {listed('sampler_offset', 1e3, '.3f')} mV", flush=True)
+    print(f"blocks: sampler gains {listed('sampler_gain', 1, '.5f')}", flush=True)
+    print(f"blocks: aperture delays {listed('sampler_aperture', 1e12, '.1f')} ps", flush=True)
+    print(f"blocks: feedthrough of later rail moves {listed('sampler_feedthrough', 1e2, '.3f')} %", flush=True)
+    print(f"blocks: sampler departure largest {max(map(abs, values['sampler_departure'])) * 1e3:.3f} mV over "
+          f"{len(values['sampler_departure'])} levels of cell {DEPARTURE_CELL}", flush=True)
+    print(f"blocks: sampler against the staircase burst {', '.join(f'{value * 1e3:.3f}' for value in residues['staircase'])} mV",
+          flush=True)
     print(f"blocks: bus gain {values['bus_gain']:.5f}, offset {values['bus_offset'] * 1e3:.3f} mV, "
           f"residue {residues['bus'] * 1e3:.3f} mV, drift {values['bus_drift'] * 1e-3:.4f} mV/us", flush=True)
     print(f"blocks: ramp {values['ramp_slope_per_amp'] * iref * 1e-6:.5f} V/us, largest departure "
           f"{max(map(abs, values['ramp_departure'])) * 1e3:.3f} mV over {len(values['ramp_departure'])} points", flush=True)
-    print(f"blocks: comparator delay {', '.join(f'{delay * 1e9:.2f}' for delay in values['comparator_delay'])} ns, "
-          f"offset {', '.join(f'{offset * 1e3:.3f}' for offset in values['comparator_offset'])} mV", flush=True)
+    print(f"blocks: comparator delay {listed('comparator_delay', 1e9, '.2f')} ns, "
+          f"offset {listed('comparator_offset', 1e3, '.3f')} mV", flush=True)
     print(f"blocks: kT/C noise {values['sampler_noise'] * 1e6:.1f} uV rms", flush=True)
-    return values
+
+
+def figures(values):
+    """The sampler's figures as a bench prints them."""
+    return {"aperture_mean_ps": np.mean(values["sampler_aperture"]) * 1e12,
+            "sampler_offset_spread_mv": np.ptp(values["sampler_offset"]) * 1e3,
+            "sampler_departure_mv": max(map(abs, values["sampler_departure"])) * 1e3}
 
 
 def iref_trim(conditions):
@@ -333,3 +510,24 @@ def iref_trim(conditions):
     iref, gain, slope = decks.trim_result(log, capture.IREF, levels)
     print(f"trim: bus gain {gain:.4f}, ramp {slope * 1e-6:.4f} V/us, trimmed IREF {iref * 1e6:.4f} uA", flush=True)
     return iref
+
+
+def main():
+    """The parameter file at the corner, as the linearity bench takes it: IREF trimmed at 27 C, nominal reset level."""
+    conditions = spice.Conditions()
+    iref = iref_trim(conditions)
+    values = run_blocks(conditions, iref, decks.VRST)
+    parameters = conditions.folder / "model.params"
+    write_parameters(parameters, values, [
+        "made by `make model-params`, which runs signoff sim benches/model.toml model_params",
+        f"corner {conditions.corner}, block runs at {conditions.temp:g} C, VDDH {conditions.vdd:g} V, VDDL {conditions.vddl:g} V",
+        f"IREF {iref:.6g} A trimmed at 27 C, reset level {decks.VRST} V",
+    ])
+    print(f"wrote {parameters}")
+    print(f"iref_trim_ua = {iref * 1e6:.4f}")
+    for name, value in figures(values).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    spice.guarded(main, "model_params")

@@ -3,7 +3,7 @@
 import subprocess
 from pathlib import Path
 
-from . import transfer
+from . import measure, transfer
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,15 +45,25 @@ def sweep(folder, parameters, iref, vrst, step):
 
 
 def staircase(folder, parameters, iref, vrst, levels, cells):
-    """Codes by cell of one burst of eight levels and one readout of the given cells."""
+    """Codes by cell of one burst of eight levels and one readout of the given cells, each with its crossing.
+
+    The crossing is the time from the ramp release to the comparator's first rise in clock counts, None when the
+    comparator never rose during the ramp.
+    """
     arguments = {"mode": "staircase", "housnap_params": parameters, "iref": f"{iref:.9g}", "vrst": f"{vrst:.9g}",
                  "mask": sum(1 << cell for cell in cells)}
     arguments.update({f"level{cell}": f"{volts:.9g}" for cell, volts in enumerate(levels)})
+    text = run(folder, "staircase", arguments)
     codes = {}
-    for _, cell, code, _ in transfer.read_conversions(run(folder, "staircase", arguments)):
+    for _, cell, code, _ in transfer.read_conversions(text):
         if cell in codes:
             raise MeasureError(f"the model reported cell {cell} twice")
         codes[cell] = {"code": min(max(code, 0), 255), "over": code == transfer.OVER, "under": code == transfer.UNDER}
     if sorted(codes) != sorted(cells):
         raise MeasureError(f"the model converted cells {sorted(codes)}, not {sorted(cells)}")
+    crossings = transfer.read_crossings(text)
+    if sorted(cell for cell, _ in crossings) != sorted(cells):
+        raise MeasureError(f"the model timed crossings of cells {sorted(cell for cell, _ in crossings)}, not {sorted(cells)}")
+    for cell, time in crossings:
+        codes[cell]["counts"] = None if time is None else time * 1e-9 / measure.CLOCK_PERIOD
     return codes

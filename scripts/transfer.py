@@ -10,6 +10,7 @@ from .measure import NUMBER, MeasureError
 UNDER, OVER = -1, 256
 CODE_LINE = re.compile(rf"MODEL_CODE input_v=({NUMBER}) cell=(\d+) code=(\d+) over=([01]) under=([01]) expected=(-?\d+)\s*$")
 DONE_LINE = re.compile(r"MODEL_DONE conversions=(\d+) codes=(\d+)\s*$")
+CROSSING_LINE = re.compile(rf"MODEL_CROSSING cell=(\d+) after_release_ns=({NUMBER}|none)\s*$")
 
 
 def level(code, over, under):
@@ -40,6 +41,22 @@ def read_conversions(text):
     if int(done[2]) != len(conversions):
         raise MeasureError(f"the model reported {done[2]} codes, {len(conversions)} were read")
     return conversions
+
+
+def read_crossings(text):
+    """The model comparator's first rise after each ramp release, in order, as (cell, ns or None when it never rose)."""
+    crossings = []
+    for line in text.splitlines():
+        if "MODEL_CROSSING" not in line:
+            continue
+        match = CROSSING_LINE.search(line)
+        if not match or not 0 <= int(match[1]) <= 7:
+            raise MeasureError(f"unreadable model crossing line: {line.strip()}")
+        time = None if match[2] == "none" else float(match[2])
+        if time is not None and time <= 0:
+            raise MeasureError(f"the model comparator rose before its ramp release: {line.strip()}")
+        crossings.append((int(match[1]), time))
+    return crossings
 
 
 def transitions(inputs, codes):

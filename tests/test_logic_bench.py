@@ -108,3 +108,11 @@ def test_reset_test_counts_a_register_without_reset(tmp_path):
 def test_missing_source_fails(tmp_path):
     with pytest.raises(LogicBenchError):
         logic_bench.simulate("housnap_tb", tmp_path, control_copy(tmp_path))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    for name in logic_bench.SOURCES["housnap_tb"]:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    with pytest.raises(LogicBenchError, match="housnap_tt.params"):
+        logic_bench.simulate("housnap_tb", tmp_path, tmp_path)

@@ -152,3 +152,27 @@ def test_csv_files_hold_every_code(tmp_path):
     assert len(rows) == 257 and rows[0].startswith("code,")
     curve = (tmp_path / "transfer.csv").read_text().splitlines()
     assert curve[1].endswith(",0,under") and curve[-1].endswith(",255,over")
+
+
+CROSSINGS = """MODEL_CROSSING cell=0 after_release_ns=221.4570
+MODEL_CODE input_v=1.280000000 cell=0 code=250 over=0 under=0 expected=251
+MODEL_CROSSING cell=7 after_release_ns=none
+MODEL_CODE input_v=0.300000000 cell=7 code=0 over=0 under=1 expected=-1
+MODEL_DONE conversions=1 codes=2
+"""
+
+
+def test_crossings_are_read_in_order():
+    assert transfer.read_crossings(CROSSINGS) == [(0, pytest.approx(221.457)), (7, None)]
+    assert transfer.read_crossings(LOG) == []
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("after_release_ns=221.4570", "after_release_ns=22l.4570"),
+    lambda text: text.replace("after_release_ns=221.4570", "after_release_ns=-221.4570"),
+    lambda text: text.replace("cell=7 after", "cell=8 after"),
+    lambda text: text.replace("after_release_ns=none", "after_release_ns="),
+])
+def test_garbled_crossing_fails(damage):
+    with pytest.raises(MeasureError):
+        transfer.read_crossings(damage(CROSSINGS))
