@@ -32,23 +32,32 @@ def trim(conditions, vdd=None):
     return iref, vrst, gain
 
 
-def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst=decks.VRST, temp=None):
-    """One power-up, burst and readout; returns the codes by cell and the held volts.
+def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst=decks.VRST, temp=None, probe=True,
+            crossings=False):
+    """One power-up, burst and readout; returns the codes by cell, the held volts and the rail levels.
 
     An identical run of another bench of the same sign-off gives its log (spice.run, shared): the capture bench, the
-    agreement bench and the supply bench at 27 C and 3.3 V capture the same staircase after the same trims.
+    agreement bench and the supply bench at 27 C and 3.3 V capture the same staircase after the same trims, so every
+    capture carries the crossing probe (decks.crossing_probe) unless told not to. With crossings, each cell's entry
+    also holds `counts`, its comparator crossing after the ramp release in clock counts.
     """
+    if crossings and not probe:
+        raise measure.MeasureError("the crossings need the probe")
     vdd = conditions.vdd if vdd is None else vdd
     mask = sum(1 << cell for cell in cells)
     levels = measure.staircase() if levels is None else levels
     cosim = spice.link_cosim(conditions.folder, name)
     top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, decks.READOUT_START + 100e-9 + CELL_TIME * len(cells),
-                            vrst=vrst)
+                            vrst=vrst, probe=probe)
     log = spice.run(conditions.folder, name, conditions.deck(name, top, temp=temp, vdd=vdd), minutes=60, shared=conditions.shared)
     codes = measure.read_codes(log)
     if missing := [cell for cell in cells if cell not in codes]:
         raise measure.MeasureError(f"no code for cells {missing}")
     held = measure.read_figures(log, [f"held{k}" for k in range(8)])
+    if crossings:
+        counts = measure.crossing_counts(log, cells, decks.BRIDGE_DELAY + decks.PROBE_DELAY, codes)
+        for cell in cells:
+            codes[cell]["counts"] = counts[cell]
     return codes, [held[f"held{k}"] for k in range(8)], levels
 
 

@@ -18,6 +18,9 @@ CONTROLS = [f"sel{k}" for k in range(8)] + ["bus_rst", "ramp_rst"]
 READOUT_START = 700e-9
 RAMP_HIGH, RAMP_LOW = 1.2, 0.6
 CONTROL = Path(__file__).resolve().parent.parent / "logic" / "housnap_control.sv"
+# The digital comparator lags the analog output by the input bridge, and the crossing probe by its gate as well.
+BRIDGE_DELAY = 10e-12
+PROBE_DELAY = 10e-12
 
 
 def cell_time(source):
@@ -87,8 +90,11 @@ def dut():
 
 
 def capture_top(vdd, vddl, iref, mask, cosim, levels, end_time, extra=(), start_time=READOUT_START, first_sample=500e-9,
-                vrst=VRST):
-    """The capture bench: power-up, one burst, a readout of the masked cells with the logic in the loop."""
+                vrst=VRST, probe=False):
+    """The capture bench: power-up, one burst, a readout of the masked cells with the logic in the loop.
+
+    With probe, the deck also measures each conversion's ramp release and comparator crossing (crossing_probe).
+    """
     _, rail, phases = burst(first_sample, levels)
     lines = [supplies(vdd, vddl, iref, vrst), "* rail through its source impedance",
              f"vrail rail_source 0 {pwl(rail)}", f"rrail rail_source rail {RAIL_IMPEDANCE}", "", "* track phases"]
@@ -105,7 +111,8 @@ def capture_top(vdd, vddl, iref, mask, cosim, levels, end_time, extra=(), start_
     controls = " ".join(f"d_{name}" for name in CONTROLS)
     lines += [
         f"abridge [clk rst_n start comp_out {masks}] [d_clk d_rst_n d_start d_comp {digital_masks}] to_digital",
-        f".model to_digital adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay=10p fall_delay=10p",
+        f".model to_digital adc_bridge in_low={vddl / 2} in_high={vddl / 2} rise_delay={BRIDGE_DELAY:.6g} "
+        f"fall_delay={BRIDGE_DELAY:.6g}",
         f"acontrol [d_clk d_rst_n d_start d_comp {digital_masks}] [{controls} d_busy d_valid] control",
         f'.model control d_cosim simulation="ivlng" sim_args=["{cosim}"]',
         f"aout [{controls}] [{' '.join(name + '_pin' for name in CONTROLS)}] to_analog",
@@ -116,8 +123,30 @@ def capture_top(vdd, vddl, iref, mask, cosim, levels, end_time, extra=(), start_
 
     # held values before the readout
     lines += [f".meas tran held{k} find v(xdut.xarray.hold{k}) at={start_time - 10e-9:.6g}" for k in range(8)]
+    if probe:
+        lines += crossing_probe(vddl, bin(mask).count("1"))
     lines += [*extra, f".tran 50p {end_time:.6g} 0 2n", ".end", ""]
     return "\n".join(lines)
+
+
+def crossing_probe(vddl, conversions):
+    """The comparator's rises while a ramp runs in a readout, one for each conversion, and each ramp release.
+
+    The comparator also rises while the bus is reset, so the probe passes it only while the ramp is released and the
+    logic is busy. Crossing K then pairs with release K. A conversion without a crossing (under) leaves the last
+    crossing unmeasured, which fails the run.
+    """
+    lines = ["* comparator crossings while a ramp runs",
+             "aprobe_released d_ramp_rst d_released probe_inverter",
+             "aprobe [d_released d_comp d_busy] d_probe probe_and",
+             "aprobe_bridge [d_probe] [comp_probe] probe_bridge",
+             f".model probe_inverter d_inverter rise_delay={PROBE_DELAY:.6g} fall_delay={PROBE_DELAY:.6g}",
+             f".model probe_and d_and rise_delay={PROBE_DELAY:.6g} fall_delay={PROBE_DELAY:.6g}",
+             f".model probe_bridge dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise={EDGE} t_fall={EDGE}"]
+    for index in range(1, conversions + 1):
+        lines += [f".meas tran release{index} when v(ramp_rst_pin)={vddl / 2:.6g} fall={index}",
+                  f".meas tran crossing{index} when v(comp_probe)={vddl / 2:.6g} rise={index}"]
+    return lines
 
 
 def trim_top(vdd, vddl, iref, levels=(1.28, 0.52)):

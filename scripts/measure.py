@@ -49,6 +49,34 @@ def read_codes(text):
     return codes
 
 
+def crossing_counts(text, cells, delay, codes=None):
+    """Time from each ramp release to the comparator's crossing, in clock counts, by cell.
+
+    The capture's probe gives release K and crossing K of the K-th conversion, and the readout converts the cells in
+    order. `delay` is the probe's own lag behind the comparator output. Each crossing must lie after its release and
+    before the next release, and with the codes given, each cell's code must come after its crossing and before the
+    next release.
+    """
+    cells = sorted(cells)
+    count = len(cells)
+    found = read_figures(text, [f"{kind}{index}" for kind in ("release", "crossing") for index in range(1, count + 1)])
+    releases = [found[f"release{index}"] for index in range(1, count + 1)] + [math.inf]
+    crossings = [found[f"crossing{index}"] - delay for index in range(1, count + 1)]
+    counts = {}
+    for index, cell in enumerate(cells):
+        if not releases[index] < crossings[index] < releases[index + 1]:
+            raise MeasureError(f"crossing {index + 1} at {crossings[index] * 1e9:.3f} ns does not lie between its release at "
+                               f"{releases[index] * 1e9:.3f} ns and the next")
+        if codes is not None:
+            if cell not in codes:
+                raise MeasureError(f"no code for cell {cell}")
+            reported = codes[cell]["time_ns"] * 1e-9
+            if not crossings[index] < reported < releases[index + 1]:
+                raise MeasureError(f"cell {cell}'s code at {reported * 1e9:.3f} ns does not follow crossing {index + 1}")
+        counts[cell] = (crossings[index] - releases[index]) / CLOCK_PERIOD
+    return counts
+
+
 def staircase(top=1.28, bottom=0.52, steps=8):
     """Rail levels of the capture, cell 0 first."""
     return [top + (bottom - top) * index / (steps - 1) for index in range(steps)]

@@ -10,9 +10,11 @@ def main():
     conditions = spice.Conditions()
 
     # capture both ends of the range on the correction cells
+    # The capture goes without the crossing probe, whose measure of a cell that reads under would fail the run
+    # before the flag is printed.
     iref, vrst, _ = capture.trim(conditions)
     levels = measure.staircase(*ENDS)
-    codes, _, _ = capture.capture(conditions, iref, list(CELLS), "window", levels=levels, vrst=vrst)
+    codes, _, _ = capture.capture(conditions, iref, list(CELLS), "window", levels=levels, vrst=vrst, probe=False)
     print(f"vrst_trim_v = {vrst:.5f}")
     flagged = []
     for cell in CELLS:

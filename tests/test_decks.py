@@ -100,3 +100,23 @@ def test_a_changed_repeat_in_the_netlist_is_found(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(netlist.read_text() + (spice.ROOT / "analog" / "hold_cell.spice").read_text().replace("25.82u", "25u"))
     assert spice.defined_twice(text) == ["hold_cell"]
+
+
+def test_capture_probes_each_conversion_with_set_delays():
+    text = decks.capture_top(3.3, 1.2, 5e-6, 0b10001001, "./cosim.vvp", measure.staircase(), 10e-6, probe=True)
+    for index in (1, 2, 3):
+        assert f".meas tran release{index} when v(ramp_rst_pin)=0.6 fall={index}" in text
+        assert f".meas tran crossing{index} when v(comp_probe)=0.6 rise={index}" in text
+    assert "release4" not in text and "crossing4" not in text
+    # the probe passes the comparator only while a ramp runs in a readout
+    assert "aprobe [d_released d_comp d_busy] d_probe probe_and" in text
+    for line in text.splitlines():
+        if line.startswith(".model") and ("d_and" in line or "d_inverter" in line or "adc_bridge" in line):
+            assert "rise_delay=1e-11" in line and "fall_delay=1e-11" in line, line
+        if line.startswith(".model") and "dac_bridge" in line:
+            assert f"t_rise={decks.EDGE}" in line and f"t_fall={decks.EDGE}" in line, line
+
+
+def test_capture_without_the_probe_measures_no_crossing():
+    text = decks.capture_top(3.3, 1.2, 5e-6, 0b10001001, "./cosim.vvp", measure.staircase(), 10e-6)
+    assert "comp_probe" not in text and "release1" not in text

@@ -154,3 +154,37 @@ def test_correction_line_refuses_a_flagged_cell():
     codes = measure.read_codes(LOG)
     line = measure.correction_line(codes, measure.staircase(), 7, 0)
     assert line == pytest.approx(measure.two_point(8, 0.52, 250, 1.28))
+
+
+# a readout of cells 0, 3 and 7: each crossing 10 counts plus the probe's 20 ps after its release
+PROBE = 20e-12
+RELEASES = {1: 820e-9, 2: 3700e-9, 3: 6580e-9}
+CROSSING_LOG = "".join(f"release{index} = {time:.9e}\ncrossing{index} = {time + (10 + index) * 10e-9 + PROBE:.9e}\n"
+                       for index, time in RELEASES.items())
+CROSSING_CODES = {0: {"time_ns": 1000.0}, 3: {"time_ns": 3900.0}, 7: {"time_ns": 6800.0}}
+
+
+def test_crossings_pair_with_the_cells_in_order():
+    counts = measure.crossing_counts(CROSSING_LOG, [7, 0, 3], PROBE, CROSSING_CODES)
+    assert counts == {0: pytest.approx(11.0), 3: pytest.approx(12.0), 7: pytest.approx(13.0)}
+
+
+def test_crossing_outside_its_conversion_fails():
+    # a crossing before its release, one past the next release, and a code before its crossing
+    early = CROSSING_LOG.replace(f"crossing2 = {RELEASES[2] + 120e-9 + PROBE:.9e}", f"crossing2 = {RELEASES[2] - 5e-9:.9e}")
+    late = CROSSING_LOG.replace(f"crossing1 = {RELEASES[1] + 110e-9 + PROBE:.9e}", f"crossing1 = {RELEASES[2] + 5e-9:.9e}")
+    for text in (early, late):
+        assert text != CROSSING_LOG
+        with pytest.raises(MeasureError):
+            measure.crossing_counts(text, [0, 3, 7], PROBE)
+    with pytest.raises(MeasureError):
+        measure.crossing_counts(CROSSING_LOG, [0, 3, 7], PROBE, {**CROSSING_CODES, 3: {"time_ns": 3750.0}})
+
+
+def test_missing_or_failed_crossing_fails():
+    with pytest.raises(MeasureError):
+        measure.crossing_counts(CROSSING_LOG.replace("crossing3", "crossing4"), [0, 3, 7], PROBE)
+    with pytest.raises(MeasureError):
+        measure.crossing_counts(CROSSING_LOG + ".meas tran crossing3 when v(comp_probe)=0.6 rise=3 failed!\n", [0, 3, 7], PROBE)
+    with pytest.raises(MeasureError):
+        measure.crossing_counts(CROSSING_LOG, [0, 3, 7], PROBE, {0: {"time_ns": 1000.0}})

@@ -52,8 +52,8 @@ longer fails the linearity row (Real-number model, below) and stands on the pend
 | full readout | at most 2 LSB | 0.570 LSB worst of cells 1 to 6 | tt | extracted array | readout |
 | supply | at most 2 LSB | 0, 0, 0 LSB | tt at -40, 27, 125 C | extracted array | supply, 3.0 to 3.6 V |
 | power | at most 700 uW | 311.6 uW (124.8 VDDH, 186.7 logic estimate) | tt | extracted array, routed logic | power |
-| linearity | at most 1 LSB | 0.113, 0.118, 0.338 LSB | tt, slow_cold, fast_hot | model | linearity |
-| model agreement | at most 1 LSB | 0 LSB | tt | model against extracted array | agreement |
+| linearity | at most 1 LSB | 0.113, 0.118, 0.338 LSB (0.192, 0.206, 0.390 since, see Real-number model) | tt, slow_cold, fast_hot | model | linearity |
+| model agreement | at most 1 LSB | 0 LSB in whole codes (0.087 LSB in fractional codes since, see Real-number model) | tt | model against extracted array | agreement |
 | logic bench | no failure | 0 failures | none | RTL and model in Icarus | logic |
 | reset test | no unknown output | 0 | none | RTL in Icarus | logic |
 | slack at the slow stdcell corner | at least 0 ns | 0.267 ns | 1.08 V, 125 C, 5 % derate | routed logic | flow |
@@ -98,6 +98,7 @@ make coupling    # extracts the sample array and prints the coupling into each h
 make signoff-array  # DRC, LVS, extraction and the settling row of the drawn array (signoff/sample_array.toml)
 make crossings   # each block's shortest bench at four crossings outside the locked corners, about 40 minutes
 make model-plots # the linearity bench at tt, slow_cold and fast_hot; writes doc/transfer.png and doc/inl.png
+make model-params  # the model's block runs at tt; writes model/housnap_tt.params for the logic bench
 make flow        # the control through the stock OpenROAD flow into build/flow (part of make build)
 make datasheet-runs    # aperture delay and settling of each cell at three corners; writes doc/settling.png
 make datasheet-tables RUN_NAME="..."  # the datasheet's characteristics from the last signoff run
@@ -175,14 +176,18 @@ hold node or net (the rail included), and on a capacitor line that it cannot rea
 ## Real-number model
 
 model/housnap_model.sv models each analog block by its own equations, and the control logic
-(logic/housnap_control.sv) runs inside it unchanged. Each cell samples the rail on the falling edge of its phase
-with the sampler's gain, pedestal and quadratic term, adds kT/C noise from a fixed seed, and droops until it is
-read. Selecting a cell shares its charge with the bus, which starts from the reset level, and the cell keeps the
-shared level, so a capture can be read once in the model too. The ramp falls from the reset level along a line
-whose slope is IREF times a constant, plus its departure from that line, interpolated from a table over the ramp's
-range. The comparator rises when the ramp falls below the bus plus its offset, after a delay. Offset and delay are
-tables over the bus level. Between events the bus and the ramp are straight lines, so the comparator solves each
-crossing in time and the model needs no time step. A sweep of 4200 conversions takes about 40 s in Icarus.
+(logic/housnap_control.sv) runs inside it unchanged. Cell k holds the rail as it is one aperture delay after the
+falling edge of its phase, on its own line through 0.9 V plus a departure that all cells share:
+held = 0.9 V + sampler_offset_k + sampler_gain_k (rail - 0.9 V) + departure(rail). The departure is interpolated from
+a table over the rail and held at its end values beyond it. A held cell then keeps a share of every later move of
+the rail (sampler_feedthrough_k), which the rail's steps in a burst reach through the cell's open switch and its
+tracking neighbours. The cell adds kT/C noise from a fixed seed and droops until it is read. Selecting a cell shares
+its charge with the bus, which starts from the reset level, and the cell keeps the shared level, so a capture can be
+read once in the model too. The ramp falls from the reset level along a line whose slope is IREF times a constant,
+plus its departure from that line, interpolated from a table over the ramp's range. The comparator rises when the
+ramp falls below the bus plus its offset, after a delay. Offset and delay are tables over the bus level. Between
+events the bus and the ramp are straight lines, so the comparator solves each crossing in time and the model needs
+no time step. A sweep of 4200 conversions takes about 40 s in Icarus.
 
 | module | instance | models |
 | --- | --- | --- |
@@ -194,15 +199,21 @@ crossing in time and the model needs no time step. A sweep of 4200 conversions t
 | housnap_model | top | the analog model and the control, with the macro's ports |
 
 The model reads its parameters at time 0 from the file given by `+housnap_params=PATH` (`name = value` lines in SI
-units, `#` comments). Without it the typical values built into the model are used. A missing file, an unknown name,
-a value that is not a number or a table that does not hold exactly its count of entries stops the run. A testbench
-can call `expected_code(rail)` of housnap_model, the noiseless code of a level sampled and read at once (-1 for under,
-256 for over), and hold each code to it within `code_tolerance` (1 code). The model refuses parameters whose noise
-(4 sigma) and droop over a full readout would exceed that tolerance. The comparator output is `analog.comp_out`.
+units, `#` comments). It has no values of its own: a run without the plusarg, a missing file, a parameter that the
+file does not give, an unknown name, a value that is not a number, a name given twice, and a table that does not
+hold exactly its count of entries all stop it. A testbench can call `expected_code_of(rail, cell)` of housnap_model,
+the noiseless code of a level sampled by that cell and read at once (-1 for under, 256 for over), or
+`expected_code(rail)` for cell 0, and hold each code to it within `code_tolerance` (1 code). The model refuses
+parameters whose noise (4 sigma) and droop over a full readout would exceed that tolerance. The comparator output is
+`analog.comp_out`.
 
 | parameter | unit | meaning | block run |
 | --- | --- | --- | --- |
-| sampler_pedestal, sampler_gain, sampler_quadratic | V, 1, 1/V | held value against the rail, about 0.9 V | transient |
+| sampler_cells | count | 8, the count of each table below that has one entry for each cell | none |
+| sampler_offset_K, sampler_gain_K | V, 1 | cell K's line: held value at 0.9 V less 0.9 V, and its slope | static bursts at 0.6 and 1.2 V |
+| sampler_aperture_K | s | from the phase pin's falling edge to the instant that cell K holds | bursts on a slewing rail |
+| sampler_feedthrough_K | 1 | share of the rail's later moves that cell K's held value keeps | bursts on a slewing rail |
+| sampler_table_start, sampler_table_step, sampler_table_points, sampler_departure_N | V, V, count, V | departure of the held value from its line at each rail level | seventeen levels into cell 3 |
 | sampler_noise | V rms | kT/C of a tracking cell | .noise |
 | hold_droop, hold_droop_slope | V/s, 1/s | droop rate at 0.9 V and its change per volt | transient |
 | bus_gain, bus_offset, bus_drift | 1, V, V/s | share of the held value on the bus from the reset level, offset, drift | transient |
@@ -214,11 +225,31 @@ can call `expected_code(rail)` of housnap_model, the noiseless code of a level s
 | vddh, vddl | V | supplies of the corner | none |
 
 scripts/model_params.py takes the parameters at the corner that signoff gives the bench, with the trimmed IREF,
-from three short runs that it writes beside each other in the bench's folder: a transient of the analog top with the
-bench driving the controls as the logic would (a burst of eight levels from 1.34 to 0.44 V, every cell read onto the
-bus, and full ramp runs on the cells at 1.28, 0.90 and 0.44 V, the last of which crosses below the window and so
-gives the ramp table over every code), a DC sweep of the comparator's trip point at bus levels of 0.5, 0.9 and 1.3 V,
-and the integrated .noise of a tracking cell. It prints each fit's residue and writes model.params.
+from eight short runs of the analog top that it writes beside each other in the bench's folder, three at a time:
+
+| run | what it does | parameters |
+| --- | --- | --- |
+| transient | the bench drives the controls as the logic would: a burst of eight levels from 1.34 to 0.44 V, every cell read onto the bus, and full ramp runs on the cells at 1.28, 0.90 and 0.44 V, the last of which crosses below the window and so gives the ramp table over every code | droop, bus, ramp, comparator delay |
+| static_low, static_high | a burst of all eight cells on a rail held at 0.6 V and at 1.2 V | each cell's offset and gain |
+| rising, falling | a burst on a rail that slews at 45 mV/ns through 0.9 V, up and down | aperture delays, feedthrough |
+| departure | cell 3 samples 0.5 to 1.3 V in seventeen steps of 50 mV, the other cells holding | departure table |
+| comparator | a DC sweep of the comparator's trip point at bus levels of 0.5, 0.9 and 1.3 V | comparator offset |
+| noise | the integrated .noise of a tracking cell | kT/C noise |
+
+The four bursts are those of the aperture bench (scripts/aperture.py), on a largest time step of 2 ns instead of
+20 ps, which moved the delays by 0.5 ps and the held values by 0.07 mV at tt in a seventh of the time. Each burst
+is the first after power-up, so every joining cell starts from 0 V as in a capture. The aperture delays come from the
+held values 1.2 ns after each phase edge, as the aperture bench takes them. Each cell's line and the feedthrough
+come from its held value once the burst has ended, and the line is taken through the two static levels less the
+departure there. The feedthrough is each cell's held value on the slewing rails, less its line at the level it
+sampled, against the rail's move from that level to the burst's end. The sampler runs and the noise run depend on
+neither IREF nor the reset level, so the benches of one sign-off share them at a corner. The script prints each
+cell's offset, gain, aperture delay and feedthrough, the largest departure, and each cell's residue against the
+transient's staircase burst, which no fit uses. It writes model.params.
+
+`make model-params` runs these block runs at tt through benches/model.toml, as the linearity bench runs them (IREF
+trimmed at 27 C, reset level 1.32 V), and copies the file to model/housnap_tt.params, whose first lines say so. The
+logic bench reads that file.
 
 The linearity bench trims IREF at 27 C as the capture bench does, runs the blocks at the corner, and sweeps the
 model in steps of a sixteenth of an LSB from 4 LSB below the first code edge until the over flag has held for one
@@ -226,30 +257,62 @@ LSB. Each input is one burst and one readout of one cell through the control log
 nominal 1.32 V, because centring the window moves every code edge alike, which the endpoint correction removes,
 and the sweep runs past both flags wherever the window lies. The bench prints the first and last edges (under to 0
 and 255 to over), the number of codes found, the LSB of the endpoint line, and the largest INL and DNL over all 256
-codes, and writes transfer.csv and inl.csv in its folder. The agreement bench trims as the capture bench does
-(IREF and the reset level), captures the staircase into cells 0, 3 and 7 in transistors, takes the model's
-parameters from its own block runs with the same IREF and reset level, runs the same staircase through the model,
-and prints both codes of each cell and the largest difference.
+codes, and writes transfer.csv and inl.csv in its folder. The sweep converts the cells in turn, so the INL also holds
+the spread of the cells' lines.
 
-These figures were printed in the CI run of commit ed3808e on a clean clone.
+The agreement bench trims as the capture bench does (IREF and the reset level), captures the staircase into cells
+0, 3 and 7 in transistors, takes the model's parameters from its own block runs with the same IREF and reset level,
+and runs the same staircase through the model. It compares fractional codes: the time from each ramp release to the
+comparator's crossing, in clock counts. A crossing c counts after the release reads as the fractional code
+254 + lead - c, which rounds down to the whole code when the crossing does not fall on a clock edge. The model bench
+prints the time from the control's ramp_rst falling to the model comparator's first rise. Every capture deck
+(decks.crossing_probe) passes the comparator's digital output through XSPICE gates only while the ramp is released
+and the logic is busy, because the comparator also rises while the bus is reset, and bridges it back to the analog
+node comp_probe. Its K-th rise (`.meas ... rise=K`) then pairs with the K-th fall of ramp_rst_pin. The bench takes
+off the input bridge's and the gate's delays of 10 ps each, and fails unless each crossing lies after its release
+and before the next, with its cell's code between them. The bridge passes the comparator at the first time step past
+its threshold, which lagged the analog crossing by a further 0.23 to 0.34 ns at tt (0.02 to 0.03 counts, from a copy
+of the agreement deck with `.meas` on comp_out itself). The bench prints each cell's whole and fractional codes from
+both, and each cell's corrected error after two-point correction through cells 0 and 7 on fractional codes.
+code_diff_lsb, the largest difference of the fractional codes, is the row's figure, and whole_code_diff_lsb the
+difference of the whole codes.
+
+These figures were printed by `signoff sim signoff/housnap.toml linearity --corner CORNER -j 1` at each corner and
+`signoff sim signoff/housnap.toml agreement --corner tt -j 1`, one bench at one corner at a time, on the extracted
+array with the converter as schematics. The CI run of commit ed3808e, with one quadratic for all cells and whole
+codes, read 0.113, 0.118 and 0.338 LSB of INL and 0 LSB of agreement.
 
 | row | limit | figure | corner | source |
 | --- | --- | --- | --- | --- |
-| linearity | at most 1 LSB | 0.113, 0.118, 0.338 LSB (DNL 0.128, 0.116, 0.133) | tt, slow_cold, fast_hot | model, from block runs on the extracted array and schematic converter |
-| model agreement | at most 1 LSB | 0 LSB: cells 0, 3 and 7 read 250, 145 and 6 in both | tt | model against extracted array |
+| linearity | at most 1 LSB | 0.192, 0.206, 0.390 LSB (DNL 0.129, 0.115, 0.177) | tt, slow_cold, fast_hot | model, from block runs on the extracted array and schematic converter |
+| model agreement | at most 1 LSB | 0.087 LSB: cells 0, 3 and 7 read 250.261, 145.761 and 6.423 in transistors and 250.348, 145.774 and 6.461 in the model | tt | model against extracted array |
+
+Both whole codes are 250, 145 and 6, and cell 3's corrected error on fractional codes is 0.002 LSB in transistors
+and -0.051 LSB in the model. The block runs gave these sampler parameters:
+
+| figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| offsets, cells 0 to 7 (mV) | -15.375 to -16.043 | -15.495 to -16.007 | -13.640 to -14.344 |
+| gains, cells 0 to 7 | 0.97737 to 0.97831 | 0.98081 to 0.98167 | 0.97181 to 0.97260 |
+| aperture delay, cells 0 to 5, 6, 7 (ps) | 432.6 to 434.6, 454.8, 475.3 | 578.3 to 580.2, 602.5, 625.7 | 401.4 to 404.1, 423.6, 442.1 |
+| feedthrough of later rail moves (%) | 0.164 to 0.213 | 0.142 to 0.187 | 0.187 to 0.290 |
+| largest departure, cell 3 (mV) | 0.348 | 0.223 | 0.786 |
+| largest residue against the staircase burst (mV), cell 7 at 0.44 V | 0.689 | 0.412 | 1.053 |
+
+The staircase burst's residue is largest on cell 7, whose 0.44 V lies below the departure table, and on the other
+cells it is 0.005 to 0.40 mV.
 
 The plots doc/transfer.png and doc/inl.png come from `make model-plots` on commit b8f2574 and were not made again
-for this run.
+for these runs.
 
 The planted fault tests/faults/ramp_cascode_short.patch ties the ramp sink's drain to the ramp, past its cascode.
-With it the model's INL reads 0.46, 0.81 and 0.73 LSB at tt, slow_cold and fast_hot (`signoff sim
-signoff/housnap.toml linearity` on a copy of commit 76f4516 with the capture's rail step of commit 4f0d326 and the
-fault's patch, and again 0.465, 0.806 and 0.734 LSB in the faults check of the CI run of commit ed3808e), so the
-linearity row does not catch it,
-and the fault stands on the pending list as one that its row misses. The sink is 4 um long, and even without its
-cascode its output resistance keeps the ramp within 2.5 mV of a line at every corner, which is under 1 LSB. The
-same patch planted against the ramp bench's own row, ramp_linearity (fault ramp_cascode_short_ramp), reads
-2.53 mV at tt against 0.5 mV.
+With it the model's INL reads 0.78, 0.87 and 0.23 LSB at tt, slow_cold and fast_hot (`signoff sim
+signoff/housnap.toml linearity -j 1` on a copy of this tree with the fault's patch), and read 0.465, 0.806 and
+0.734 LSB with one quadratic for all cells in the faults check of the CI run of commit ed3808e. The linearity row
+does not catch the fault, and it stands on the pending list as one that its row misses. The sink is 4 um long, and
+even without its cascode its output resistance keeps the ramp within 2.5 mV of a line at every corner, which is
+under 1 LSB. The same patch planted against the ramp bench's own row, ramp_linearity (fault
+ramp_cascode_short_ramp), reads 2.53 mV at tt against 0.5 mV.
 
 ## Ports
 
@@ -305,7 +368,8 @@ The control logic is checked in Icarus by two benches, which the `logic` bench o
 runs through `python3 -m scripts.logic_bench`. Run them alone with `signoff sim signoff/housnap.toml logic --corner tt`.
 
 tests/logic/housnap_tb.sv drives the real-number model, with the control inside it, from a fixed seed. Each readout
-follows a fresh capture of eight rail levels 2 ns apart.
+follows a fresh capture of eight rail levels 2 ns apart. The script gives the model the parameters of
+model/housnap_tt.params (`make model-params`) through `+housnap_params`, and fails when the file is missing.
 
 | readouts | inputs |
 | --- | --- |
