@@ -121,3 +121,11 @@ def test_bench_catches_the_counter_on_the_wrong_edge(tmp_path):
     log = logic_bench.simulate("housnap_tb", tmp_path, control_copy(tmp_path, "counter_wrong_edge.patch", "housnap_tb"))
     assert logic_bench.bench_failures(log) > 0
     assert any("the comparator gives count" in line for line in log.splitlines() if line.startswith("FAIL"))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    for name in logic_bench.SOURCES["housnap_tb"]:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    with pytest.raises(LogicBenchError, match="housnap_tt.params"):
+        logic_bench.simulate("housnap_tb", tmp_path, tmp_path)

@@ -160,7 +160,7 @@ module housnap_tb;
     int code_now, total = 0;
     for (int k = 0; k < 8; k++)
       if (mask[k]) begin
-        code_now = dut.expected_code(level[k]);
+        code_now = dut.expected_code_of(level[k], k);
         total += code_now < 0 ? cell_cycles : cycles_for_count(255 - code_now + lead - $rtoi(tolerance) - 1);
       end
     return total;
@@ -207,7 +207,7 @@ module housnap_tb;
       measuring = 0;
 
       // compare with the model's noiseless code
-      expected = dut.expected_code(level[code_cell]);
+      expected = dut.expected_code_of(level[code_cell], code_cell);
       reading = over ? 256 : under ? -1 : int'(code);
       checks++;
       if ((reading > expected ? reading - expected : expected - reading) > tolerance)
@@ -220,15 +220,17 @@ module housnap_tb;
     end
 
   // sample the levels into the eight cells, 2 ns apart
+  // Each cell holds the rail one aperture delay after its phase falls, up to 0.63 ns at slow_cold, so the next
+  // level comes 1 ns after the edge.
   task automatic capture();
     phase = '1;
     rail = level[0];
     #200;
     for (int k = 0; k < 8; k++) begin
       phase[k] = 0;
-      #0.2;
+      #1.0;
       if (k < 7) rail = level[k + 1];
-      #(SAMPLE_SPACING - 0.2);
+      #(SAMPLE_SPACING - 1.0);
     end
     #100;
   endtask
