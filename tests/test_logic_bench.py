@@ -86,7 +86,7 @@ def test_failed_run_fails(log, code):
 
 def control_copy(folder, patch=None, bench="reset_tb"):
     """A copy of the control and one of its benches, with a planted bug where asked."""
-    for name in logic_bench.SOURCES[bench]:
+    for name in logic_bench.SOURCES[bench] + ([logic_bench.PARAMETERS[bench]] if bench in logic_bench.PARAMETERS else []):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, folder / name)
     if patch:
