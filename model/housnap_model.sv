@@ -571,11 +571,11 @@ module housnap_model (
   end
 
   // refuse parameters whose noise and droop could cost more than the tolerance
-  // Four sigma of noise and a full readout of droop (23 us) are counted at the rail.
+  // Four sigma of noise and the longest readout of droop (22.6 us) are counted at the rail.
   always @(analog.params.revision) begin : tolerance
     real noise, droop;
     noise = 4.0 * analog.params.sampler_noise / analog.params.smallest_gain();
-    droop = 23e-6 * (analog.params.hold_droop < 0 ? -analog.params.hold_droop : analog.params.hold_droop);
+    droop = 22.6e-6 * (analog.params.hold_droop < 0 ? -analog.params.hold_droop : analog.params.hold_droop);
     if (noise + droop >= code_tolerance * LSB)
       $fatal(1, "noise %.3f mV and droop %.3f mV exceed the code tolerance", noise * 1e3, droop * 1e3);
   end

@@ -18,7 +18,8 @@ RAMP_RUNS = {1: 400e-9, 4: 1800e-9, 7: 3100e-9}
 TABLE_CELL = 7
 FIRST_SAMPLE = 500e-9
 READ_START = 700e-9
-RESET_OFF, SELECT_ON, RELEASE = 20e-9, 30e-9, 120e-9
+# The control's ticks 2, 3 and 6: bus reset off, select, ramp release
+RESET_OFF, SELECT_ON, RELEASE = 20e-9, 30e-9, 60e-9
 MUX_SLOT = 150e-9
 TABLE_STEP = 10e-9
 DC_LEVELS = (0.5, 0.9, 1.3)
