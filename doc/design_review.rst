@@ -36,9 +36,9 @@ run of the settle bench at fast_hot as well. Severity is what the case threatens
      - Charge sharing with the bus gives a gain of about 0.94, so one code is 3.3 to 3.7 mV of rail, and the
        quantization line alone breaks the budget at fast_hot.
      - risks whole circuit at fast_hot
-     - IREF is trimmed at each corner inside the bench from a short run at 27 C (bus gain and ramp slope), as
-       production test would. error_lsb is stated in the nominal 3.125 mV LSB.
-     - capture bench prints iref_trim_ua, bus_gain and lsb_at_rail_mv.
+     - IREF is trimmed at each corner inside the bench at 27 C, as production test would, from the codes of two
+       known levels on cells 0 and 7. error_lsb is stated in the nominal 3.125 mV LSB.
+     - capture bench prints iref_trim_ua and lsb_at_rail_mv; tests/test_measure.py holds the trim's arithmetic.
    * - 4
      - With a fixed IREF the 256 codes span only about 767 mV of rail at cap wcs, so the ends of 0.5 to 1.3 V read
        as under or over.

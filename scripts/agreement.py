@@ -11,7 +11,7 @@ def main():
     conditions = spice.Conditions()
 
     # trim, then capture in transistors beside the block runs
-    iref, vrst, _ = capture.trim(conditions)
+    iref, vrst = capture.trim(conditions)
     with ThreadPoolExecutor(2) as pool:
         captured = pool.submit(capture.capture, conditions, iref, list(CELLS), "agreement", vrst=vrst)
         blocks = pool.submit(model_params.run_blocks, conditions, iref, vrst)

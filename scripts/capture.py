@@ -7,29 +7,40 @@ from . import decks, measure, spice
 
 IREF = 5e-6
 CHECKED, LOW, HIGH = 3, 7, 0
+# Keep the IREF trim's levels inside the untrimmed window, whose codes span least at ss with cap wcs (about 0.59 to
+# 1.30 V at 5 uA).
+TRIM_LEVELS = (1.28, 0.62)
 CELL_TIME = decks.cell_time(decks.CONTROL.read_text())
 
 
-def trim(conditions, vdd=None):
-    """Find IREF and the reset level at 27 C, as production test would.
+def trim_iref(conditions, vdd=None):
+    """IREF that makes one code 3.125 mV at the rail at 27 C, from the codes of two known levels on the correction cells.
 
-    IREF makes one count 3.125 mV at the rail. The reset level then centres the code window on 0.9 V, from the codes
-    of two known inputs on the correction cells. Both runs depend only on the corner's devices and the supplies, so
-    the benches of one sign-off that trim at the same corner and supplies share them (spice.run, shared).
+    The first capture runs at the untrimmed IREF, so its levels lie inside the window at every corner.
     """
-    vdd = conditions.vdd if vdd is None else vdd
-    top, levels = decks.trim_top(vdd, conditions.vddl, IREF)
-    log = spice.run(conditions.folder, "trim", conditions.deck("trim", top, temp=27, vdd=vdd), shared=conditions.shared)
-    iref, gain, slope = decks.trim_result(log, IREF, levels)
-    print(f"trim: bus gain {gain:.4f}, ramp {slope * 1e-6:.4f} V/us at {IREF * 1e6:.2f} uA, trimmed IREF {iref * 1e6:.3f} uA", flush=True)
+    levels = measure.staircase(*TRIM_LEVELS)
+    codes, _, _ = capture(conditions, IREF, [HIGH, LOW], "trim", vdd=vdd, levels=levels, temp=27)
+    iref = measure.iref_from_codes(IREF, codes, levels, LOW, HIGH)
+    print(f"trim: codes {codes[HIGH]['code']} and {codes[LOW]['code']} at {levels[HIGH]} and {levels[LOW]} V with "
+          f"{IREF * 1e6:.2f} uA, trimmed IREF {iref * 1e6:.4f} uA", flush=True)
+    return iref
+
+
+def trim(conditions, vdd=None):
+    """IREF and the reset level at 27 C, both from codes of the correction cells, as production test would find them.
+
+    The reset level centres the code window on 0.9 V at the trimmed IREF. Both captures depend only on the corner's
+    devices and the supplies, so the benches of one sign-off that trim at the same corner and supplies share them
+    (spice.run, shared).
+    """
+    iref = trim_iref(conditions, vdd)
 
     # centre the window with the reset level
     codes, _, levels = capture(conditions, iref, [HIGH, LOW], "trim_centre", vdd=vdd, temp=27)
-    line = measure.correction_line(codes, levels, LOW, HIGH)
-    low, high = measure.window_ends(line)
-    vrst = measure.centred_reset(decks.VRST, low, high)
-    print(f"trim: window {low:.4f} to {high:.4f} V at {decks.VRST} V reset, trimmed reset level {vrst:.4f} V", flush=True)
-    return iref, vrst, gain
+    vrst, (low, high) = measure.reset_from_codes(decks.VRST, codes, levels, LOW, HIGH)
+    print(f"trim: codes {codes[HIGH]['code']} and {codes[LOW]['code']} at {levels[HIGH]} and {levels[LOW]} V, window "
+          f"{low:.4f} to {high:.4f} V at {decks.VRST} V reset, trimmed reset level {vrst:.4f} V", flush=True)
+    return iref, vrst
 
 
 def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst=decks.VRST, temp=None):
@@ -89,7 +100,7 @@ def main():
     cells = sorted({int(cell) for cell in args.cells.split(",")})
     conditions = spice.Conditions()
 
-    iref, vrst, gain = trim(conditions)
+    iref, vrst = trim(conditions)
     codes, held, levels = capture(conditions, iref, cells, args.bench, vrst=vrst)
     error, volts_per_code = measure.capture_error(codes, levels, CHECKED, LOW, HIGH)
     line = measure.correction_line(codes, levels, LOW, HIGH)
@@ -101,7 +112,6 @@ def main():
     # figures
     print(f"iref_trim_ua = {iref * 1e6:.4f}")
     print(f"vrst_trim_v = {vrst:.5f}")
-    print(f"bus_gain = {gain:.5f}")
     print(f"lsb_at_rail_mv = {volts_per_code * 1e3:.5f}")
     for cell in cells:
         print(f"code_cell{cell} = {codes[cell]['code']}")

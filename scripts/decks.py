@@ -16,7 +16,6 @@ SPACING = 2e-9
 STEP_LEAD = 0.6e-9
 CONTROLS = [f"sel{k}" for k in range(8)] + ["bus_rst", "ramp_rst"]
 READOUT_START = 700e-9
-RAMP_HIGH, RAMP_LOW = 1.2, 0.6
 CONTROL = Path(__file__).resolve().parent.parent / "logic" / "housnap_control.sv"
 
 
@@ -119,37 +118,3 @@ def capture_top(vdd, vddl, iref, mask, cosim, levels, end_time, extra=(), start_
     lines += [*extra, f".tran 50p {end_time:.6g} 0 2n", ".end", ""]
     return "\n".join(lines)
 
-
-def trim_top(vdd, vddl, iref, levels=(1.28, 0.52)):
-    """A short run with the bench in place of the logic: the bus gain from two sampled cells and the ramp slope."""
-    samples, rail, _ = burst(400e-9, list(levels) + [levels[-1]] * 6)
-    phases = [[sample - PHASE_WIDTH, sample] for sample in samples[:2]]
-    cell = 700e-9
-    events = {
-        "bus_rst": [cell, cell + 180e-9, cell + 200e-9],
-        "sel0": [cell + 30e-9, cell + 160e-9],
-        "sel1": [cell + 230e-9, cell + 360e-9],
-        "ramp_rst": [cell + 500e-9],
-    }
-    lines = [supplies(vdd, vddl, iref), f"vrail rail_source 0 {pwl(rail)}", f"rrail rail_source rail {RAIL_IMPEDANCE}", ""]
-    for k in range(8):
-        lines.append(drivers(f"phase{k}", pwl(pulse_points(vddl, phases[k])) if k < 2 else "dc 0"))
-    for name in CONTROLS:
-        starts_high = name in ("bus_rst", "ramp_rst")
-        lines.append(drivers(name, pwl(pulse_points(vddl, events.get(name, []), vddl if starts_high else 0.0))))
-    release = cell + 500e-9
-    lines += ["", dut(),
-              f".meas tran bus_high find v(xdut.bus) at={cell + 150e-9:.6g}",
-              f".meas tran bus_low find v(xdut.bus) at={cell + 350e-9:.6g}",
-              f".meas tran ramp_top when v(xdut.ramp)={RAMP_HIGH} fall=1 td={release:.6g}",
-              f".meas tran ramp_bottom when v(xdut.ramp)={RAMP_LOW} fall=1 td={release:.6g}",
-              f".tran 50p {release + 3.2e-6:.6g} 0 2n", ".end", ""]
-    return "\n".join(lines), levels
-
-
-def trim_result(log, iref, levels):
-    """The trimmed IREF, the bus gain and the untrimmed ramp slope from the trim log."""
-    figures = measure.read_figures(log, ["bus_high", "bus_low", "ramp_top", "ramp_bottom"])
-    gain = (figures["bus_high"] - figures["bus_low"]) / (levels[0] - levels[1])
-    slope = (RAMP_HIGH - RAMP_LOW) / (figures["ramp_bottom"] - figures["ramp_top"])
-    return measure.trimmed_iref(iref, slope, gain), gain, slope

@@ -116,8 +116,18 @@ def worst(values):
     return max(values, key=abs)
 
 
-def trimmed_iref(iref, slope, gain):
-    """The IREF that makes one clock period of ramp one LSB at the rail, for a ramp slope in V/s and a bus gain."""
-    if slope <= 0 or not 0 < gain <= 1:
-        raise MeasureError(f"ramp slope {slope} or bus gain {gain} is not physical")
-    return iref * LSB * gain / CLOCK_PERIOD / slope
+def iref_from_codes(iref, codes, levels, low, high):
+    """The IREF that makes one code LSB at the rail, from two known levels converted at `iref`.
+
+    The volts per code at the rail follow the ramp's slope, which follows IREF.
+    """
+    slope, _ = correction_line(codes, levels, low, high)
+    if slope <= 0:
+        raise MeasureError(f"codes fall as the input rises ({slope * 1e3:.4f} mV per code)")
+    return iref * LSB / slope
+
+
+def reset_from_codes(vrst, codes, levels, low, high):
+    """The reset level that centres the code window, from two known levels converted at `vrst`; also the window."""
+    ends = window_ends(correction_line(codes, levels, low, high))
+    return centred_reset(vrst, *ends), ends

@@ -327,9 +327,5 @@ def run_blocks(conditions, iref, vrst, name="blocks"):
 
 
 def iref_trim(conditions):
-    """IREF that makes one count 3.125 mV at the rail, from the short trim run at 27 C."""
-    top, levels = decks.trim_top(conditions.vdd, conditions.vddl, capture.IREF)
-    log = spice.run(conditions.folder, "trim", conditions.deck("trim", top, temp=27))
-    iref, gain, slope = decks.trim_result(log, capture.IREF, levels)
-    print(f"trim: bus gain {gain:.4f}, ramp {slope * 1e-6:.4f} V/us, trimmed IREF {iref * 1e6:.4f} uA", flush=True)
-    return iref
+    """IREF that makes one count 3.125 mV at the rail, trimmed at 27 C as the capture bench trims it."""
+    return capture.trim_iref(conditions)

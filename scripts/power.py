@@ -39,7 +39,7 @@ def logic_power(conditions):
 
 def main():
     conditions = spice.Conditions()
-    iref, vrst, _ = capture.trim(conditions)
+    iref, vrst = capture.trim(conditions)
     parts = analog_power(conditions, iref, vrst)
     logic = logic_power(conditions)
     print(f"vddh_uw = {parts['vddh_uw']:.3f}")

@@ -13,7 +13,7 @@ def main():
     cells = [capture.HIGH, capture.CHECKED, capture.LOW]
 
     # capture at each supply in its own folder, in parallel
-    iref, vrst, _ = capture.trim(conditions, vdd=NOMINAL)
+    iref, vrst = capture.trim(conditions, vdd=NOMINAL)
     supplies = (NOMINAL, *EDGES)
 
     # convert only the checked cell at the supply edges, since the correction comes from the nominal run

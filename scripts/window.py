@@ -10,9 +10,10 @@ def main():
     conditions = spice.Conditions()
 
     # capture both ends of the range on the correction cells
-    iref, vrst, _ = capture.trim(conditions)
+    iref, vrst = capture.trim(conditions)
     levels = measure.staircase(*ENDS)
     codes, _, _ = capture.capture(conditions, iref, list(CELLS), "window", levels=levels, vrst=vrst)
+    print(f"iref_trim_ua = {iref * 1e6:.4f}")
     print(f"vrst_trim_v = {vrst:.5f}")
     flagged = []
     for cell in CELLS:

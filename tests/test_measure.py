@@ -100,14 +100,60 @@ def test_worst_keeps_sign_in_both_orders():
         measure.worst([])
 
 
-def test_trim_scales_with_slope_and_gain():
-    # A ramp twice too steep needs half the current
-    target = measure.LSB * 0.943 / measure.CLOCK_PERIOD
-    assert measure.trimmed_iref(5e-6, target, 0.943) == pytest.approx(5e-6)
-    assert measure.trimmed_iref(5e-6, 2 * target, 0.943) == pytest.approx(2.5e-6)
-    assert measure.trimmed_iref(5e-6, target, 0.943 / 2) == pytest.approx(2.5e-6)
+def codes_of(pairs):
+    return {cell: {"code": code, "over": False, "under": False, "time_ns": 0.0} for cell, code in pairs}
+
+
+def test_short_span_raises_iref_by_as_much():
+    # 240 codes over 735 mV is 3.0625 mV a code, a span 2 % short of 800 mV
+    levels = measure.staircase(1.28, 0.545)
+    codes = codes_of([(0, 250), (7, 10)])
+    assert measure.iref_from_codes(5e-6, codes, levels, 7, 0) == pytest.approx(5e-6 / 0.98, rel=1e-9)
+    assert measure.iref_from_codes(5e-6, codes, levels, 0, 7) == pytest.approx(5e-6 / 0.98, rel=1e-9)
+
+    # a long span lowers it
+    levels = measure.staircase(1.28, 1.28 - 240 * 1.02 * measure.LSB)
+    assert measure.iref_from_codes(5e-6, codes, levels, 7, 0) == pytest.approx(5e-6 / 1.02, rel=1e-9)
+
+
+def test_iref_from_swapped_codes_fails():
+    levels = measure.staircase(1.28, 0.545)
     with pytest.raises(MeasureError):
-        measure.trimmed_iref(5e-6, -target, 0.943)
+        measure.iref_from_codes(5e-6, codes_of([(0, 10), (7, 250)]), levels, 7, 0)
+
+
+def test_iref_from_a_flagged_or_missing_cell_fails():
+    levels = measure.staircase(1.28, 0.545)
+    for flag in ("over", "under"):
+        codes = codes_of([(0, 250), (7, 10)])
+        codes[0 if flag == "over" else 7][flag] = True
+        with pytest.raises(MeasureError):
+            measure.iref_from_codes(5e-6, codes, levels, 7, 0)
+    with pytest.raises(MeasureError):
+        measure.iref_from_codes(5e-6, codes_of([(0, 250)]), levels, 7, 0)
+    with pytest.raises(MeasureError):
+        measure.iref_from_codes(5e-6, codes_of([(0, 130), (7, 130)]), levels, 7, 0)
+
+
+def test_reset_from_codes_centres_a_low_window():
+    # 3.125 mV a code through cell 0 at code 250: the window is 0.49719 to 1.29719 V, 2.8 mV low
+    levels = measure.staircase(1.28, 1.28 - 243 * measure.LSB)
+    codes = codes_of([(0, 250), (7, 7)])
+    vrst, (low, high) = measure.reset_from_codes(1.32, codes, levels, 7, 0)
+    assert low == pytest.approx(1.28 - 250.5 * measure.LSB)
+    assert high == pytest.approx(1.28 + 5.5 * measure.LSB)
+    assert vrst == pytest.approx(1.32 + 0.9 - (1.28 - 122.5 * measure.LSB))
+    assert measure.reset_from_codes(1.32, codes, levels, 0, 7)[0] == pytest.approx(vrst)
+
+
+def test_reset_from_swapped_or_flagged_codes_fails():
+    levels = measure.staircase(1.28, 1.28 - 243 * measure.LSB)
+    with pytest.raises(MeasureError):
+        measure.reset_from_codes(1.32, codes_of([(0, 7), (7, 250)]), levels, 7, 0)
+    codes = codes_of([(0, 250), (7, 7)])
+    codes[7]["under"] = True
+    with pytest.raises(MeasureError):
+        measure.reset_from_codes(1.32, codes, levels, 7, 0)
 
 
 def test_window_ends_of_a_known_line():

@@ -288,16 +288,19 @@ The count latched at the first synchronised comparator edge carries a lead K of 
 below VRST, the synchroniser and the comparator delay). The code is 255 - (count - K), so every code is reachable.
 One cell takes 2.88 us and a full readout of eight cells 23.0 us.
 
-Production test trims two pins at 27 C. IREF sets one code to 3.125 mV at the rail, from the bus gain and the ramp
-slope of a short run. VRST then centres the code window on 0.9 V, from the codes of two known inputs on cells 0 and
-7. The lead of 19 counts puts the untrimmed window low, so the trim only raises VRST above 1.32 V, which keeps the
-comparator's 20 mV of recovery above the highest input. Every command bench finds both trims as production test
-would and prints them (iref_trim_ua, vrst_trim_v). The two trim runs depend only on the corner's devices and the
-supplies, so within one sign-off the benches that trim at the same corner and supplies share them, and so do the
-capture, agreement and supply benches at tt, whose captures at 27 C and 3.3 V are the same deck: scripts/spice.py
-keeps the log of each trim run and capture under a digest of the deck and of every file that ngspice reads for it
-(netlists, models, the compiled logic, the start-up file), and a later run with the same digest takes that log and
-writes `reused NAME: the same deck, with the same files, ran in FOLDER` in its command log.
+Production test trims two pins at 27 C from codes alone, in two captures with the logic in the loop. The first runs
+at an IREF of 5 uA and VRST at 1.32 V with 1.28 V on cell 0 and 0.62 V on cell 7, and IREF is scaled by 3.125 mV over
+the volts per code between the two codes. The lower level is kept at 0.62 V because at 5 uA the codes span least at
+ss with cap wcs, where the window reaches down to only about 0.60 V. The second capture runs at the trimmed IREF with
+1.28 V and 0.52 V on the same cells, and VRST then centres the code window on 0.9 V. The lead of 19 counts puts the
+untrimmed window low, so the trim only raises VRST above 1.32 V, which keeps the comparator's 20 mV of recovery above
+the highest input. Every command bench finds both trims as production test would and prints them (iref_trim_ua,
+vrst_trim_v). The linearity bench takes the first capture's IREF alone. Both trim captures depend only on the
+corner's devices and the supplies, so within one sign-off the benches that trim at the same corner and supplies share
+them, and so do the capture, agreement and supply benches at tt, whose captures at 27 C and 3.3 V are the same deck:
+scripts/spice.py keeps the log of each trim capture and capture under a digest of the deck and of every file that
+ngspice reads for it (netlists, models, the compiled logic, the start-up file), and a later run with the same digest
+takes that log and writes `reused NAME: the same deck, with the same files, ran in FOLDER` in its command log.
 
 ## Logic bench
 

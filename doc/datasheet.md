@@ -98,7 +98,7 @@ off, rises only after its out has fallen, so no cell opens before its own track 
 
 The switch takes a few hundred picoseconds more to turn fully off, and a fast rail move in that time still reaches
 the held value in part. At ss and 27 C a 760 mV fall 0.55 ns after the sampling instant moved the held value by about
-13 mV more than the same fall 0.3 ns later, as the bus gain that the window bench's trim run read at ss implies
+13 mV more than the same fall 0.3 ns later, as the bus gain that an earlier trim run of the window bench read at ss implies
 (0.9413 against 0.9582 over a 760 mV span). A rail that slews steadily is covered by the delays above, which are measured on a slewing rail.
 
 ### Conversion
