@@ -44,7 +44,7 @@ def main():
     conditions = spice.Conditions()
 
     # trim, then capture in transistors beside the block runs, which leave one core to the capture
-    iref, vrst, _ = capture.trim(conditions)
+    iref, vrst = capture.trim(conditions)
     with ThreadPoolExecutor(2) as pool:
         captured = pool.submit(capture.capture, conditions, iref, list(CELLS), "agreement", vrst=vrst, crossings=True)
         blocks = pool.submit(model_params.run_blocks, conditions, iref, vrst, jobs=model_params.BLOCK_JOBS - 1)

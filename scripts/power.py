@@ -71,7 +71,7 @@ def logic_power(conditions):
 
 def main():
     conditions = spice.Conditions()
-    iref, vrst, _ = capture.trim(conditions)
+    iref, vrst = capture.trim(conditions)
     parts, busy = analog_power(conditions, iref, vrst)
     logic = logic_power(conditions)
     print(f"conversion_us = {busy * 1e6:.4f}")

@@ -12,9 +12,10 @@ def main():
     # capture both ends of the range on the correction cells
     # The capture goes without the crossing probe, whose measure of a cell that reads under would fail the run
     # before the flag is printed.
-    iref, vrst, _ = capture.trim(conditions)
+    iref, vrst = capture.trim(conditions)
     levels = measure.staircase(*ENDS)
     codes, _, _ = capture.capture(conditions, iref, list(CELLS), "window", levels=levels, vrst=vrst, probe=False)
+    print(f"iref_trim_ua = {iref * 1e6:.4f}")
     print(f"vrst_trim_v = {vrst:.5f}")
     flagged = []
     for cell in CELLS:
