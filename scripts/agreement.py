@@ -48,7 +48,7 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         captured = pool.submit(capture.capture, conditions, iref, list(CELLS), "agreement", vrst=vrst, crossings=True)
         blocks = pool.submit(model_params.run_blocks, conditions, iref, vrst, jobs=model_params.BLOCK_JOBS - 1)
-        codes, _, levels = captured.result()
+        codes, _, levels, _ = captured.result()
         values = blocks.result()
     parameters = conditions.folder / "model.params"
     model_params.write_parameters(parameters, values, [f"corner {conditions.corner}, IREF {iref:.6g} A, reset level {vrst:.6g} V"])

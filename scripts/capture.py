@@ -19,7 +19,7 @@ def trim_iref(conditions, vdd=None):
     The first capture runs at the untrimmed IREF, so its levels lie inside the window at every corner.
     """
     levels = measure.staircase(*TRIM_LEVELS)
-    codes, _, _ = capture(conditions, IREF, [HIGH, LOW], "trim", vdd=vdd, levels=levels, temp=27)
+    codes, _, _, _ = capture(conditions, IREF, [HIGH, LOW], "trim", vdd=vdd, levels=levels, temp=27)
     iref = measure.iref_from_codes(IREF, codes, levels, LOW, HIGH)
     print(f"trim: codes {codes[HIGH]['code']} and {codes[LOW]['code']} at {levels[HIGH]} and {levels[LOW]} V with "
           f"{IREF * 1e6:.2f} uA, trimmed IREF {iref * 1e6:.4f} uA", flush=True)
@@ -36,7 +36,7 @@ def trim(conditions, vdd=None):
     iref = trim_iref(conditions, vdd)
 
     # centre the window with the reset level
-    codes, _, levels = capture(conditions, iref, [HIGH, LOW], "trim_centre", vdd=vdd, temp=27)
+    codes, _, levels, _ = capture(conditions, iref, [HIGH, LOW], "trim_centre", vdd=vdd, temp=27)
     vrst, (low, high) = measure.reset_from_codes(decks.VRST, codes, levels, LOW, HIGH)
     print(f"trim: codes {codes[HIGH]['code']} and {codes[LOW]['code']} at {levels[HIGH]} and {levels[LOW]} V, window "
           f"{low:.4f} to {high:.4f} V at {decks.VRST} V reset, trimmed reset level {vrst:.4f} V", flush=True)
@@ -45,7 +45,7 @@ def trim(conditions, vdd=None):
 
 def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst=decks.VRST, temp=None, probe=True,
             crossings=False):
-    """One power-up, burst and readout; returns the codes by cell, the held volts and the rail levels.
+    """One power-up, burst and readout; returns the codes by cell, the held volts, the rail levels and the readout time.
 
     An identical run of another bench of the same sign-off gives its log (spice.run, shared): the capture bench, the
     agreement bench and the supply bench at 27 C and 3.3 V capture the same staircase after the same trims, so every
@@ -59,7 +59,8 @@ def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst
     levels = measure.staircase() if levels is None else levels
     cosim = spice.link_cosim(conditions.folder, name)
     end_time = decks.READOUT_START + 100e-9 + decks.readout_time(levels, cells, TIMING)
-    top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, end_time, vrst=vrst, probe=probe)
+    top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, end_time, decks.readout_measures(conditions.vddl),
+                            vrst=vrst, probe=probe)
     log = spice.run(conditions.folder, name, conditions.deck(name, top, temp=temp, vdd=vdd), minutes=60, shared=conditions.shared)
     codes = measure.read_codes(log)
     if missing := [cell for cell in cells if cell not in codes]:
@@ -69,7 +70,7 @@ def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst
         counts = measure.crossing_counts(log, cells, decks.BRIDGE_DELAY + decks.PROBE_DELAY, codes)
         for cell in cells:
             codes[cell]["counts"] = counts[cell]
-    return codes, [held[f"held{k}"] for k in range(8)], levels
+    return codes, [held[f"held{k}"] for k in range(8)], levels, measure.readout_time(log)
 
 
 def table(codes, held, levels, line):
@@ -110,7 +111,7 @@ def main():
     conditions = spice.Conditions()
 
     iref, vrst = trim(conditions)
-    codes, held, levels = capture(conditions, iref, cells, args.bench, vrst=vrst)
+    codes, held, levels, readout = capture(conditions, iref, cells, args.bench, vrst=vrst)
     error, volts_per_code = measure.capture_error(codes, levels, CHECKED, LOW, HIGH)
     line = measure.correction_line(codes, levels, LOW, HIGH)
     report = table(codes, held, levels, line)
@@ -124,6 +125,7 @@ def main():
     print(f"lsb_at_rail_mv = {volts_per_code * 1e3:.5f}")
     for cell in cells:
         print(f"code_cell{cell} = {codes[cell]['code']}")
+    print(f"readout_us = {readout * 1e6:.3f}")
     if args.bench == "readout":
         errors = [measure.capture_error(codes, levels, cell, LOW, HIGH)[0] for cell in range(1, 7)]
         print(f"error_lsb = {abs(measure.worst(errors)):.4f}")

@@ -151,6 +151,12 @@ def capture_top(vdd, vddl, iref, mask, cosim, levels, end_time, extra=(), start_
     return "\n".join(lines)
 
 
+def readout_measures(vddl):
+    """The instants at which busy rises and falls, which bound the readout."""
+    half = f"{vddl / 2:.6g}"
+    return [f".meas tran readout_begin when v(busy_probe)={half} rise=1", f".meas tran readout_end when v(busy_probe)={half} fall=1"]
+
+
 def crossing_probe(vddl, conversions):
     """The comparator's rises while a ramp runs in a readout, one for each conversion, and each ramp release.
 

@@ -159,3 +159,11 @@ def reset_from_codes(vrst, codes, levels, low, high):
     """The reset level that centres the code window, from two known levels converted at `vrst`; also the window."""
     ends = window_ends(correction_line(codes, levels, low, high))
     return centred_reset(vrst, *ends), ends
+
+
+def readout_time(text):
+    """Time from busy rising to busy falling in a capture log."""
+    figures = read_figures(text, ["readout_begin", "readout_end"])
+    if figures["readout_end"] <= figures["readout_begin"]:
+        raise MeasureError("busy falls before it rises")
+    return figures["readout_end"] - figures["readout_begin"]

@@ -25,14 +25,14 @@ def main():
         runs = list(pool.map(run_at, supplies))
 
     # correct at the nominal supply
-    codes, held, levels = runs[0]
+    codes, held, levels, _ = runs[0]
     line = measure.correction_line(codes, levels, capture.LOW, capture.HIGH)
     reference = measure.corrected(codes[capture.CHECKED]["code"], line)
     print(f"at {NOMINAL} V: cell {capture.CHECKED} code {codes[capture.CHECKED]['code']}, held {held[capture.CHECKED]:.5f} V")
 
     # convert the same input at each supply edge
     shifts = []
-    for vdd, (other, other_held, _) in zip(EDGES, runs[1:]):
+    for vdd, (other, other_held, _, _) in zip(EDGES, runs[1:]):
         entry = other[capture.CHECKED]
         if entry["over"] or entry["under"]:
             raise measure.MeasureError(f"cell {capture.CHECKED} is outside the code window at {vdd} V")

@@ -14,7 +14,7 @@ def main():
     # before the flag is printed.
     iref, vrst = capture.trim(conditions)
     levels = measure.staircase(*ENDS)
-    codes, _, _ = capture.capture(conditions, iref, list(CELLS), "window", levels=levels, vrst=vrst, probe=False)
+    codes, _, _, _ = capture.capture(conditions, iref, list(CELLS), "window", levels=levels, vrst=vrst, probe=False)
     print(f"iref_trim_ua = {iref * 1e6:.4f}")
     print(f"vrst_trim_v = {vrst:.5f}")
     flagged = []

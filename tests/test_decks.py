@@ -106,3 +106,8 @@ def test_capture_probes_each_conversion_with_set_delays():
 def test_capture_without_the_probe_measures_no_crossing():
     text = decks.capture_top(3.3, 1.2, 5e-6, 0b10001001, "./cosim.vvp", measure.staircase(), 10e-6)
     assert "comp_probe" not in text and "release1" not in text
+
+
+def test_readout_measures_take_busy_at_half_the_logic_supply():
+    assert decks.readout_measures(1.08) == [".meas tran readout_begin when v(busy_probe)=0.54 rise=1",
+                                            ".meas tran readout_end when v(busy_probe)=0.54 fall=1"]

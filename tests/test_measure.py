@@ -234,3 +234,21 @@ def test_missing_or_failed_crossing_fails():
         measure.crossing_counts(CROSSING_LOG + ".meas tran crossing3 when v(comp_probe)=0.6 rise=3 failed!\n", [0, 3, 7], PROBE)
     with pytest.raises(MeasureError):
         measure.crossing_counts(CROSSING_LOG, [0, 3, 7], PROBE, {0: {"time_ns": 1000.0}})
+
+
+def test_readout_time_known_answer():
+    log = "readout_begin       =  7.10000e-07\nreadout_end         =  1.38100e-05\n"
+    assert measure.readout_time(log) == pytest.approx(13.1e-6)
+
+
+def test_readout_time_swapped_edges_fail():
+    log = "readout_begin       =  1.38100e-05\nreadout_end         =  7.10000e-07\n"
+    with pytest.raises(MeasureError):
+        measure.readout_time(log)
+
+
+def test_readout_time_without_its_end_fails():
+    with pytest.raises(MeasureError):
+        measure.readout_time("readout_begin       =  7.10000e-07\n")
+    with pytest.raises(MeasureError):
+        measure.readout_time("readout_begin       =  7.10000e-07\nreadout_end = failed\n")
