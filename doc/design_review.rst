@@ -6,7 +6,8 @@ readers who had no part in it. They worked concrete cases by reading the kit's m
 without simulation, so every number in the failing cases is an estimate until a bench confirms it. A second reading
 of the plan added case 14. A third reading, after the first circuit had landed, took the window trim, the drawn
 core, the model and the logic where they meet what exists, and added cases 15 to 22. Case 18 rests on a transient
-run of the settle bench at fast_hot as well. Severity is what the case threatens if left as it was.
+run of the settle bench at fast_hot as well. A fourth reading took the finished design as an integrator and a
+production test engineer would use it, and added cases 23 to 29. Severity is what the case threatens if left as it was.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +162,52 @@ run of the settle bench at fast_hot as well. Severity is what the case threatens
      - the droop row judged on less than the circuit
      - The droop bench instantiates the sample array and reads the other cells over the 25 us.
      - droop and droop_1mv on the extracted array at fast_hot.
+   * - 23
+     - start was a level, so a start still high when busy fell began a second readout of cells whose charge was
+       already on the bus, and every code of it read valid.
+     - wrong codes marked valid
+     - start acts on its rising edge, and a start high as the control leaves reset counts only after it has been
+       low at a clock edge.
+     - the logic bench's held start across the end of a readout; tests/logic/control_tb.sv.
+   * - 24
+     - A start with an empty mask left the previous capture's bank_valid bits set.
+     - stale codes marked valid
+     - Every start edge that is not ignored clears every bank_valid bit, so bank_valid means converted since the
+       last start.
+     - the logic bench's start with mask 0 after a readout.
+   * - 25
+     - rst_n was released asynchronously into every register, so a release near a clock edge could leave the
+       sequencer in an unknown state, against the asynchronous reset that the datasheet promises.
+     - unknown outputs after reset
+     - rst_n clears at once and is released through two flops.
+     - reset_tb (releases between edges, unknown bits counted); the logic bench's resets released 3.7 ns after a
+       falling edge; the planted fault code_without_reset.
+   * - 26
+     - Every conversion ran 288 cycles whatever its code, so one took 2.88 us and a readout 23.0 us against the
+       specification's 2.56 us and about 21 us, and the comparator had nine cycles to settle where it needs 5.1 ns.
+     - over the specification's conversion time
+     - A conversion ends two cycles after its count is latched, or at the last count, and the ramp is released at
+       tick 6. The ramp's reset from the bottom of its range settles within 0.11 mV in the 60 ns that this leaves
+       (hand run of the ramp generator at slow_cold).
+     - the logic bench checks each conversion's length against its count; the readout bench prints readout_us;
+       the power row is averaged over the conversion from busy rising to busy falling.
+   * - 27
+     - The IREF trim read the bus and ramp nodes inside the macro, which production test cannot reach.
+     - trim cannot be done in production
+     - IREF is trimmed from the codes of two known rail levels on cells 0 and 7, then VRST from the same two
+       cells' codes at the trimmed IREF.
+     - tests/test_measure.py (the trim's arithmetic with known answers); window_ends at every corner.
+   * - 28
+     - The model fitted one quadratic across eight different cells and dropped its residue, and agreement was
+       judged on whole codes, which pass any difference under 1 LSB.
+     - the model's main figure could hide a gap of most of an LSB
+     - Per-cell offset, gain and aperture delay from block runs at the corner, the sampler's departure as a table
+       from a 17-level run of one cell, and agreement on fractional codes from the comparator's crossing instants.
+     - model_agreement on agreement.code_diff_lsb; linearity at every corner; tests/test_model_params.py.
+   * - 29
+     - The shorted ramp cascode failed the linearity row at slow_cold alone, by 0.015 LSB, so any change to the
+       model could leave the row without a caught fault.
+     - a row without a working fault
+     - The same patch also runs against ramp_linearity, and the linearity row gets a fault of its own whose
+       faulted INL is at least 1.5 LSB at some corner.
+     - the [[fault]] entries of signoff/housnap.toml.
