@@ -11,6 +11,8 @@ TIMING = decks.sequence(decks.CONTROL.read_text())
 # Keep the IREF trim's levels inside the untrimmed window, whose codes span least at ss with cap wcs (about 0.59 to
 # 1.30 V at 5 uA).
 TRIM_LEVELS = (1.28, 0.62)
+# Run the untrimmed capture long enough for a crossing up to 100 codes late, since its window is not yet in place.
+UNTRIMMED_MARGIN = 100
 
 
 def trim_iref(conditions, vdd=None):
@@ -19,7 +21,7 @@ def trim_iref(conditions, vdd=None):
     The first capture runs at the untrimmed IREF, so its levels lie inside the window at every corner.
     """
     levels = measure.staircase(*TRIM_LEVELS)
-    codes, _, _, _ = capture(conditions, IREF, [HIGH, LOW], "trim", vdd=vdd, levels=levels, temp=27)
+    codes, _, _, _ = capture(conditions, IREF, [HIGH, LOW], "trim", vdd=vdd, levels=levels, temp=27, margin=UNTRIMMED_MARGIN)
     iref = measure.iref_from_codes(IREF, codes, levels, LOW, HIGH)
     print(f"trim: codes {codes[HIGH]['code']} and {codes[LOW]['code']} at {levels[HIGH]} and {levels[LOW]} V with "
           f"{IREF * 1e6:.2f} uA, trimmed IREF {iref * 1e6:.4f} uA", flush=True)
@@ -44,7 +46,7 @@ def trim(conditions, vdd=None):
 
 
 def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst=decks.VRST, temp=None, probe=True,
-            crossings=False):
+            crossings=False, margin=decks.CROSSING_MARGIN):
     """One power-up, burst and readout; returns the codes by cell, the held volts, the rail levels and the readout time.
 
     An identical run of another bench of the same sign-off gives its log (spice.run, shared): the capture bench, the
@@ -58,7 +60,7 @@ def capture(conditions, iref, cells, name="capture", vdd=None, levels=None, vrst
     mask = sum(1 << cell for cell in cells)
     levels = measure.staircase() if levels is None else levels
     cosim = spice.link_cosim(conditions.folder, name)
-    end_time = decks.READOUT_START + 100e-9 + decks.readout_time(levels, cells, TIMING)
+    end_time = decks.READOUT_START + 100e-9 + decks.readout_time(levels, cells, TIMING, margin)
     top = decks.capture_top(vdd, conditions.vddl, iref, mask, cosim, levels, end_time, decks.readout_measures(conditions.vddl),
                             vrst=vrst, probe=probe)
     log = spice.run(conditions.folder, name, conditions.deck(name, top, temp=temp, vdd=vdd), minutes=60, shared=conditions.shared)

@@ -34,22 +34,22 @@ def sequence(source):
     return int(found["RAMP_TICK"][1]), int(found["LEAD"][1])
 
 
-def conversion_time(level, timing):
+def conversion_time(level, timing, margin=CROSSING_MARGIN):
     """Longest time that one cell's conversion takes at a rail level, for the control's (release tick, lead).
 
     A conversion ends two cycles after its crossing is latched, or after the last count when no crossing comes. The
-    crossing count comes from the nominal window, and CROSSING_MARGIN counts allow for a window that sits a few codes
-    off before the trim.
+    crossing count comes from the nominal window, and `margin` counts allow for a window that sits a few codes off
+    after the trim.
     """
     release, lead = timing
     code = math.floor((level - WINDOW[0]) / measure.LSB)
-    count = min(max(255 + lead - code, 0) + CROSSING_MARGIN, 256 + lead)
+    count = min(max(255 + lead - code, 0) + margin, 256 + lead)
     return (release + count + 3) * measure.CLOCK_PERIOD
 
 
-def readout_time(levels, cells, timing):
+def readout_time(levels, cells, timing, margin=CROSSING_MARGIN):
     """Longest time of a readout of the given cells, each holding its level."""
-    return sum(conversion_time(levels[cell], timing) for cell in cells)
+    return sum(conversion_time(levels[cell], timing, margin) for cell in cells)
 
 
 def pwl(points):

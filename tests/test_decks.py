@@ -111,3 +111,9 @@ def test_capture_without_the_probe_measures_no_crossing():
 def test_readout_measures_take_busy_at_half_the_logic_supply():
     assert decks.readout_measures(1.08) == [".meas tran readout_begin when v(busy_probe)=0.54 rise=1",
                                             ".meas tran readout_end when v(busy_probe)=0.54 fall=1"]
+
+
+def test_conversion_time_takes_a_margin():
+    assert decks.conversion_time(0.901, (6, 19), 0) == pytest.approx((6 + 146 + 3) * 10e-9)
+    assert decks.conversion_time(0.901, (6, 19), 100) == pytest.approx((6 + 246 + 3) * 10e-9)
+    assert decks.conversion_time(0.62, (6, 19), 100) == decks.conversion_time(0.5, (6, 19))
