@@ -505,3 +505,10 @@ Sampler runs stopped at power-up with the ramp cascode shorted
    50 ps) still stopped one of them. The controls now rest at their levels from time 0, as the transient's do, and
    all five runs complete at tt, slow_cold and fast_hot, with and without the fault (30 runs, hand-run from the
    decks of those benches).
+
+Energy probes without a DC path
+   Once the power row was averaged over the conversion from busy rising to busy falling, each supply's power was
+   integrated into a 1 nF probe node by a behavioural current source. The nodes had no DC path, so the power deck's
+   operating point failed with a singular matrix at the first probe (`signoff sim signoff/housnap.toml power --corner
+   tt`). Each probe now has 1 Tohm to ground, whose 1000 s time constant loses a part in a billion over a conversion,
+   and the same command reads 330.6 uW over a 1.38 us conversion.
