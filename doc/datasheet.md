@@ -128,6 +128,13 @@ code[7:0] with code_cell and a one-cycle code_valid as the next cell begins, and
 | code 128 | 155 | 1.55 us |
 | code 0 or under | 282 | 2.82 us |
 | eight cells, all under | 2256 | 22.56 us |
+| eight cells of the capture staircase, 1.28 to 0.52 V | about 1243 | 12.43 us |
+
+The readout time of eight cells at code 0 or under is the longest that a readout can take, from the logic bench
+(model and control in Icarus). The staircase's readout time is the time from busy rising to busy falling in the
+readout bench at tt (extracted sample array, schematic converter), run with `signoff sim signoff/housnap.toml readout
+--corner tt` on the commit that added this row. The specification gives 2.56 us a conversion and about 21 us a full
+readout. A readout of eight cells takes longer than 21 us only when their codes average below 21.
 
 After reset the control waits two clock edges before it leaves reset. A start that is high then counts only after it
 has been low at a clock edge.
