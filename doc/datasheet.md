@@ -154,25 +154,39 @@ figure at tt. The limits are those of the specification and of the project's err
 
 ## Trim
 
-Production test trims two pins at 27 C, and every bench of the sign-off finds the same trims as production test
-would. IREF makes one code 3.125 mV at the rail, from the bus gain and the ramp slope of a short run. VRST then
-centres the code window on 0.9 V, from the codes of two known inputs on cells 0 and 7. The lead of 19 counts puts
-the untrimmed window low, so the trim only raises VRST, and never below 1.32 V, which keeps 20 mV above the highest
-input for the comparator to recover.
+Production test trims two pins at 27 C from codes alone, and every bench of the sign-off finds the same trims as
+production test would. Two captures convert cells 0 and 7 through the logic, with these levels on the rail:
+
+| step | IREF | VRST | cell 0 | cell 7 | trim |
+| --- | --- | --- | --- | --- | --- |
+| 1 | 5 uA | 1.32 V | 1.28 V | 0.62 V | IREF is scaled by 3.125 mV over the volts per code between the two codes |
+| 2 | trimmed | 1.32 V | 1.28 V | 0.52 V | VRST is raised by the distance from the code window's centre to 0.9 V |
+
+At 5 uA the codes span least at ss with cap wcs, where code 0 lies near 0.60 V, so the first step keeps its lower
+level at 0.62 V. The lead of 19 counts puts the untrimmed window low, so the trim only raises VRST, and never below
+1.32 V, which keeps 20 mV above the highest input for the comparator to recover.
 
 Each bench trims at 27 C on its own corner's process and supplies, and then runs at the corner's temperature. The
-untrimmed window is the code window at IREF trimmed and VRST at 1.32 V. The window's ends at the corner are the
-levels of codes 0 and 255 on the correction line of the window bench, after both trims.
+untrimmed window is the code window of step 2, at IREF trimmed and VRST at 1.32 V. The window at the corner comes
+from the window bench, which converts 1.295 V and 0.505 V on cells 0 and 7 after both trims.
 
-| corner | trimmed IREF | untrimmed window | trimmed VRST | window at the corner |
-| --- | --- | --- | --- | --- |
-| tt | 5.099 uA | 0.4998 to 1.2971 V | 1.3216 V | 0.5003 to 1.2997 V |
-| slow_cold | 5.642 uA | 0.4998 to 1.2971 V | 1.3216 V | 0.5035 to 1.2966 V |
-| fast_hot | 4.555 uA | 0.4998 to 1.2940 V | 1.3231 V | 0.4939 to 1.3029 V |
+| corner | codes of step 1 | trimmed IREF | untrimmed window | trimmed VRST | codes at the corner | window at the corner |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 250, 34 | 5.114 uA | 0.4965 to 1.2972 V | 1.3231 V | 254, 1 | 0.5003 to 1.2997 V |
+| slow_cold | 247, 8 | 5.658 uA | 0.4965 to 1.2972 V | 1.3231 V | 255, 0 | 0.5035 to 1.2966 V |
+| fast_hot | 253, 60 | 4.569 uA | 0.4966 to 1.2940 V | 1.3247 V | 253, 3 | 0.4939 to 1.3029 V |
 
-These figures were printed by the window bench (extracted sample array, schematic converter) in the CI run on a
-clean clone of commit 4f0d326. At slow_cold the window is 793 mV wide, so a level within 3.5 mV of either end of the
-0.5 to 1.3 V range can read with a flag there.
+These figures were printed by the window bench (extracted sample array, schematic converter) in `signoff sim` at
+each corner on commit 8b47884. Every window in the table is the line through two codes, so each of its ends is known
+to about one code. The model gives them more finely. At slow_cold the linearity bench (model from block runs at the
+corner, IREF trimmed, VRST at 1.32 V) puts the edges into code 0 and out of code 255 at 0.4993 V and 1.2937 V, so
+with VRST trimmed 3.1 mV higher the window is 794 mV wide, and 0.505 V and 1.295 V lie about 2.5 mV and 1.8 mV
+inside its ends.
+
+The codes also quantize the trim. The levels of step 1 lie 193 to 239 codes apart, so the trimmed span can be off by
+up to 0.5 % (4 mV of 800 mV), and the centre by up to half a code. This is why step 1 spreads its levels as far as
+the untrimmed window allows. At 5 uA cell 0 reads 253 at fast_hot and cell 7 reads 8 at slow_cold, so a part whose
+ramp lies a few percent beyond these corners reads a flag in step 1 and must be trimmed again from another IREF.
 
 ## Power and area
 
