@@ -245,6 +245,32 @@ Comparator noise above its share (open)
    it to 95 uV but made the delay change 5 to 45 ns, and was taken out. The next step is a pole that does not move
    with the input level, or more pair current.
 
+No ramp slip moves the model's INL by 1.5 LSB
+   The linearity row's only planted fault, the shorted ramp cascode, reads 0.78, 0.87 and 0.23 LSB at tt, slow_cold
+   and fast_hot with the per-cell model, under the row's 1 LSB, so the row was to get a circuit fault of its own
+   whose model INL reaches 1.5 LSB at some corner. Each try below ran the linearity bench on a copy of the tree with
+   one slip (`signoff sim signoff/housnap.toml linearity --corner CORNER -j 1`).
+
+   1. The ramp cascode typed 2 um wide in place of 20 um: 0.122 LSB at tt and 0.172 LSB at fast_hot (copy of commit
+      8b47884). At slow_cold the block transient stopped with a timestep too small on vddh at 87 ns, during the
+      supply ramp, so the row gave no value. The narrow cascode still keeps the sink's drain above its saturation
+      voltage over the ramp's range, and the trim takes up the lower current.
+   2. Slips that bend the ramp further were estimated first in DC runs of the ramp generator alone, with IREF trimmed
+      again at 27 C for each (about 25 slips). The trim raises IREF and with it the cascode's bias, which holds the
+      estimates at 1.2 to 1.35 LSB (the cascode's bias PMOS 40 um long in place of 4 um, its bias diode 10 um wide in
+      place of 1 um, the bias branch's NMOS 1.05 um wide). Each of these needs an IREF 40 to 70 % from the corner's,
+      and with the bias PMOS 40 um long the first trim capture at slow_cold read cell 7 at 0.62 V as under, so the
+      bench stopped with no value. The cascode tied as a diode from the ramp stalls the ramp below 0.8 V (0.70 to
+      0.50 V took 3.4 us at tt in a hand run of the ramp generator), which puts the trim's 0.62 V below the window.
+   3. Comparator slips at slow_cold, where its headroom is least (copies of commit cdf446c): the tail cascode's bias
+      diode 50 um long in place of 5 um read 0.180 LSB; the input pair's wells on VDDH in place of their common
+      source stopped the block transient at 87 ns as in 1; the output diode of the first stage's load left out gave
+      an offset so large that the comparator's output rose before the ramp crossed the bus, and the bench refused
+      the fit.
+
+   A slip strong enough to move the INL by 1.5 LSB also moves the ramp's current so far that the trim from codes
+   no longer finds its window. The row keeps the shorted cascode and the pending list holds the missing fault.
+
 Interface
 ---------
 
