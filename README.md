@@ -60,6 +60,28 @@ longer fails the linearity row (Real-number model, below) and stands on the pend
 | slack at the fast stdcell corner | at least 0 ns | 0.104 ns | 1.32 V, -40 C, 5 % derate | routed logic | flow |
 | routing | no violation | 0 routing, 0 antenna | none | routed logic | flow |
 
+Since that run the control starts a readout on the rising edge of start, releases the ramp at tick 6 and ends each
+conversion two cycles after its count is latched, a start with an empty mask clears every bank_valid bit, rst_n is
+released through two flops, IREF is trimmed from codes alone, and the model holds each cell to its own line and
+aperture delay. The rows that these touch were run again one bench at one corner with `signoff sim
+signoff/housnap.toml BENCH --corner CORNER -j 1` on the extracted array with the converter as schematics, on
+commit cdf446c or the commits after it that changed no circuit:
+
+| row | figure | corner | note |
+| --- | --- | --- | --- |
+| whole circuit | 0.143, 0.000 LSB | tt, slow_cold | readout of cells 0, 3 and 7 in 4.49 us; slow_cold's five mismatch samples 0 LSB |
+| full readout | 0.572 LSB | tt | eight cells of the staircase in 12.43 us, busy rising to busy falling |
+| power | 330.9 uW (125.0 VDDH, 205.8 logic estimate) | tt | over one conversion of cell 3, 1.38 us from busy rising to falling |
+| linearity | 0.169, 0.196, 0.479 LSB | tt, slow_cold, fast_hot | model |
+| model agreement | 0.081 LSB on fractional codes | tt | model against extracted array |
+| logic bench, reset test | 0 failures, 0 unknown bits | none | RTL and model in Icarus |
+| slack, slow and fast stdcell corners | 0.215, 0.134 ns | flow's own | routed control of 782 cells, 14,100 um2 |
+| window ends | 0 flagged cells | tt, slow_cold, fast_hot | commit 8b47884, trim from codes |
+
+The logic's estimate is averaged over its own gate-level conversion of 1.57 us, with the crossing 147 counts after the
+release. Its energy per conversion fell from about 538 to 323 pJ, and its average rose because the conversion is
+shorter.
+
 signoff/sample_array.toml judges the drawn array on its own: DRC and LVS clean, extraction done, and settling
 0.147, 0.099 and 0.187 mV at tt, slow_cold and fast_hot on the extracted netlist, with the kit's buffer and inverter
 extracted by Magic where the macro's run takes their SPICE netlists. It ended SIGNOFF OPEN in the same CI run,
@@ -279,16 +301,18 @@ difference of the whole codes.
 
 These figures were printed by `signoff sim signoff/housnap.toml linearity --corner CORNER -j 1` at each corner and
 `signoff sim signoff/housnap.toml agreement --corner tt -j 1`, one bench at one corner at a time, on the extracted
-array with the converter as schematics. The CI run of commit ed3808e, with one quadratic for all cells and whole
-codes, read 0.113, 0.118 and 0.338 LSB of INL and 0 LSB of agreement.
+array with the converter as schematics, on commit cdf446c, with the control that ends each conversion at its code
+and the trim from codes. The CI run of commit ed3808e, with one quadratic for all cells and whole codes, read 0.113,
+0.118 and 0.338 LSB of INL and 0 LSB of agreement.
 
 | row | limit | figure | corner | source |
 | --- | --- | --- | --- | --- |
-| linearity | at most 1 LSB | 0.192, 0.206, 0.390 LSB (DNL 0.129, 0.115, 0.177) | tt, slow_cold, fast_hot | model, from block runs on the extracted array and schematic converter |
-| model agreement | at most 1 LSB | 0.087 LSB: cells 0, 3 and 7 read 250.261, 145.761 and 6.423 in transistors and 250.348, 145.774 and 6.461 in the model | tt | model against extracted array |
+| linearity | at most 1 LSB | 0.169, 0.196, 0.479 LSB (DNL 0.126, 0.134, 0.107) | tt, slow_cold, fast_hot | model, from block runs on the extracted array and schematic converter |
+| model agreement | at most 1 LSB | 0.081 LSB: cells 0, 3 and 7 read 249.82, 145.61 and 6.637 in transistors and 249.90, 145.63 and 6.709 in the model | tt | model against extracted array |
 
-Both whole codes are 250, 145 and 6, and cell 3's corrected error on fractional codes is 0.002 LSB in transistors
-and -0.051 LSB in the model. The block runs gave these sampler parameters:
+Both whole codes are 249, 145 and 6, and cell 3's corrected error on fractional codes is 0.017 LSB in transistors
+and -0.041 LSB in the model. The block runs gave these sampler parameters, from runs before the control's change (the
+tt figures read the same after it in `make model-params`):
 
 | figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
@@ -325,11 +349,11 @@ ramp_cascode_short_ramp), reads 2.53 mV at tt against 0.5 mV.
 | vrst | input | analog | ramp and bus reset level, 1.32 V |
 | phase[7:0] | input | 1.2 V | track phases, high to track; each cell holds from its falling edge |
 | clk, rst_n | input | 1.2 V | 100 MHz conversion clock, active-low reset |
-| start, cell_mask[7:0] | input | 1.2 V | start a readout of the masked cells |
+| start, cell_mask[7:0] | input | 1.2 V | a rising edge of start begins a readout of the masked cells |
 | code[7:0], code_cell[2:0], code_valid | output | 1.2 V | each code with its cell, valid for one clock |
 | busy, over, under | output | 1.2 V | readout under way; input above (code 255) or below (code 0) the window |
 | bank_cell[2:0] | input | 1.2 V | cell whose stored code the bank outputs show |
-| bank_code[7:0], bank_over, bank_under, bank_valid | output | 1.2 V | stored code and flags of that cell; valid once it is converted in the present readout |
+| bank_code[7:0], bank_over, bank_under, bank_valid | output | 1.2 V | stored code and flags of that cell; valid once it is converted since the last start |
 
 ## Timing
 

@@ -213,20 +213,22 @@ ramp lies a few percent beyond these corners reads a flag in step 1 and must be 
 
 | supply | typical | source |
 | --- | --- | --- |
-| VDDH, 3.3 V | 124.8 uW | extracted array, schematic converter |
-| VDDL, level shifters and stdcell drivers of the analog pins | 0.11 uW | schematic |
-| VDDL, control logic (estimate) | 186.7 uW | routed netlist, OpenSTA |
-| total while converting | 311.6 uW | |
+| VDDH, 3.3 V | 125.0 uW | extracted array, schematic converter |
+| VDDL, level shifters and stdcell drivers of the analog pins | 0.12 uW | schematic |
+| VDDL, control logic (estimate) | 205.8 uW | routed netlist, OpenSTA |
+| total while converting | 330.9 uW | |
 
-The figures are averaged over one conversion at tt (power bench, the CI run on a clean clone of commit 4f0d326). The
-logic's share is an estimate: a gate-level run of the routed netlist through one conversion gives every net's
-toggles, and OpenSTA weighs them with the extracted wire loads against the kit's typical Liberty. The IREF and VRST
-pins draw another 19.3 uW from the bench's sources, which are not counted.
+The figures are averaged over one conversion of cell 3 at tt, from busy rising to busy falling (1.38 us at code 145),
+by the power bench (`signoff sim signoff/housnap.toml power --corner tt` on commit 99f8bee). Each supply's energy is
+integrated on a probe node and read as busy rises and falls. The logic's share is an estimate: a gate-level run of
+the routed netlist through one conversion (1.57 us, the comparator crossing 147 counts after the release) gives
+every net's toggles, and OpenSTA weighs them with the extracted wire loads against the kit's typical Liberty. A
+conversion ends at its code, so a shorter conversion takes less energy at about the same analog power. The IREF and VRST pins draw another 17.0 uW from the bench's sources, which are not counted.
 
 The drawn core is the sample array (eight hold cells with their bootstrapped switches, the readout mux and the end
-dummies and the rail charge): 355.3 x 48.2 um, 17,127 um2 (`make layout` on commit 3835b84). The routed control is a die of 272.9 x 130.2 um with 773 cells of 13,849 um2,
-as wide as the array so that it can sit along the array's long edge (flow bench, the CI run on a clean clone of
-commit 4f0d326). The ramp generator, the comparator and the level shifters are schematics only, and their area is
+dummies and the rail charge): 355.3 x 48.2 um, 17,127 um2 (`make layout` on commit 3835b84). The routed control is a die of 276.1 x 131.5 um with 782 cells of 14,100 um2,
+which can sit along the array's long edge (flow bench, `signoff sim signoff/housnap.toml flow --corner tt` on commit
+26bb7bc). The ramp generator, the comparator and the level shifters are schematics only, and their area is
 not included.
 
 ## Correcting codes
