@@ -92,7 +92,9 @@ def blocks_top(vdd, vddl, iref, vrst):
                       f".meas tran out{cell} when v(comp_out)={vddl / 2:.6g} rise=1 td={release:.6g}"]
     release = reads[TABLE_CELL][0] + RELEASE
     lines += [f".meas tran ramp{index} find v(xdut.ramp) at={release + index * TABLE_STEP:.6g}" for index in range(table_points())]
-    lines += [f".tran 50p {reads[-1][1]:.6g} 0 2n", ".end", ""]
+    # Hold the step to 0.5 ns: with 2 ns, the power-up at slow_cold stopped with a timestep too small on vddh once the
+    # ramp's cascode was shorted.
+    lines += [f".tran 50p {reads[-1][1]:.6g} 0 0.5n", ".end", ""]
     return "\n".join(lines)
 
 
