@@ -246,15 +246,15 @@ Comparator noise above its share (open)
    with the input level, or more pair current.
 
 No ramp slip moves the model's INL by 1.5 LSB
-   The linearity row's only planted fault, the shorted ramp cascode, reads 0.78, 0.87 and 0.23 LSB at tt, slow_cold
+   The linearity row's only planted fault, the shorted ramp cascode, reads 0.78, 0.82 and 0.23 LSB at tt, slow_cold
    and fast_hot with the per-cell model, under the row's 1 LSB, so the row was to get a circuit fault of its own
    whose model INL reaches 1.5 LSB at some corner. Each try below ran the linearity bench on a copy of the tree with
    one slip (`signoff sim signoff/housnap.toml linearity --corner CORNER -j 1`).
 
    1. The ramp cascode typed 2 um wide in place of 20 um: 0.122 LSB at tt and 0.172 LSB at fast_hot (copy of commit
-      8b47884). At slow_cold the block transient stopped with a timestep too small on vddh at 87 ns, during the
-      supply ramp, so the row gave no value. The narrow cascode still keeps the sink's drain above its saturation
-      voltage over the ramp's range, and the trim takes up the lower current.
+      8b47884), and 0.137 LSB at slow_cold once the block transient's step was held to 0.5 ns (copy of commit
+      5bd0346; before, that run stopped at power-up). The narrow cascode still keeps the sink's drain above its
+      saturation voltage over the ramp's range, and the trim takes up the lower current.
    2. Slips that bend the ramp further were estimated first in DC runs of the ramp generator alone, with IREF trimmed
       again at 27 C for each (about 25 slips). The trim raises IREF and with it the cascode's bias, which holds the
       estimates at 1.2 to 1.35 LSB (the cascode's bias PMOS 40 um long in place of 4 um, its bias diode 10 um wide in
@@ -531,6 +531,15 @@ Sampler runs stopped at power-up with the ramp cascode shorted
    50 ps) still stopped one of them. The controls now rest at their levels from time 0, as the transient's do, and
    all five runs complete at tt, slow_cold and fast_hot, with and without the fault (30 runs, hand-run from the
    decks of those benches).
+
+Block transient stopped at power-up under a ramp fault
+   In the CI run of commit d2acae7 the faults check reran the linearity bench with the ramp cascode shorted, and at
+   slow_cold the model's block transient stopped with a timestep too small on vddh at 87 ns, during the supply ramp,
+   so the fault gave no value there. The same deck with the largest time step held to 0.5 ns in place of 2 ns runs
+   through in 119 s, and the block transient now uses that step. With it the linearity bench at slow_cold reads
+   0.196 LSB unfaulted as before, 0.823 LSB with the cascode shorted and 0.137 LSB with the cascode typed 2 um wide
+   (`signoff sim signoff/housnap.toml linearity --corner slow_cold -j 1` on commit 5bd0346 and on copies with each
+   patch).
 
 Energy probes without a DC path
    Once the power row was averaged over the conversion from busy rising to busy falling, each supply's power was

@@ -330,8 +330,9 @@ The plots doc/transfer.png and doc/inl.png come from `make model-plots` on commi
 for these runs.
 
 The planted fault tests/faults/ramp_cascode_short.patch ties the ramp sink's drain to the ramp, past its cascode.
-With it the model's INL reads 0.78, 0.87 and 0.23 LSB at tt, slow_cold and fast_hot (`signoff sim
-signoff/housnap.toml linearity -j 1` on a copy of this tree with the fault's patch), and read 0.465, 0.806 and
+With it the model's INL reads 0.78 and 0.23 LSB at tt and fast_hot (`signoff sim signoff/housnap.toml linearity -j 1`
+on a copy of commit cecaaaf with the fault's patch) and 0.82 LSB at slow_cold (the same on a copy of commit 5bd0346,
+whose block transient holds its step to 0.5 ns), and read 0.465, 0.806 and
 0.734 LSB with one quadratic for all cells in the faults check of the CI run of commit ed3808e. The linearity row
 does not catch the fault, and it stands on the pending list as one that its row misses. The sink is 4 um long, and
 even without its cascode its output resistance keeps the ramp within 2.5 mV of a line at every corner, which is
