@@ -12,13 +12,13 @@ SUPPLIES = {"vddh": ("vddh_source", "vvddh"), "vddl": ("vddl_source", "vvddl"), 
 # The resistor's time constant, 1000 s, loses a part in a billion over a conversion.
 PROBE_FARAD = 1e-9
 PROBE_LEAK = 1e12
-FIGURES = ["busy_rise", "busy_fall"] + [f"{name}_{edge}" for name in SUPPLIES for edge in ("rise", "fall")]
+FIGURES = [f"{name}_{edge}" for name in SUPPLIES for edge in ("rise", "fall")]
 
 
 def energy_probes(vddl):
     """Lines that integrate each supply's power on a probe node and read it as busy rises and falls."""
     half = f"{vddl / 2:.6g}"
-    lines = [f".meas tran busy_rise when v(busy_probe)={half} rise=1", f".meas tran busy_fall when v(busy_probe)={half} fall=1"]
+    lines = decks.readout_measures(vddl)
     for name, (node, source) in SUPPLIES.items():
         lines += [f"b{name}_energy 0 {name}_energy i=-v({node})*i({source})", f"c{name}_energy {name}_energy 0 {PROBE_FARAD:g}",
                   f"r{name}_energy {name}_energy 0 {PROBE_LEAK:g}",
@@ -27,15 +27,14 @@ def energy_probes(vddl):
     return lines
 
 
-def average_power(figures):
-    """Average power of each supply in uW while busy, and the busy time in seconds, from the probes' figures."""
+def average_power(figures, busy):
+    """Average power of each supply in uW over a busy time in seconds, from the probes' figures."""
     if missing := [name for name in FIGURES if name not in figures]:
         raise measure.MeasureError(f"no figure {', '.join(missing)}")
-    busy = figures["busy_fall"] - figures["busy_rise"]
     if busy <= 0:
         raise measure.MeasureError("busy falls before it rises")
     energy = {name: (figures[f"{name}_fall"] - figures[f"{name}_rise"]) * PROBE_FARAD for name in SUPPLIES}
-    return {f"{name}_uw": 1e6 * joules / busy for name, joules in energy.items()}, busy
+    return {f"{name}_uw": 1e6 * joules / busy for name, joules in energy.items()}
 
 
 def analog_power(conditions, iref, vrst):
@@ -49,7 +48,8 @@ def analog_power(conditions, iref, vrst):
     top = decks.capture_top(conditions.vdd, conditions.vddl, iref, 1 << capture.CHECKED, cosim, levels, end_time,
                             energy_probes(conditions.vddl), vrst=vrst)
     log = spice.run(conditions.folder, "conversion", conditions.deck("conversion power", top), minutes=60)
-    return average_power(measure.read_figures(log, FIGURES))
+    busy = measure.readout_time(log)
+    return average_power(measure.read_figures(log, FIGURES), busy), busy
 
 
 def logic_power(conditions):
