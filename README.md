@@ -52,8 +52,8 @@ longer fails the linearity row (Real-number model, below) and stands on the pend
 | full readout | at most 2 LSB | 0.570 LSB worst of cells 1 to 6 | tt | extracted array | readout |
 | supply | at most 2 LSB | 0, 0, 0 LSB | tt at -40, 27, 125 C | extracted array | supply, 3.0 to 3.6 V |
 | power | at most 700 uW | 311.6 uW (124.8 VDDH, 186.7 logic estimate) | tt | extracted array, routed logic | power |
-| linearity | at most 1 LSB | 0.113, 0.118, 0.338 LSB (0.192, 0.206, 0.390 since, see Real-number model) | tt, slow_cold, fast_hot | model | linearity |
-| model agreement | at most 1 LSB | 0 LSB in whole codes (0.087 LSB in fractional codes since, see Real-number model) | tt | model against extracted array | agreement |
+| linearity | at most 1 LSB | 0.113, 0.118, 0.338 LSB (0.169, 0.196, 0.479 since, below) | tt, slow_cold, fast_hot | model | linearity |
+| model agreement | at most 1 LSB | 0 LSB in whole codes (0.081 LSB in fractional codes since, below) | tt | model against extracted array | agreement |
 | logic bench | no failure | 0 failures | none | RTL and model in Icarus | logic |
 | reset test | no unknown output | 0 | none | RTL in Icarus | logic |
 | slack at the slow stdcell corner | at least 0 ns | 0.267 ns | 1.08 V, 125 C, 5 % derate | routed logic | flow |
