@@ -1,19 +1,10 @@
 """Model against transistors on the capture"""
 
-import re
 from concurrent.futures import ThreadPoolExecutor
 
-from . import capture, decks, measure, model_params, model_sim, spice, transfer
+from . import capture, measure, model_params, model_sim, spice, transfer
 
 CELLS = (capture.HIGH, capture.CHECKED, capture.LOW)
-
-
-def lead(source):
-    """The count lead of the control logic, from its source."""
-    found = re.search(r"\bLEAD\s*=\s*(\d+)", source)
-    if not found:
-        raise measure.MeasureError("the control logic sets no LEAD")
-    return int(found[1])
 
 
 def fractional_code(counts, lead_counts):
@@ -55,7 +46,7 @@ def main():
 
     # the same staircase through the model
     modelled = model_sim.staircase(conditions.folder / "model", parameters, iref, vrst, levels, CELLS)
-    lead_counts = lead(decks.CONTROL.read_text())
+    _, lead_counts = capture.TIMING
     crossings = {"transistor": {cell: codes[cell]["counts"] for cell in CELLS},
                  "model": {cell: modelled[cell]["counts"] for cell in CELLS}}
     diff = difference(crossings["transistor"], crossings["model"])

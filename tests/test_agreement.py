@@ -2,7 +2,7 @@
 
 import pytest
 
-from scripts import agreement, decks, measure
+from scripts import agreement, measure
 from scripts.measure import MeasureError
 
 LEVELS = measure.staircase()
@@ -14,13 +14,6 @@ def test_fractional_code_rounds_down_to_the_whole_code():
     assert int(agreement.fractional_code(70.4, 19)) == 255 - (72 - 19)
     # a later crossing is a lower code
     assert agreement.fractional_code(71.4, 19) == pytest.approx(201.6)
-
-
-def test_lead_of_the_logic():
-    assert agreement.lead(decks.CONTROL.read_text()) == 19
-    assert agreement.lead("parameter int LEAD = 7") == 7
-    with pytest.raises(MeasureError):
-        agreement.lead("parameter int RAMP_TICK = 12")
 
 
 def line_codes(offset=0.0, slope=1 / 3.125e-3):
