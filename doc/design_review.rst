@@ -211,3 +211,8 @@ production test engineer would use it, and added cases 23 to 29. Severity is wha
      - The same patch also runs against ramp_linearity, and the linearity row gets a fault of its own whose
        faulted INL is at least 1.5 LSB at some corner.
      - the [[fault]] entries of signoff/housnap.toml.
+   * - 30
+     - The datasheet discarded flagged codes at the range ends and left the aperture delay's rail and drivers unnamed.
+     - misread samples and misplaced instants
+     - Flags, Limits of use, Aperture delay, Pins and settling rows say what they hold.
+     - none, documents only

@@ -25,8 +25,9 @@ Whole circuit
    * - Settling residue
      - 0.1
      - 0.07
-     - settle, error_mv = 0.136 mV for a 200 mV step 1.5 ns before cell 3's sampling instant, through the
-       real level shifters. The capture's steps are 109 mV, which scales it by 0.55.
+     - settle, error_mv = 0.136 mV for a step of the rail's source from 1.1 to 1.3 V 1.5 ns before cell 3's
+       sampling instant found against that source, through the real level shifters. The capture's steps are
+       109 mV, which scales it by 0.55.
    * - Kick of a joining cell
      - 0.5
      - 0.36

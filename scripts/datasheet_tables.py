@@ -15,8 +15,8 @@ END = "<!-- characteristics end -->"
 
 # Rows of the table, in order: sign-off row, parameter, source
 ROWS = [
-    ("settling", "Settling error, 200 mV step held 1.5 ns later", "extracted"),
-    ("settling_1ns", "Settling error, the same step held 1 ns later", "extracted"),
+    ("settling", "Settling error, rail source stepped 1.1 to 1.3 V 1.5 ns before the sampling instant found against that source", "extracted"),
+    ("settling_1ns", "Settling error, the same step 1 ns before the same instant", "extracted"),
     ("tracking", "Held value against its best-fit line, 0.5 to 1.3 V", "extracted"),
     ("droop", "Held value drift over 25 us, fast_hot only", "extracted"),
     ("joining_kick", "Move of a sample as the next cell joins", "extracted"),

@@ -43,8 +43,8 @@ longer fails the linearity row (Real-number model, below) and stands on the pend
 
 | row | limit | figure | corner | source | bench |
 | --- | --- | --- | --- | --- | --- |
-| settling | at most 1 mV | 0.136, 0.096, 0.197 mV | tt, slow_cold, fast_hot | extracted | settle |
-| settling in 1 ns (stretch) | at most 0.5 mV | 0.494, 0.541, 0.552 mV | tt, slow_cold, fast_hot | extracted | settle |
+| settling, rail source stepped 1.1 to 1.3 V 1.5 ns before the sampling instant found against that source | at most 1 mV | 0.136, 0.096, 0.197 mV | tt, slow_cold, fast_hot | extracted | settle |
+| settling in 1 ns (stretch), the same step 1 ns before the same instant | at most 0.5 mV | 0.494, 0.541, 0.552 mV | tt, slow_cold, fast_hot | extracted | settle |
 | tracking | at most 1.5 mV | 0.368, 0.197, 0.859 mV | tt, slow_cold, fast_hot | extracted | track |
 | droop, and its 1 mV stretch | at most 3 mV | 0.361 mV | fast_hot | extracted | droop |
 | whole circuit | at most 2 LSB | 0.427, 0.000, 0.721 LSB | tt, slow_cold, fast_hot | extracted array | capture, cells 0, 3, 7 |
@@ -93,7 +93,7 @@ The project adds rows of its own from the design review and the error budget, al
 | --- | --- | --- | --- | --- |
 | joining kick | at most 0.7 mV | 0.364, 0.296, 0.389 mV | tt, slow_cold, fast_hot | extracted |
 | joining kick at its worst crossing | at most 0.7 mV | 0.541 mV | slow_cold at VDDH 3.6 V | extracted |
-| settling in 1 ns at its worst crossing (stretch) | at most 0.5 mV | 0.723 mV | fast_hot at VDDH 3.0 V | extracted |
+| settling in 1 ns at its worst crossing (stretch), the same step and instant | at most 0.5 mV | 0.723 mV | fast_hot at VDDH 3.0 V | extracted |
 | cell-to-cell mismatch at cell 3 | at most 0.2 mV | 0.149 mV worst of 5 samples | tt | extracted |
 | window ends, 0.505 and 1.295 V without a flag | no flagged cell | 0 | tt, slow_cold, fast_hot | extracted array |
 | device stress in steady state | at most 3.6 V | 3.602 V, open | slow_cold, fast_hot at VDDH 3.6 V | extracted array |
@@ -189,7 +189,7 @@ extracted capacitance on the node).
 | rail | rail, one net for all cells | 0.8 V | always, cell 7's sample too |
 
 Each swing is taken in one direction, so the shifts are upper bounds. A later hold node is taken as joining from 0 V
-after power-up and tracking to the top of the range, and the rail as moving over the whole 0.5 to 1.3 V window. For
+after power-up and tracking to the top of the range, and the rail as moving over the whole 0.5 to 1.3 V range. For
 every cell the script then adds up the shift from what moves after its sample, and prints `coupling_residue_mv`, what
 remains at cell 3 after the straight line through cells 0 and 7 is taken off. The rail's and the hold nodes' own
 shares of that residue follow as `rail_residue_mv` and `hold_residue_mv`. It fails on a missing file, subcircuit,
@@ -349,6 +349,7 @@ ramp_cascode_short_ramp), reads 2.53 mV at tt against 0.5 mV.
 | iref | input | analog | about 5 uA sunk by the macro; sets the LSB and the comparator bias, trimmed in production |
 | vrst | input | analog | ramp and bus reset level, 1.32 V |
 | phase[7:0] | input | 1.2 V | track phases, high to track; each cell holds from its falling edge |
+| phase_b[7:0] | input | 1.2 V | complement of phase[k], from an inverter on the node whose buffer drives phase[k] |
 | clk, rst_n | input | 1.2 V | 100 MHz conversion clock, active-low reset |
 | start, cell_mask[7:0] | input | 1.2 V | a rising edge of start begins a readout of the masked cells |
 | code[7:0], code_cell[2:0], code_valid | output | 1.2 V | each code with its cell, valid for one clock |
@@ -363,10 +364,15 @@ has fallen. Cell k holds the rail as it was one aperture delay after the falling
 at tt, 589 ps at slow_cold and 410 ps at fast_hot on average, with a spread of 40 to 46 ps over the eight cells
 (doc/datasheet.md, from `make datasheet-runs` on the extracted array, commit 4ccbfed). Most of it is the level
 shifter, whose out_b rises only after its out has fallen, so that no cell opens before its own track phase has
-ended. After the burst, a rising edge of `start` begins a readout of the masked cells in cell order. A start edge
-while `busy` is ignored, and a start that is still high when the readout ends begins nothing. A start edge with an
-empty mask begins nothing and clears every valid bit of the code bank, so `bank_valid` means that the cell was
-converted since the last start.
+ended. The rail level is that of a source behind 20 ohm, and phase[k] and phase_b[k] are driven by sg13g2_buf_1 and
+sg13g2_inv_1 from one node fed through 50 ohm. The rail pin lags that source by the source impedance times the
+rail's capacitance (the macro's own 3 pF and the tracking cells), so against the rail pin the delay is longer by
+that lag, at least 60 ps behind 20 ohm. Other drivers of phase[k] and phase_b[k] move the delay too.
+
+After the burst, a rising edge of `start` begins a readout of the masked cells in cell order. A start edge while
+`busy` is ignored, and a start that is still high when the readout ends begins nothing. A start edge with an empty
+mask begins nothing and clears every valid bit of the code bank, so `bank_valid` means that the cell was converted
+since the last start.
 
 | clock cycles of one cell | ramp reset | bus reset | select | counter |
 | --- | --- | --- | --- | --- |

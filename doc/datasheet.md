@@ -43,6 +43,7 @@ comparator flips when the ramp falls below the bus, and the control counts 100 M
 | iref | input | analog | bias current sunk by the macro, about 5 uA, trimmed in production |
 | vrst | input | analog | ramp and bus reset level, 1.32 V before trim |
 | phase[7:0] | input | 1.2 V | track phases, high to track; cell k samples on the falling edge of phase[k] |
+| phase_b[7:0] | input | 1.2 V | complement of phase[k] for cell k's level shifter, driven by an inverter from the node whose buffer drives phase[k] (sg13g2_inv_1 beside sg13g2_buf_1, as the aperture delays were measured) |
 | clk | input | 1.2 V | 100 MHz conversion clock |
 | rst_n | input | 1.2 V | active-low reset, asserted at once and released at the second rising clock edge |
 | start | input | 1.2 V | its rising edge starts a readout of the cells set in cell_mask; ignored while busy |
@@ -79,9 +80,13 @@ phase[2]  __________/‾‾‾‾‾‾‾‾‾‾‾\_________________
 ### Aperture delay
 
 The aperture delay is the time from the falling edge of phase[k] at the macro's pin (50 % of VDDL) to the instant
-whose rail level cell k holds. It counts the level shifter, the fall of the bootstrapped gate, and the lag of the
-tracking cell behind a moving rail. You align the samples to a load event by it: with the rail slewing at 45 mV/ns,
-10 ps of misalignment is 0.45 mV.
+whose rail level cell k holds, where the rail level is that of a source behind 20 ohm, and phase[k] and phase_b[k]
+are driven by sg13g2_buf_1 and sg13g2_inv_1 from one node fed through 50 ohm. The rail pin lags that source by the
+source impedance times the rail's capacitance (the macro's own 3 pF and the tracking cells), so against the rail pin
+the delay is longer by that lag, at least 60 ps behind 20 ohm. Other drivers of phase[k] and phase_b[k] move the
+delay too. The delay counts the level shifter, the fall of the bootstrapped gate, and the lag of the tracking cell
+behind a moving rail. You align the samples to a load event by it: with the rail slewing at 45 mV/ns, 10 ps of
+misalignment is 0.45 mV.
 
 | corner | mean | spread over the eight cells | cell 0 | cell 3 | cell 7 |
 | --- | --- | --- | --- | --- | --- |
@@ -149,12 +154,12 @@ run). Min and Max run over the three corners, or over the five fixed-seed mismat
 figure at tt. The limits are those of the specification and of the project's error budget.
 
 <!-- characteristics begin -->
-<!-- written by scripts/datasheet_tables.py from the CI run (.ci/run) on a clean clone of commit ed3808e -->
+<!-- written by scripts/datasheet_tables.py from the CI run (.ci/run) on a clean clone of commit ed3808e. The two settling rows' names were set by hand to those of its ROWS since, with their figures unchanged. -->
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| Settling error, 200 mV step held 1.5 ns later | 0.096 | 0.136 | 0.197 | mV | at most 1 | extracted |
-| Settling error, the same step held 1 ns later | 0.494 | 0.494 | 0.552 | mV | at most 0.5 | extracted |
+| Settling error, rail source stepped 1.1 to 1.3 V 1.5 ns before the sampling instant found against that source | 0.096 | 0.136 | 0.197 | mV | at most 1 | extracted |
+| Settling error, the same step 1 ns before the same instant | 0.494 | 0.494 | 0.552 | mV | at most 0.5 | extracted |
 | Held value against its best-fit line, 0.5 to 1.3 V | 0.197 | 0.368 | 0.859 | mV | at most 1.5 | extracted |
 | Held value drift over 25 us, fast_hot only | 0.361 |  | 0.361 | mV | at most 3 | extracted |
 | Move of a sample as the next cell joins | 0.296 | 0.364 | 0.389 | mV | at most 0.7 | extracted |
@@ -247,10 +252,13 @@ temperature, supply and the trim. The correction cells must read without a flag.
 
 | flag | code | meaning |
 | --- | --- | --- |
-| over | 255 | the comparator had flipped before the lead had passed, so the held level lies above the code window |
-| under | 0 | the comparator never flipped, so the held level lies below the code window |
+| over | 255 | the comparator had flipped before the lead had passed, so the held level lies beyond the upper end of the code window |
+| under | 0 | the comparator never flipped, so the held level lies beyond the lower end of the code window |
 
-A flagged code carries no level. Code 255 or 0 without a flag is an ordinary code at the end of the window.
+A flag means that the held level lies beyond that end of the code window. For a rail inside 0.5 to 1.3 V the
+flagged code is the window's end code, read like any other, and the level lies between the window's end at the
+corner (Trim table) and the end of the range. Code 255 or 0 without a flag is an ordinary code at the end of the
+window. For a rail beyond 0.5 to 1.3 V a flagged code only bounds the level.
 
 ## Limits of use
 
@@ -262,8 +270,10 @@ A flagged code carries no level. Code 255 or 0 without a flag is an ordinary cod
   clears. The capture is lost.
 - The held values droop slowly. Over a 25 us readout at 125 C a held value moves by 0.36 mV (droop bench, extracted
   array, fast_hot, the CI run on a clean clone of commit 4f0d326), so read the cells soon after the burst.
-- The rail must stay within 0.5 to 1.3 V while any cell tracks. The code window covers 800 mV, and its ends at each
-  corner are given under Trim.
+- The rail must stay within 0.5 to 1.3 V while any cell tracks. The code window's ends at each corner are given
+  under Trim. At slow_cold both ends lie inside 0.5 to 1.3 V, by 3.5 and 3.4 mV, so a rail at 0.5 V or 1.3 V reads a
+  flag there. At tt both ends lie within 0.3 mV inside the range, so a rail at 1.3 V or 0.5 V may read a flag. Read
+  such a flagged code as its end code (see Flags). At fast_hot the window reaches beyond both ends of the range.
 - The macro puts 3 pF of its own on the rail pin, beside the array, and each cell joining a burst draws its hold
   and boost charge from the rail. The 3 pF holds the move that a joining cell makes in a neighbour's sample under
   0.7 mV; a rail whose source impedance is above the bench's 20 ohm settles more slowly than the settling figures
@@ -277,7 +287,7 @@ A flagged code carries no level. Code 255 or 0 without a flag is an ordinary cod
 | inl.png | INL after endpoint correction at the three corners | model, `make model-plots` |
 | capture_tt.png | a captured staircase with its corrected codes, cells 0, 3 and 7 | extracted array, the CI run on a clean clone of commit 4f0d326 |
 | readout_tt.png | the same staircase with all eight cells read | extracted array, the CI run on a clean clone of commit 4f0d326 |
-| settling.png | the held node of cell 3 after a 200 mV rail step 1.5 ns before the falling edge of phase[3], about 2 ns before its sampling instant | extracted array, `make datasheet-runs` on commit 4ccbfed |
+| settling.png | the held node of cell 3 after a rail step from 1.1 to 1.3 V at the source, 1.5 ns before the falling edge of phase[3] at its source, about 2 ns before its sampling instant | extracted array, `make datasheet-runs` on commit 4ccbfed |
 | sample_array_layout.png | the drawn sample array, 355.3 x 48.2 um | `make layout-png` on commit 3835b84 |
 
 ![transfer](transfer.png)
