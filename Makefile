@@ -58,26 +58,27 @@ coupling: requirements layout
 signoff-array: layout
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 
-# Every configuration in signoff/, side by side, each into its own log, printed whole when all have ended.
-# The drawn array's run takes three cores for its three corners. signoff gives each planted fault an equal share of
-# the run's cores, so twelve give each of the macro's four faults three, one for each corner of the bench it reruns.
+# Every configuration in signoff/, each into its own log, printed whole when all have ended. The runs follow the
+# machine's cores, so that no simulation waits behind more runs than there are cores and none comes near its
+# time-out (the bench's minutes) on a slower machine: the macro's run takes one core for each core, and the drawn
+# array and the converter blocks run one after another beside it on a quarter of the cores (at least one). signoff
+# gives each planted fault an equal share of the run's cores, so eight cores give each of the macro's four faults two.
 # The macro's flow and power benches make the routed control themselves (scripts/flow.py, built), so the flow
 # overlaps the macro's simulations.
-# Every other configuration (the converter blocks) runs a short deck on one core beside the array's run.
 SIGNOFF_LOGS := build/signoff-logs
-ARRAY_JOBS := 3
-MACRO_JOBS := 12
-BLOCK_JOBS := 1
+CORES ?= $(shell nproc)
+MACRO_JOBS := $(CORES)
+SIDE_JOBS := $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
 BLOCK_NAMES := $(filter-out $(basename $(notdir $(CONFIG) $(ARRAY_CONFIG))),$(basename $(notdir \
   $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 
 signoff: logic layout
 	mkdir -p $(SIGNOFF_LOGS)
-	( $(SIGNOFF) run -j $(ARRAY_JOBS) $(ARRAY_CONFIG) > $(SIGNOFF_LOGS)/sample_array.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/sample_array.rc ) & \
+	rm -f $(SIGNOFF_LOGS)/*.rc
 	( $(SIGNOFF) run -j $(MACRO_JOBS) $(CONFIG) > $(SIGNOFF_LOGS)/housnap.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/housnap.rc ) & \
-	for name in $(BLOCK_NAMES); do \
-	  ( $(SIGNOFF) run -j $(BLOCK_JOBS) signoff/$$name.toml > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
-	done; \
+	( for name in sample_array $(BLOCK_NAMES); do \
+	    $(SIGNOFF) run -j $(SIDE_JOBS) signoff/$$name.toml > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc; \
+	  done ) & \
 	wait
 	status=0; for name in sample_array $(BLOCK_NAMES) housnap; do \
 	  echo "== signoff run signoff/$$name.toml"; cat $(SIGNOFF_LOGS)/$$name.log; \

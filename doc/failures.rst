@@ -460,19 +460,19 @@ Sign-off over 30 minutes
 
    With all five, the CI run of commit ed3808e on a clean clone took 23.4 minutes and 154 CPU minutes: the macro's
    simulations 18.3 minutes with the flow among them, and its planted faults 4.9 more. Nine runs took their trims
-   from another bench's (seven at tt, one each at slow_cold and fast_hot), and every figure of the capture benches
-   is the same as in the CI run of commit 8ff1a1d. The CI run of commit 8db017a, with the same benches, took 26.8
+   from another bench's (seven at tt, one each at slow_cold and fast_hot), and every figure of the capture benches is
+   the same as in the CI run of commit 8ff1a1d. The CI run of commit 8db017a, with the same benches, took 26.8
    minutes and 176 CPU minutes: its faults took 5.6 minutes in two rounds, because signoff gives each planted fault
    an equal share of the run's cores and nine gave each of the four faults two, so the third corner of the faulted
-   track and linearity benches waited. The macro's run now takes twelve, three for each fault. The CI run of commit
-   2295f3e took 30.1 minutes and 222 CPU minutes, with its faults in 3.4 minutes; the same trim run's capture at
-   tt, alone on one core, took 191 s then where it had taken 117 s two and a half hours before, so the machine ran
-   about 1.6 times slower than in the run of commit ed3808e. The capture, agreement and supply benches at tt then
-   also shared their capture at 27 C and 3.3 V, which is one deck in all three. The CI run of commit d486de5 on a
-   clean clone, with that too, passed in 31.0 minutes and 229 CPU minutes (macro simulations 27.4 minutes, faults
-   3.3), with every figure as in the run of commit ed3808e, while the machine stayed slow: the same capture alone
-   on one core took 189 s just after it. Whether .ci/run stays under 30 minutes therefore rests on the machine's
-   speed: about 23 minutes at the morning's speed and 31 at the slower one.
+   track and linearity benches waited. The macro's run then took twelve, three for each fault (one a core since, in
+   the entry below). The CI run of commit 2295f3e took 30.1 minutes and 222 CPU minutes, with its faults in 3.4
+   minutes; the same trim run's capture at tt, alone on one core, took 191 s then where it had taken 117 s two and a
+   half hours before, so the machine ran about 1.6 times slower than in the run of commit ed3808e. The capture,
+   agreement and supply benches at tt then also shared their capture at 27 C and 3.3 V, which is one deck in all
+   three. The CI run of commit d486de5 on a clean clone, with that too, passed in 31.0 minutes and 229 CPU minutes
+   (macro simulations 27.4 minutes, faults 3.3), with every figure as in the run of commit ed3808e, while the machine
+   stayed slow: the same capture alone on one core took 189 s just after it. Whether .ci/run stays under 30 minutes
+   therefore rests on the machine's speed: about 23 minutes at the morning's speed and 31 at the slower one.
 
    Tried and dropped: the logic's clock as d_source events in place of the analog pulse source, whose four
    breakpoints a period shorten the analog steps. On the trim run's capture at tt it took 72 s on one core against
@@ -482,6 +482,27 @@ Sign-off over 30 minutes
    the capture decks keep the pulse source. Also dropped: `.options xtrtol=7`, which keeps the analog truncation
    tolerance that ngspice lowers to 1 when a deck holds XSPICE devices. The same capture at tt read the same codes
    in 165 s against 190 s, but moved the held values by 30 to 60 uV, so the decks keep ngspice's setting.
+
+CI run past the deck benches' time-out
+   The CI run of commit dfd9a9c after the session exited 2 after 5169 s with the macro's spec check failed, where
+   .ci/run on a fresh clone of the same commit here had passed in about 37 minutes (spec check 1658 s, faults 357
+   s). Only that run's closing lines are known. They give the faults check 375 s, so the spec check took about
+   4,600 s there, but they do not name the failed item, and whether a run passed its time-out or stopped otherwise
+   cannot be told from them. The passing run shows the margin that was left: eighteen signoff runs at once on eight
+   cores (twelve for the macro, three for the drawn array and one for each converter block) stretched each
+   simulation to about twice its time alone, and the deck benches kept signoff's default time-out of 30 minutes.
+   There the droop deck at fast_hot took 15 of them, the macro's settle decks 6 to 11 and the array's 11 to 12,
+   so a phase about two times slower than that run ends them. The model's Icarus runs had a guard of 5 minutes,
+   and took about 1 beside the other runs.
+
+   Fix: the Makefile sizes the sign-off to the machine's cores. The macro's run takes one simulation a core, and the
+   drawn array and the converter blocks run one after another beside it on a quarter of the cores, at least one (on
+   eight cores: 8 and 2, where there were 12, 3 and three of 1). The settle, track, droop and mismatch decks of the
+   macro and the array's settle deck allow 60 minutes, as the whole-circuit benches do, the linearity bench 60 in
+   place of 20 and the agreement bench 60 in place of 40, and the model's runs 20 minutes. No bench, limit or figure
+   changed. A trim run of the capture bench at tt alone on one core took 171 s at the start of this work
+   (``signoff sim signoff/housnap.toml capture --corner tt --samples 0 -j 1``), against the 117 s and 189 s of the
+   entry above.
 
 Shorted ramp cascode no longer failing the linearity row
    The planted fault that shorts the ramp's cascode failed the linearity row in the CI run of commit ee0dbac at

@@ -8,7 +8,8 @@ from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model/housnap_model.sv", ROOT / "logic/housnap_clock_gate.sv", ROOT / "logic/housnap_control.sv", ROOT / "benches/model_bench.sv"]
-MINUTES = 5
+# A model run takes about a minute beside other runs; the guard allows for a slower machine.
+MINUTES = 20
 
 
 def build(folder):

@@ -113,7 +113,7 @@ doc/crossings.rst.
 
 ```
 make capture     # capture and convert cells 0, 3 and 7 at typical; prints a table and writes doc/capture_tt.png
-make test        # build, unit tests, the own rule check, then signoff run on both configurations
+make test        # build, unit tests, the own rule check, then signoff run on every configuration in signoff/
 make layout      # draw the sample array with the kit's PCells: build/layout/sample_array.gds
 make rules       # the own rule check of build/layout/sample_array.gds
 make coupling    # extracts the sample array and prints the coupling into each hold node
@@ -125,6 +125,11 @@ make flow        # the control through the stock OpenROAD flow into build/flow (
 make datasheet-runs    # aperture delay and settling of each cell at three corners; writes doc/settling.png
 make datasheet-tables RUN_NAME="..."  # the datasheet's characteristics from the last signoff run
 ```
+
+`make test` sizes the sign-off to the machine's cores (`make test CORES=4` sets another count): the macro's
+configuration runs one simulation a core, and the other configurations run one after another beside it on a
+quarter of the cores, at least one. The supply, linearity and agreement benches start two or three simulations
+of their own.
 
 `make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. The plots
 doc/capture_tt.png and doc/readout_tt.png were written by scripts/capture.py in the capture and readout benches at tt, in the CI run of the results. A capture can
