@@ -495,14 +495,20 @@ CI run past the deck benches' time-out
    so a phase about two times slower than that run ends them. The model's Icarus runs had a guard of 5 minutes,
    and took about 1 beside the other runs.
 
-   Fix: the Makefile sizes the sign-off to the machine's cores. The macro's run takes one simulation a core, and the
-   drawn array and the converter blocks run one after another beside it on a quarter of the cores, at least one (on
-   eight cores: 8 and 2, where there were 12, 3 and three of 1). The settle, track, droop and mismatch decks of the
-   macro and the array's settle deck allow 60 minutes, as the whole-circuit benches do, the linearity bench 60 in
-   place of 20 and the agreement bench 60 in place of 40, and the model's runs 20 minutes. No bench, limit or figure
-   changed. A trim run of the capture bench at tt alone on one core took 171 s at the start of this work
-   (``signoff sim signoff/housnap.toml capture --corner tt --samples 0 -j 1``), against the 117 s and 189 s of the
-   entry above.
+   Fix: every deck of the macro that runs for minutes allows 60 of them, as the whole-circuit benches do (the
+   settle, track, droop and mismatch decks, and the array's settle deck), the linearity bench 60 in place of 20, the
+   agreement bench 60 in place of 40, and the model's runs 20 minutes. No bench, limit or figure changed. The
+   Makefile sizes the sign-off to the machine's cores, where it had fixed counts for eight: the drawn array and the
+   converter blocks run one after another beside the macro on a quarter of the cores, at least one.
+
+   The macro's run first took one simulation a core. .ci/run on a fresh clone of commit a08e3ca then passed in 46.0
+   minutes and 287 CPU minutes, with every verdict and figure of the run of commit dfd9a9c; each run beside the
+   others took less time (the droop deck 9.5 minutes, the longest capture 13.5), but the spec check took 1906 s and
+   the faults check 821 s, since eight cores gave each of the four faults two and the three-corner ones took two
+   rounds. The macro's run now takes three simulations for every two cores (twelve on eight), as before, so that
+   each fault takes one core for each corner, and the 60 minutes hold about four times the longest deck's 15. A trim
+   run of the capture bench at tt alone on one core took 171 s before these runs (``signoff sim
+   signoff/housnap.toml capture --corner tt --samples 0 -j 1``), against the 117 s and 189 s of the entry above.
 
 Shorted ramp cascode no longer failing the linearity row
    The planted fault that shorts the ramp's cascode failed the linearity row in the CI run of commit ee0dbac at

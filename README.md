@@ -127,9 +127,9 @@ make datasheet-tables RUN_NAME="..."  # the datasheet's characteristics from the
 ```
 
 `make test` sizes the sign-off to the machine's cores (`make test CORES=4` sets another count): the macro's
-configuration runs one simulation a core, and the other configurations run one after another beside it on a
-quarter of the cores, at least one. The supply, linearity and agreement benches start two or three simulations
-of their own.
+configuration runs three simulations for every two cores, and the other configurations run one after another
+beside it on a quarter of the cores, at least one. The supply, linearity and agreement benches start two or
+three simulations of their own.
 
 `make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. The plots
 doc/capture_tt.png and doc/readout_tt.png were written by scripts/capture.py in the capture and readout benches at tt, in the CI run of the results. A capture can
