@@ -506,9 +506,13 @@ CI run past the deck benches' time-out
    others took less time (the droop deck 9.5 minutes, the longest capture 13.5), but the spec check took 1906 s and
    the faults check 821 s, since eight cores gave each of the four faults two and the three-corner ones took two
    rounds. The macro's run now takes three simulations for every two cores (twelve on eight), as before, so that
-   each fault takes one core for each corner, and the 60 minutes hold about four times the longest deck's 15. A trim
-   run of the capture bench at tt alone on one core took 171 s before these runs (``signoff sim
-   signoff/housnap.toml capture --corner tt --samples 0 -j 1``), against the 117 s and 189 s of the entry above.
+   each fault takes one core for each corner, and the 60 minutes hold about four times the longest deck's 15. With
+   that, .ci/run on a fresh clone of commit f1298fd passed in 39.0 minutes and 283 CPU minutes (spec check 1812 s,
+   faults 491 s), and the values.csv and table.md of every configuration are the same as in the run of commit
+   dfd9a9c. There the droop deck took 15.4 of its 60 minutes, the longest capture 17.2 of 60 and the array's
+   settle decks up to 12.3 of 60. A trim run of the capture bench at tt alone on one core took 171 s before these
+   runs (``signoff sim signoff/housnap.toml capture --corner tt --samples 0 -j 1``), against the 117 s and 189 s
+   of the entry above.
 
 Shorted ramp cascode no longer failing the linearity row
    The planted fault that shorts the ramp's cascode failed the linearity row in the CI run of commit ee0dbac at
