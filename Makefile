@@ -61,16 +61,16 @@ signoff-array: layout
 # Every configuration in signoff/, each into its own log, printed whole when all have ended. The runs follow the
 # machine's cores. The macro's run takes three simulations for every two cores. signoff gives each planted fault an
 # equal share of the run's cores, so on eight cores each of the macro's four faults takes three, one for each corner
-# of the bench that it reruns; with one a core the faults took two rounds, and .ci/run 46 minutes against 37
-# (doc/failures.rst). The drawn array and the converter blocks run one after another beside it on a quarter of the
-# cores, at least one. Each deck that runs for minutes allows 60 of them (signoff/housnap.toml), about four times
-# the longest run's time beside the others on eight cores.
+# of the bench that it reruns (with one a core they took two rounds: doc/failures.rst). The drawn array and the
+# converter blocks run one after another beside it on a quarter of the cores, rounded up. Each bench that runs for
+# minutes allows 60 of them (signoff/housnap.toml), three times the longest run's 20 beside the others on eight
+# cores.
 # The macro's flow and power benches make the routed control themselves (scripts/flow.py, built), so the flow
 # overlaps the macro's simulations.
 SIGNOFF_LOGS := build/signoff-logs
 CORES ?= $(shell nproc)
-MACRO_JOBS := $(shell echo $$(( $(CORES) * 3 / 2 > 1 ? $(CORES) * 3 / 2 : 1 )))
-SIDE_JOBS := $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
+MACRO_JOBS := $(shell echo $$(( $(CORES) * 3 / 2 )))
+SIDE_JOBS := $(shell echo $$(( ($(CORES) + 3) / 4 )))
 BLOCK_NAMES := $(filter-out $(basename $(notdir $(CONFIG) $(ARRAY_CONFIG))),$(basename $(notdir \
   $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 

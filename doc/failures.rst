@@ -499,7 +499,7 @@ CI run past the deck benches' time-out
    settle, track, droop and mismatch decks, and the array's settle deck), the linearity bench 60 in place of 20, the
    agreement bench 60 in place of 40, and the model's runs 20 minutes. No bench, limit or figure changed. The
    Makefile sizes the sign-off to the machine's cores, where it had fixed counts for eight: the drawn array and the
-   converter blocks run one after another beside the macro on a quarter of the cores, at least one.
+   converter blocks run one after another beside the macro on a quarter of the cores, rounded up.
 
    The macro's run first took one simulation a core. .ci/run on a fresh clone of commit a08e3ca then passed in 46.0
    minutes and 287 CPU minutes, with every verdict and figure of the run of commit dfd9a9c; each run beside the
@@ -512,7 +512,11 @@ CI run past the deck benches' time-out
    dfd9a9c. There the droop deck took 15.4 of its 60 minutes, the longest capture 17.2 of 60 and the array's
    settle decks up to 12.3 of 60. A trim run of the capture bench at tt alone on one core took 171 s before these
    runs (``signoff sim signoff/housnap.toml capture --corner tt --samples 0 -j 1``), against the 117 s and 189 s
-   of the entry above.
+   of the entry above. The CI run of commit 68f0915 passed in 41.5 minutes and 302 CPU minutes with the same
+   values.csv and table.md, the droop deck taking 17.5 of its 60 minutes and the longest capture 19.9.
+
+   Not run: .ci/run on two cores. At about 300 CPU minutes it would take over two hours there, past the 120 minutes
+   that CI allows, so a two-core machine needs cheaper benches first (an estimate from the CPU minutes above).
 
 Shorted ramp cascode no longer failing the linearity row
    The planted fault that shorts the ramp's cascode failed the linearity row in the CI run of commit ee0dbac at

@@ -128,7 +128,7 @@ make datasheet-tables RUN_NAME="..."  # the datasheet's characteristics from the
 
 `make test` sizes the sign-off to the machine's cores (`make test CORES=4` sets another count): the macro's
 configuration runs three simulations for every two cores, and the other configurations run one after another
-beside it on a quarter of the cores, at least one. The supply, linearity and agreement benches start two or
+beside it on a quarter of the cores, rounded up. The supply, linearity and agreement benches start two or
 three simulations of their own.
 
 `make capture` prints each converted cell's staircase input, held voltage, code and corrected voltage. The plots
